@@ -1,4 +1,4 @@
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
@@ -6,7 +6,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 .PHONY: all netlist clean
 
-all: netlist
+all: netlist synth
 
 netlist: $(NETLISTS)
 
@@ -18,3 +18,32 @@ build/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# calibration logic
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+export STDCELL
+
+.PHONY: logic synth
+
+synth: build/cal_sar.spice
+
+build/cal_sar.spice: rtl/cal_sar.sv rtl/synth.ys
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/cal_sar.synth.log -s rtl/synth.ys
+	@test -s $@
+
+logic: rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o build/cal_sar_tb.vvp rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
+	vvp -n build/cal_sar_tb.vvp
+
+# what CI runs
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test
+test: all
+	python3 -m pytest -q tests
+	$(MAKE) logic
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending

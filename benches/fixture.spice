@@ -1,0 +1,60 @@
+* bench surroundings of the track-and-hold: source impedances, clock buffers, reference, bias and converter load
+
+.subckt drive_clock clk_in clk vdd vss
+xb1 clk_mid clk_in vdd vss sg13g2_buf_1
+xb2 clk clk_mid vdd vss sg13g2_buf_4
+.ends
+
+.subckt converter_load outp outn vss
+xcp outp vss cap_cmim w=36.4e-6 l=36.4e-6 m=1
+xcn outn vss cap_cmim w=36.4e-6 l=36.4e-6 m=1
+.ends
+
+.subckt drive_logic in out vdd vss
+xb out in vdd vss sg13g2_buf_1
+.ends
+
+.subckt th_bench vinp vinn clk_in pd_in cal_en_in c0 c1 c2 c3 c4 c5 outp outn cmp vdd vss vref_src
+rsp vinp inp 200
+rsn vinn inn 200
+rref vref_src vref 100
+ibias vdd ibias 10u
+xclk clk_in clk vdd vss drive_clock
+xpd pd_in pd vdd vss drive_logic
+xcal cal_en_in cal_en vdd vss drive_logic
+xdut vdd vss inp inn outp outn clk pd vref ibias cal_en c0 c1 c2 c3 c4 c5 cmp th_path
+xload outp outn vss converter_load
+.ends
+
+.subckt bistane_bench vinp vinn clk_in pd_in rst_n_in outp outn cal_done vdd vss vref_src
+rsp vinp inp 200
+rsn vinn inn 200
+rref vref_src vref 100
+ibias vdd ibias 10u
+xclk clk_in clk vdd vss drive_clock
+xpd pd_in pd vdd vss drive_logic
+xrst rst_n_in rst_n vdd vss drive_logic
+xdut vdd vss inp inn outp outn clk rst_n pd vref ibias cal_done bistane
+xload outp outn vss converter_load
+.ends
+
+* hold configuration with static phases, for .ac and .noise, code 32
+* the sampled charge and the cmfb capacitor charge have no dc path in the circuit, so noiseless
+* 1 gohm bench paths set them: each summing node 0.3 v below its output, cmfb by a slow servo
+.subckt hold_network ota_op ota_om outp outn vdd vss vref_src
+rref vref_src vref 100
+ibias vdd ibias 10u
+xref vdd vss vref vss vcmi vcmo dac_lo dac_hi ref_div
+xbias vdd vss ibias vss vbp vbn vxr vyr bias_gen
+xota vdd vss sn sp ota_op ota_om cmfb vss vbp vbn vxr vyr ota_fc
+xcmfb vdd vss outp outn vcmo cmfb vss vdd vbn sc_cmfb
+xcore vdd vss xp xn sp sn outp outn vcmi vref vss vdd vss vss vdd vss vdd th_core
+xdac vdd vss sp sn vss vss vss vss vss vdd vdd dac_lo dac_hi trim_dac
+xload outp outn vss converter_load
+efixp fixp 0 vol='v(outp)-0.3'
+rfixp fixp sp 1e9 noisy=0
+efixn fixn 0 vol='v(outn)-0.3'
+rfixn fixn sn 1e9 noisy=0
+efixc fixc 0 vol='v(vbn)+20*((v(outp)+v(outn))/2-v(vcmo))'
+rfixc fixc cmfb 1e9 noisy=0
+.ends

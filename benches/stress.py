@@ -1,0 +1,55 @@
+"""Stress bench: runs benches/stress.sp with every MOS terminal net saved, then scans every device."""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from meas import netlist, stress  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    cells = os.environ["SIGNOFF_NETLIST"]
+    with open(os.path.join(ROOT, "benches", "stress.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    body = body.replace("$ROOT", ROOT)
+
+    circuit = os.path.join(folder, "stress_circuit.sp")
+    with open(circuit, "w") as handle:
+        handle.write(f"{title}\n.include {header}\n.include {cells}\n{body}")
+    devices = netlist.devices([circuit])
+
+    # only terminal nets: a plain save would keep three inner nodes of every PSP device
+    deck = os.path.join(folder, "stress_run.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"{title}\n.include {circuit}\n")
+        for net in stress.nets(devices):
+            handle.write(f".save v({net})\n")
+        handle.write(".control\nset filetype=binary\nrun\nwrite stress.raw\n.endc\n.end\n")
+
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "stress_ngspice.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    failed = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error") or "simulation interrupted" in line.lower()]
+    if result.returncode != 0 or failed:
+        print(f"error: ngspice failed: {failed[:3]}", file=sys.stderr)
+        return 1
+
+    results, forward = stress.scan(devices, stress.waves_from_raw(os.path.join(folder, "stress.raw")))
+    for value, path, pair in results[:5]:
+        print(f"worst {pair} {value:.4f} V at {path}")
+    print(f"forward {forward[2]} {forward[0]:.4f} V at {forward[1]}")
+    print(f"vmax_v = {results[0][0]:.6g}")
+    print(f"fwd_max_v = {forward[0]:.6g}")
+    print(f"devices = {len(devices)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

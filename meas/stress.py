@@ -1,0 +1,56 @@
+"""Device voltage scan: the largest terminal-pair voltage of every MOS device at every time point."""
+
+import numpy as np
+
+from meas import netlist, rawfile
+
+
+class StressError(ValueError):
+    pass
+
+
+def nets(devices):
+    return sorted({net for device in devices for net in device[2:] if net != "0"})
+
+
+def scan(devices, waves):
+    """Return a list of (figure, value, device, pair), largest first, and the worst forward bias.
+
+    waves maps net names (as in the devices) to arrays over the same time points.
+    """
+    length = len(next(iter(waves.values())))
+    zero = np.zeros(length)
+
+    def wave(net):
+        if net == "0":
+            return zero
+        try:
+            return waves[net]
+        except KeyError:
+            raise StressError(f"net {net} was not saved") from None
+
+    results = []
+    forward = []
+    for path, polarity, drain, gate, source, bulk in devices:
+        d, g, s, b = wave(drain), wave(gate), wave(source), wave(bulk)
+        pairs = {"gs": g - s, "gd": g - d, "ds": d - s, "sb": s - b, "db": d - b}
+        for pair, difference in pairs.items():
+            results.append((float(np.max(np.abs(difference))), path, pair))
+        sign = 1.0 if polarity == "n" else -1.0
+        for pair in ("sb", "db"):
+            bias = float(np.max(-sign * pairs[pair]))
+            forward.append((bias, path, pair))
+    results.sort(reverse=True)
+    forward.sort(reverse=True)
+    return results, forward[0]
+
+
+def waves_from_raw(path):
+    table = rawfile.read(path)
+    waves = {}
+    for name, value in table.items():
+        if name.startswith("v(") and name.endswith(")"):
+            waves[name[2:-1]] = value
+    if not waves:
+        raise StressError(f"{path}: no node voltages")
+    return waves

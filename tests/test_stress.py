@@ -1,0 +1,111 @@
+import os
+
+import numpy as np
+import pytest
+
+from meas import netlist, rawfile, stress
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "two_inverters.sp")
+
+
+def test_flattening_maps_ports_and_inner_nets():
+    found = {device[0]: device[1:] for device in netlist.devices([CASE])}
+    assert found["xt.x1.xm1"] == ("p", "xt.b", "a", "vdd", "vdd")
+    assert found["xt.x1.xm2"] == ("n", "xt.b", "a", "xt.x1.mid", "0")
+    assert found["xt.x2.xm3"] == ("n", "xt.x2.mid", "vdd", "0", "0")
+    assert len(found) == 6
+
+
+def waves(**override):
+    base = {net: np.zeros(3) for net in ["a", "y", "vdd", "xt.b", "xt.x1.mid", "xt.x2.mid"]}
+    base["vdd"] = np.full(3, 1.2)
+    base.update({key.replace("_", "."): np.asarray(value, dtype=float) for key, value in override.items()})
+    return base
+
+
+def test_scan_finds_the_worst_pair():
+    devices = netlist.devices([CASE])
+    results, _ = stress.scan(devices, waves(xt_x2_mid=[0.0, 1.5, 0.0]))
+    value, path, pair = results[0]
+    assert value == pytest.approx(1.5)
+    assert path in ("xt.x2.xm2", "xt.x2.xm3")
+
+
+def test_scan_worst_in_both_orders():
+    devices = netlist.devices([CASE])
+    first, _ = stress.scan(devices, waves(y=[1.4, 0.0, 0.0], xt_b=[0.0, 0.0, -0.5]))
+    second, _ = stress.scan(devices[::-1], waves(y=[1.4, 0.0, 0.0], xt_b=[0.0, 0.0, -0.5]))
+    assert first[0][0] == second[0][0] == pytest.approx(1.7)
+
+
+def test_forward_bias_has_the_right_sign():
+    devices = netlist.devices([CASE])
+    _, forward = stress.scan(devices, waves(y=[0.0, 1.7, 1.2]))
+    assert forward[0] == pytest.approx(0.5)
+    assert forward[1] == "xt.x2.xm1"
+    _, forward = stress.scan(devices, waves(xt_x1_mid=[0.0, -0.3, 0.0]))
+    assert forward[0] == pytest.approx(0.3)
+    assert forward[1] in ("xt.x1.xm2", "xt.x1.xm3")
+
+
+def test_missing_net_fails():
+    devices = netlist.devices([CASE])
+    partial = waves()
+    del partial["xt.x1.mid"]
+    with pytest.raises(stress.StressError):
+        stress.scan(devices, partial)
+
+
+def test_undefined_subcircuit_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad\nx1 a b missing_cell\n.end\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices([str(deck)])
+
+
+def test_port_count_mismatch_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad\n.subckt c a b\nxm a b a b sg13_lv_nmos w=1u l=1u\n.ends\nx1 a c\n.end\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices([str(deck)])
+
+
+def write_raw(path, names, table, binary=True):
+    header = ["Title: test", "Date: x", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    with open(path, "wb") as handle:
+        if binary:
+            handle.write(("\n".join(header) + "\nBinary:\n").encode())
+            handle.write(table.astype("<f8").tobytes())
+        else:
+            handle.write(("\n".join(header) + "\nValues:\n").encode())
+            for index, row in enumerate(table):
+                handle.write(f" {index}\t{row[0]}\n".encode())
+                for value in row[1:]:
+                    handle.write(f"\t{value}\n".encode())
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_round_trip(tmp_path, binary):
+    path = tmp_path / "t.raw"
+    table = np.array([[0.0, 1.0, 2.0], [1e-9, 1.5, 2.5]])
+    write_raw(path, ["time", "v(a)", "v(xt.b)"], table, binary)
+    waves_read = stress.waves_from_raw(str(path))
+    assert np.allclose(waves_read["xt.b"], [2.0, 2.5])
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = tmp_path / "t.raw"
+    table = np.array([[0.0, 1.0], [1e-9, 1.5]])
+    write_raw(path, ["time", "v(a)"], table)
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(str(path))
+
+
+def test_empty_raw_fails(tmp_path):
+    path = tmp_path / "t.raw"
+    path.write_bytes(b"")
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(str(path))
