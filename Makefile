@@ -4,7 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlist clean
+GENERATED := th_core switch_core clock_gen comparator trim_dac ref_div
+
+.PHONY: all netlist schematics clean
 
 all: netlist synth
 
@@ -15,6 +17,10 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build $<
 	@test -s $@
+
+# the schematics listed in GENERATED are written by xschem/gen
+schematics:
+	@for block in $(GENERATED); do python3 xschem/gen/$$block.py || exit 1; done
 
 clean:
 	rm -rf build
@@ -47,3 +53,11 @@ test: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# datasheet plots from sign-off runs at tt (matplotlib)
+RUNS := build/signoff/bistane.sim
+.PHONY: plots
+plots:
+	signoff sim signoff/bistane.toml sfdr --corner tt
+	signoff sim signoff/bistane.toml settle --corner tt
+	python3 -m meas.plots --sfdr $(RUNS).sfdr/spec/sfdr/tt --settle $(RUNS).settle/spec/settle/tt

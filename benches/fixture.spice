@@ -38,18 +38,18 @@ xdut vdd vss inp inn outp outn clk rst_n pd vref ibias cal_done bistane
 xload outp outn vss converter_load
 .ends
 
-* hold configuration with static phases, for .ac and .noise, code 32
+* path with static phases, for .ac and .noise, code 32
 * the sampled charge and the cmfb capacitor charge have no dc path in the circuit, so noiseless
 * 1 gohm bench paths set them: each summing node 0.3 v below its output, cmfb by a slow servo
-.subckt hold_network ota_op ota_om outp outn vdd vss vref_src
+.subckt path_network ota_op ota_om outp outn xp xn sp sn vdd vss vref_src bp flip flip_b ors ors_b dacs phi phi_b
 rref vref_src vref 100
 ibias vdd ibias 10u
 xref vdd vss vref vss vcmi vcmo dac_lo dac_hi ref_div
 xbias vdd vss ibias vss vbp vbn vxr vyr bias_gen
 xota vdd vss sn sp ota_op ota_om cmfb vss vbp vbn vxr vyr ota_fc
-xcmfb vdd vss outp outn vcmo cmfb vss vdd vbn sc_cmfb
-xcore vdd vss xp xn sp sn outp outn vcmi vref vss vdd vss vss vdd vss vdd th_core
-xdac vdd vss sp sn vss vss vss vss vss vdd vdd dac_lo dac_hi trim_dac
+xcmfb vdd vss outp outn vcmo cmfb phi phi_b vbn vss sc_cmfb
+xcore vdd vss xp xn sp sn outp outn vcmi vref bp flip flip_b ors ors_b vss vdd th_core
+xdac vdd vss sp sn vss vss vss vss vss vdd dacs dac_lo dac_hi trim_dac
 xload outp outn vss converter_load
 efixp fixp 0 vol='v(outp)-0.3'
 rfixp fixp sp 1e9 noisy=0
@@ -57,4 +57,17 @@ efixn fixn 0 vol='v(outn)-0.3'
 rfixn fixn sn 1e9 noisy=0
 efixc fixc 0 vol='v(vbn)+20*((v(outp)+v(outn))/2-v(vcmo))'
 rfixc fixc cmfb 1e9 noisy=0
+.ends
+
+.subckt hold_network ota_op ota_om outp outn vdd vss vref_src
+xpath ota_op ota_om outp outn xp xn sp sn vdd vss vref_src vss vdd vss vss vdd vdd vss vdd path_network
+.ends
+
+* track: a dc operating point cannot hold the boost charge, so each input switch is its sampling
+* nmos (60/0.13 um, as in switch_core) with the gate held at vdd + k*vin by a bench source, k = 0.9
+.subckt track_network inp inn xp xn sp sn vdd vss vref_src
+xpath outp outn outp outn xp xn sp sn vdd vss vref_src vdd vss vdd vdd vss vss vdd vss path_network
+egate gate 0 vol='v(vdd)+0.9*(v(inp)+v(inn))/2'
+xswp inp gate xp vss sg13_lv_nmos w=60u l=0.13u ng=12 m=1
+xswn inn gate xn vss sg13_lv_nmos w=60u l=0.13u ng=12 m=1
 .ends

@@ -14,9 +14,9 @@ vinn vinn 0 0.35
 xb vinp vinn clk_in pd_in cal_en_in 0 0 0 0 0 hi outp outn cmp vdd 0 vref_src th_bench
 
 .control
-save v(outp) v(outn) i(vdd) v(xb.xdut.xsw.gate_p)
-tran 0.1n 5.5u 0 2n
-let gate = v(xb.xdut.xsw.gate_p)
+save v(outp) v(outn) i(vdd) v(xb.xdut.xsw.g_p)
+tran 0.1n 5.5u 0 2n uic
+let gate = v(xb.xdut.xsw.g_p)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(outp) v(outn) i(vdd) gate

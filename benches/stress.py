@@ -21,7 +21,7 @@ def main():
 
     circuit = os.path.join(folder, "stress_circuit.sp")
     with open(circuit, "w") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {cells}\n{body}")
+        handle.write(f"* {title}\n.include {header}\n.include {cells}\n{body}")
     devices = netlist.devices([circuit])
 
     # only terminal nets: a plain save would keep three inner nodes of every PSP device

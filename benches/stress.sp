@@ -19,4 +19,4 @@ vinn vinn 0 sin(0.6 -0.25 2.421875e6)
 
 xb vinp vinn clk_in pd_in rst_n_in outp outn cal_done vdd 0 vref_src bistane_bench
 
-.tran 0.1n 13.2u 0 2n
+.tran 0.1n 13.2u 0 2n uic

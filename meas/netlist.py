@@ -7,6 +7,8 @@ MOS = {
     "sg13_lv_nmos": "n", "sg13_lv_pmos": "p",
     "sg13_hv_nmos": "n", "sg13_hv_pmos": "p",
 }
+PASSIVE = {"rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim", "cparasitic", "ntap1", "ptap1",
+           "dantenna", "dpantenna"}
 GROUND = {"0", "gnd", "gnd!"}
 
 
@@ -124,6 +126,8 @@ def devices(paths):
                 if len(nets) != 4:
                     raise NetlistError(f"{path}: a MOS device needs four nets")
                 found.append((path, MOS[cell], *nets))
+                continue
+            if cell in PASSIVE:
                 continue
             if cell not in subcircuits:
                 raise NetlistError(f"{path}: subcircuit {cell} is not defined")

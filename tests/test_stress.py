@@ -109,3 +109,10 @@ def test_empty_raw_fails(tmp_path):
     path.write_bytes(b"")
     with pytest.raises(rawfile.RawError):
         rawfile.read(str(path))
+
+
+def test_kit_passives_are_leaves(tmp_path):
+    deck = tmp_path / "mixed.sp"
+    deck.write_text("mixed\n.subckt c a b\nxr a b b rppd w=1u l=2u\nxc a b cap_cmim w=5u l=5u\n"
+                    "xm a b a b sg13_lv_pmos w=1u l=1u\n.ends\nx1 p q c\n.end\n")
+    assert netlist.devices([str(deck)]) == [("x1.xm", "p", "p", "q", "p", "q")]

@@ -10,81 +10,95 @@ C {lab_pin.sym} -780 -270 0 1 {name=l1 lab=pdb}
 C {lab_pin.sym} -820 -300 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} -780 -330 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -780 -300 0 1 {name=l4 lab=vdd}
+T {pd inverter, minimum} -755 -315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 0 0 0 {name=MN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -30 0 1 {name=l5 lab=pdb}
 C {lab_pin.sym} -820 0 0 0 {name=l6 lab=pd}
 C {lab_pin.sym} -780 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -780 0 0 1 {name=l8 lab=vss}
+T {pd inverter, minimum} -755 -15 0 0 0.2 0.2 {}
 T {input diode} -400 -450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -230 0 1 {name=l9 lab=vbn}
-C {lab_pin.sym} -420 -200 0 0 {name=l10 lab=pdb}
-C {lab_pin.sym} -380 -170 0 1 {name=l11 lab=ibias}
-C {lab_pin.sym} -380 -200 0 1 {name=l12 lab=vss}
-T {series switch, opens in pd} -355 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=MP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -170 0 1 {name=l9 lab=vbc}
+C {lab_pin.sym} -420 -200 0 0 {name=l10 lab=pd}
+C {lab_pin.sym} -380 -230 0 1 {name=l11 lab=ibias}
+C {lab_pin.sym} -380 -200 0 1 {name=l12 lab=vdd}
+T {series switch, pmos keeps ibias low} -355 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MN10 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l13 lab=vbc}
+C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=vbc}
+C {lab_pin.sym} 20 -170 0 1 {name=l15 lab=vbn}
+C {lab_pin.sym} 20 -200 0 1 {name=l16 lab=vss}
+T {level for the leg cascode} 45 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 100 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 70 0 1 {name=l13 lab=ibias}
-C {lab_pin.sym} -420 100 0 0 {name=l14 lab=pd}
-C {lab_pin.sym} -380 130 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} -380 100 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} -380 70 0 1 {name=l17 lab=ibias}
+C {lab_pin.sym} -420 100 0 0 {name=l18 lab=pd}
+C {lab_pin.sym} -380 130 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} -380 100 0 1 {name=l20 lab=vss}
 T {dumps ibias in pd} -355 85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN3 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l17 lab=vbn}
-C {lab_pin.sym} -20 100 0 0 {name=l18 lab=vbn}
-C {lab_pin.sym} 20 130 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 20 100 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 20 70 0 1 {name=l21 lab=vbn}
+C {lab_pin.sym} -20 100 0 0 {name=l22 lab=vbn}
+C {lab_pin.sym} 20 130 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 20 100 0 1 {name=l24 lab=vss}
 T {density of the ota sinks} 45 85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 70 0 1 {name=l21 lab=vbn}
-C {lab_pin.sym} 180 100 0 0 {name=l22 lab=pd}
-C {lab_pin.sym} 220 130 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 220 100 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 220 70 0 1 {name=l25 lab=vbn}
+C {lab_pin.sym} 180 100 0 0 {name=l26 lab=pd}
+C {lab_pin.sym} 220 130 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 220 100 0 1 {name=l28 lab=vss}
 T {pd clamp} 245 85 0 0 0.2 0.2 {}
 T {pmos bias} 500 -450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MP5 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -270 0 1 {name=l25 lab=vbp}
-C {lab_pin.sym} 480 -300 0 0 {name=l26 lab=vbp}
-C {lab_pin.sym} 520 -330 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 520 -300 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MP5 l=0.5u w=13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -270 0 1 {name=l29 lab=vbp}
+C {lab_pin.sym} 480 -300 0 0 {name=l30 lab=vbp}
+C {lab_pin.sym} 520 -330 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 520 -300 0 1 {name=l32 lab=vdd}
 T {density of the ota sources} 545 -315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MP6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -270 0 1 {name=l29 lab=vbp}
-C {lab_pin.sym} 680 -300 0 0 {name=l30 lab=pdb}
-C {lab_pin.sym} 720 -330 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 720 -300 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 720 -270 0 1 {name=l33 lab=vbp}
+C {lab_pin.sym} 680 -300 0 0 {name=l34 lab=pdb}
+C {lab_pin.sym} 720 -330 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 720 -300 0 1 {name=l36 lab=vdd}
 T {pd clamp} 745 -315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN7 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 70 0 1 {name=l33 lab=vbp}
-C {lab_pin.sym} 480 100 0 0 {name=l34 lab=vbn}
-C {lab_pin.sym} 520 130 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 520 100 0 1 {name=l36 lab=vss}
-T {10 ua} 545 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -50 0 0 {name=MN11 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -80 0 1 {name=l37 lab=vbp}
+C {lab_pin.sym} 480 -50 0 0 {name=l38 lab=vbc}
+C {lab_pin.sym} 520 -20 0 1 {name=l39 lab=n7}
+C {lab_pin.sym} 520 -50 0 1 {name=l40 lab=vss}
+T {copy of MN10, holds MN7 at vbn} 545 -65 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=MN7 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 120 0 1 {name=l41 lab=n7}
+C {lab_pin.sym} 480 150 0 0 {name=l42 lab=vbn}
+C {lab_pin.sym} 520 180 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 520 150 0 1 {name=l44 lab=vss}
+T {10 ua} 545 135 0 0 0.2 0.2 {}
 T {cascode references} 1000 -450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MP8 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -270 0 1 {name=l37 lab=vxr}
-C {lab_pin.sym} 980 -300 0 0 {name=l38 lab=vbp}
-C {lab_pin.sym} 1020 -330 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 1020 -300 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 1020 -270 0 1 {name=l45 lab=vxr}
+C {lab_pin.sym} 980 -300 0 0 {name=l46 lab=vbp}
+C {lab_pin.sym} 1020 -330 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1020 -300 0 1 {name=l48 lab=vdd}
 T {5 ua} 1045 -315 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 100 0 0 {name=R1 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 70 0 0 {name=l41 lab=vxr}
-C {lab_pin.sym} 1000 130 0 0 {name=l42 lab=vss}
-T {sink vds near 0.15 v} 1045 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=R2 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 -330 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1400 -270 0 0 {name=l44 lab=vyr}
-T {source vsd near 0.15 v} 1445 -315 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 100 0 0 {name=R1 w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 70 0 0 {name=l49 lab=vxr}
+C {lab_pin.sym} 1000 130 0 0 {name=l50 lab=vss}
+T {sink vds near 0.17 v} 1045 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=R2 w=0.5u l=66u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -330 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 1400 -270 0 0 {name=l52 lab=vyr}
+T {source vsd near 0.16 v} 1445 -315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 100 0 0 {name=MN9 l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 70 0 1 {name=l45 lab=vyr}
-C {lab_pin.sym} 1360 100 0 0 {name=l46 lab=vbn}
-C {lab_pin.sym} 1400 130 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1400 100 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 1400 70 0 1 {name=l53 lab=vyr}
+C {lab_pin.sym} 1360 100 0 0 {name=l54 lab=vbn}
+C {lab_pin.sym} 1400 130 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1400 100 0 1 {name=l56 lab=vss}
 T {5 ua} 1425 85 0 0 0.2 0.2 {}
-C {iopin.sym} -1200 -400 0 0 {name=p49 lab=vdd}
-C {iopin.sym} -1200 -340 0 0 {name=p50 lab=vss}
-C {ipin.sym} -1200 -280 0 0 {name=p51 lab=ibias}
-C {ipin.sym} -1200 -220 0 0 {name=p52 lab=pd}
-C {opin.sym} -1200 -160 0 0 {name=p53 lab=vbp}
-C {opin.sym} -1200 -100 0 0 {name=p54 lab=vbn}
-C {opin.sym} -1200 -40 0 0 {name=p55 lab=vxr}
-C {opin.sym} -1200 20 0 0 {name=p56 lab=vyr}
+C {iopin.sym} -1200 -400 0 0 {name=p57 lab=vdd}
+C {iopin.sym} -1200 -340 0 0 {name=p58 lab=vss}
+C {ipin.sym} -1200 -280 0 0 {name=p59 lab=ibias}
+C {ipin.sym} -1200 -220 0 0 {name=p60 lab=pd}
+C {opin.sym} -1200 -160 0 0 {name=p61 lab=vbp}
+C {opin.sym} -1200 -100 0 0 {name=p62 lab=vbn}
+C {opin.sym} -1200 -40 0 0 {name=p63 lab=vxr}
+C {opin.sym} -1200 20 0 0 {name=p64 lab=vyr}

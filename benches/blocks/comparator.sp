@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * held outputs, 0.55 V common mode, ota modelled by 500 ohm into the 2 pF loads
-vd vd 0 pwl(0.000n -6.0000m 4000.000n 6.0000m 4020.000n 6.0000m 4200.000n 6.0000m 8200.000n -6.0000m 8399.000n -1.0000m 8397.000n -1.0000m 8397.100n 1.0000m 8417.000n 1.0000m 8417.100n -1.0000m 8437.000n -1.0000m 8437.100n 1.0000m 8457.000n 1.0000m 8457.100n -1.0000m 8477.000n -1.0000m 8477.100n 1.0000m 8497.000n 1.0000m 8497.100n -1.0000m 8517.000n -1.0000m 8517.100n 1.0000m 8537.000n 1.0000m 8537.100n -1.0000m 8557.000n -1.0000m 8557.100n 1.0000m 8577.000n 1.0000m 8577.100n -1.0000m 8597.000n -1.0000m 8597.100n 1.0000m 8617.000n 1.0000m 8617.100n -1.0000m 8637.000n -1.0000m 8637.100n 1.0000m 8657.000n 1.0000m 8657.100n -1.0000m 8677.000n -1.0000m 8677.100n 1.0000m 8697.000n 1.0000m 8697.100n -1.0000m 8717.000n -1.0000m 8717.100n 1.0000m 8737.000n 1.0000m 8737.100n -1.0000m 8757.000n -1.0000m 8757.100n 1.0000m 8777.000n 1.0000m 8777.100n -1.0000m 8997.000n -1.0000m 8997.100n 2.0000m 9017.000n 2.0000m 9017.100n -2.0000m 9037.000n -2.0000m 9037.100n 2.0000m 9057.000n 2.0000m 9057.100n -2.0000m 9077.000n -2.0000m 9077.100n 2.0000m 9097.000n 2.0000m 9097.100n -2.0000m 9117.000n -2.0000m 9117.100n 2.0000m 9137.000n 2.0000m 9137.100n -2.0000m 9157.000n -2.0000m 9157.100n 2.0000m 9177.000n 2.0000m 9177.100n -2.0000m)
+vd vd 0 pwl(0.000n -5.0000m 2500.000n 5.0000m 3000.000n 5.0000m 5500.000n -5.0000m 5799.000n -1.0000m 5797.000n -1.0000m 5797.100n 1.0000m 5817.000n 1.0000m 5817.100n -1.0000m 5837.000n -1.0000m 5837.100n 1.0000m 5857.000n 1.0000m 5857.100n -1.0000m 5877.000n -1.0000m 5877.100n 1.0000m 5897.000n 1.0000m 5897.100n -1.0000m 5917.000n -1.0000m 5917.100n 1.0000m 5937.000n 1.0000m 5937.100n -1.0000m 5957.000n -1.0000m 5957.100n 1.0000m 5977.000n 1.0000m 5977.100n -1.0000m 5997.000n -1.0000m 5997.100n 1.0000m 6017.000n 1.0000m 6017.100n -1.0000m 6037.000n -1.0000m 6037.100n 1.0000m 6057.000n 1.0000m 6057.100n -1.0000m 6077.000n -1.0000m 6077.100n 1.0000m 6097.000n 1.0000m 6097.100n -1.0000m 6117.000n -1.0000m 6117.100n 1.0000m 6137.000n 1.0000m 6137.100n -1.0000m 6157.000n -1.0000m 6157.100n 1.0000m 6177.000n 1.0000m 6177.100n -1.0000m 6397.000n -1.0000m 6397.100n 2.0000m 6417.000n 2.0000m 6417.100n -2.0000m 6437.000n -2.0000m 6437.100n 2.0000m 6457.000n 2.0000m 6457.100n -2.0000m 6477.000n -2.0000m 6477.100n 2.0000m 6497.000n 2.0000m 6497.100n -2.0000m 6517.000n -2.0000m 6517.100n 2.0000m 6537.000n 2.0000m 6537.100n -2.0000m 6557.000n -2.0000m 6557.100n 2.0000m 6577.000n 2.0000m 6577.100n -2.0000m)
 bp ps 0 v=0.55+0.5*v(vd)
 bn ns 0 v=0.55-0.5*v(vd)
 rp ps inp 500
@@ -21,7 +21,7 @@ xln inn vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
 vcmp cs 0 pulse(0 {vdd} 5n 80p 80p 9.92n 20n)
 xc1 cs cb vdd vss bench_inv
 xc2 cb cmp vdd vss bench_inv
-vswap ss 0 pwl(0 0 4.0u 0 4.0001u {vdd} 8.2u {vdd} 8.2001u 0 8.8u 0 8.8001u {vdd})
+vswap ss 0 pwl(0 0 2.7u 0 2.7001u {vdd} 5.6u {vdd} 5.6001u 0 6.2u 0 6.2001u {vdd})
 xs1 ss sb vdd vss bench_inv
 xs2 sb swap vdd vss bench_inv
 
@@ -32,34 +32,38 @@ xlo out lb vdd vss bench_inv
 
 .control
 set num_threads=1
-tran 20p 9.2u
+tran 50p 6.7u
 meas tran vsup find v(vdd) at=1n
 let half = vsup/2
-meas tran tup when v(out)=$&half rise=1 from=0.1u to=4u
+meas tran tup when v(out)=$&half rise=1 from=0.1u to=2.6u
 meas tran vup find v(vd) at=tup
-meas tran tsw when v(out)=$&half rise=1 from=4.25u to=8.2u
+meas tran tsw when v(out)=$&half rise=1 from=3.05u to=5.6u
 meas tran vsw find v(vd) at=tsw
-meas tran dr trig v(cmp) val=$&half rise=1 td=8604.000n targ v(out) val=$&half rise=1 td=8604.000n
-meas tran df trig v(cmp) val=$&half rise=1 td=8624.000n targ v(out) val=$&half fall=1 td=8624.000n
-meas tran iavg avg i(vdd) from=8.405u to=8.805u
+meas tran dr trig v(cmp) val=$&half rise=1 td=6004.000n targ v(out) val=$&half rise=1 td=6004.000n
+meas tran df trig v(cmp) val=$&half rise=1 td=6024.000n targ v(out) val=$&half fall=1 td=6024.000n
+meas tran iavg avg i(vdd) from=5.805u to=6.205u
+let kdiff = abs(v(inp) - v(inn) - v(vd))
+let kcm = abs(v(inp) + v(inn) - 1.1)/2
+meas tran kick_d max kdiff from=5.805u to=6.205u
+meas tran kick_c max kcm from=5.805u to=6.205u
 let swapok = 1
-meas tran o0 find v(out) at=8613.000n
+meas tran o0 find v(out) at=6013.000n
 if (o0 > half) <> 1
   let swapok = 0
 end
-meas tran o1 find v(out) at=8633.000n
+meas tran o1 find v(out) at=6033.000n
 if (o1 > half) <> 0
   let swapok = 0
 end
-meas tran o2 find v(out) at=9093.000n
+meas tran o2 find v(out) at=6493.000n
 if (o2 > half) <> 0
   let swapok = 0
 end
-meas tran o3 find v(out) at=9113.000n
+meas tran o3 find v(out) at=6513.000n
 if (o3 > half) <> 1
   let swapok = 0
 end
-if tup > 0.1u & tsw > 4.25u
+if tup > 0.1u & tsw > 3.05u
   let offset_mv = vup*1000
   let offset_swap_mv = -vsw*1000
   echo "offset_mv = $&offset_mv"
@@ -76,5 +80,9 @@ let swap_ok = swapok
 echo "swap_ok = $&swap_ok"
 let power_uw = -iavg*vsup*20n*5e6*1e6
 echo "power_uw = $&power_uw"
+let kick_diff_mv = kick_d*1000
+let kick_cm_mv = kick_c*1000
+echo "kick_diff_mv = $&kick_diff_mv"
+echo "kick_cm_mv = $&kick_cm_mv"
 .endc
 .end

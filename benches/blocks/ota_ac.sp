@@ -17,7 +17,7 @@ eim im 0 vol='0.25 - v(vid)/2'
 * bench cm loop holds the outputs at vcmo while vid is swept
 ecm cmfb 0 vol='v(vbn) + 20*((v(op)+v(om))/2 - 0.55)'
 
-* output load, settles nothing in dc but keeps the deck honest for ac
+* converter load
 xcl1 op 0 cap_cmim w=36e-6 l=36e-6 m=1
 xcl2 om 0 cap_cmim w=36e-6 l=36e-6 m=1
 
@@ -28,7 +28,6 @@ op
 let gm1 = @n.xdut.xmp1.nsg13_lv_pmos[gm]
 let ota = -vdd_ota#branch
 let bias = -vdd_bias#branch
-print gm1 ota bias v(op) v(om)
 let gm_ms = gm1*1000
 let ota_ua = ota*1e6
 let bias_ua = bias*1e6

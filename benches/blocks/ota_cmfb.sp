@@ -8,7 +8,7 @@ vpd pd 0 0
 
 xbias vdd_bias 0 ibias pd vbp vbn vxr vyr bias_gen
 xdut vdd_ota 0 ip im op om cmfb_o pd vbp vbn vxr vyr ota_fc
-xcmfb vdd_ota 0 op om vcmo cmfb_s phi phi_b vbn sc_cmfb
+xcmfb vdd_ota 0 op om vcmo cmfb_s phi phi_b vbn pd sc_cmfb
 
 * vcmo from a high-impedance divider, decoupled
 vcmo_src vcmo_src 0 0.55
@@ -56,8 +56,8 @@ ipc 0 cmfb_s dc 0 ac 0
 vsum vsum 0 0.25
 rsp sp vsum 1e9
 rsn sn vsum 1e9
-esrv srv 0 vol='v(vbn) + 0.2*tanh(100*((v(op)+v(om))/2 - 0.57))'
-.nodeset v(cmfb_o)=0.3 v(cmfb_s)=0.3 v(op)=0.55 v(om)=0.55 v(vbn)=0.3
+esrv srv 0 vol='v(vbn) + 0.2*tanh(20*((v(op)+v(om))/2 - 0.57))'
+.nodeset v(cmfb_o)=0.3 v(cmfb_s)=0.3 v(op)=0.55 v(om)=0.55 v(xcmfb.rdy)=1
 rcm srv cmfb_s 1e9
 
 .control
@@ -65,6 +65,7 @@ set num_threads=1
 save op om sp sn cmfb_s cmfb_o phi vpp#branch vpc#branch
 
 * dm loop, voltage then current injection
+* the probe formulas read the first run from its plot, so the ac runs must stay in this order
 alter vpp acmag=1
 alter vpm acmag=-1
 ac dec 20 100k 3g
@@ -79,6 +80,10 @@ let tdm = -1/(1-1/(2*(ac1.ix*v(sp)-ac1.vx*i(vpp))+ac1.vx+i(vpp)))
 let pdm = 180 + 180/pi*cph(tdm)
 meas ac dm_ugf when vdb(tdm)=0 cross=last
 meas ac dm_pm find pdm when vdb(tdm)=0 cross=last
+if dm_ugf > 0
+  let dm_pm_deg = dm_pm
+  echo "dm_pm_deg = $&dm_pm_deg"
+end
 alter ipp acmag=0
 alter ipm acmag=0
 
@@ -94,8 +99,11 @@ let tcm = -1/(1-1/(2*(ac3.ix*v(cmfb_s)-ac3.vx*i(vpc))+ac3.vx+i(vpc)))
 let pcm = 180 + 180/pi*cph(tcm)
 meas ac cm_ugf when vdb(tcm)=0 cross=last
 meas ac cm_pm find pcm when vdb(tcm)=0 cross=last
+if cm_ugf > 0
+  let cm_pm_deg = cm_pm
+  echo "cm_pm_deg = $&cm_pm_deg"
+end
 alter ipc acmag=0
-print ac2.tdm[0] tcm[0]
 
 tran 0.1n 2200n
 let vod = v(op) - v(om)
@@ -105,14 +113,6 @@ meas tran vod_end find vod at=2200n
 meas tran vcm_80 find vcm at=1885n
 meas tran vod_pre find vod at=1800n
 
-if dm_ugf > 0
-  let dm_pm_deg = dm_pm
-  echo "dm_pm_deg = $&dm_pm_deg"
-end
-if cm_ugf > 0
-  let cm_pm_deg = cm_pm
-  echo "cm_pm_deg = $&cm_pm_deg"
-end
 if vod_80 > 0.4
   let settle_err_mv = abs(vod_80 - vod_end)*1000
   echo "settle_err_mv = $&settle_err_mv"
@@ -121,6 +121,5 @@ if vcm_80 > 0.3
   let cm_err_mv = abs(vcm_80 - 0.55)*1000
   echo "cm_err_mv = $&cm_err_mv"
 end
-print dm_ugf cm_ugf vod_pre vod_80 vod_end vcm_80
 .endc
 .end

@@ -20,18 +20,27 @@ xdut vdd vss vref pd vcmi vcmo dac_lo dac_hi ref_div
 * sc cmfb sampling caps as the vcmo load
 xcl vcmo vss cap_cmim w=8e-6 l=8e-6 m=1
 
-.save v(vcmi) v(vcmo) v(dac_lo) v(dac_hi) i(vref)
+* second copy with 1 uA drawn from vcmi, about 2 x 2 pF refreshed by 0.05 V at 5 MHz
+vref2 vsrc2 0 0.6
+rref2 vsrc2 vref2b 100
+xdut2 vdd vss vref2b pd vcmi2 vcmo2 lo2 hi2 ref_div
+iload vcmi2 0 1u
+xcl2 vcmo2 vss cap_cmim w=8e-6 l=8e-6 m=1
+
+.save v(vcmi) v(vcmo) v(dac_lo) v(dac_hi) i(vref) v(vcmi2)
 
 .control
 set num_threads=1
 tran 2n 6u
-meas tran pd_ua avg i(vref) from=0.5u to=0.95u
+meas tran pd_i avg i(vref) from=0.5u to=0.95u
 meas tran vcmi_v avg v(vcmi) from=5.8u to=6u
 meas tran vcmo_v avg v(vcmo) from=5.8u to=6u
 meas tran dac_lo_v avg v(dac_lo) from=5.8u to=6u
 meas tran dac_hi_v avg v(dac_hi) from=5.8u to=6u
-meas tran ref_a avg i(vref) from=5.8u to=6u
+meas tran ref_i avg i(vref) from=5.8u to=6u
+meas tran vcmi_ld avg v(vcmi2) from=5.8u to=6u
 let vcmi_end = vcmi_v
+let settle_t = 0
 meas tran settle_t when v(vcmi)=vcmi_end+1m fall=last
 let ok = 1
 if vcmi_v < 0.1 | vcmi_v > 0.5
@@ -42,12 +51,15 @@ if ok = 1
   echo "vcmo = $&vcmo_v"
   echo "dac_lo = $&dac_lo_v"
   echo "dac_hi = $&dac_hi_v"
-  let ref_ua = -ref_a*1e6
-  let pd_na = -pd_ua*1e9
+  let ref_ua = -ref_i*1e6
+  let pd_na = -pd_i*1e9
   echo "ref_ua = $&ref_ua"
   echo "pd_na = $&pd_na"
-  let settle_ns = (settle_t - 1u)*1e9
-  echo "settle_ns = $&settle_ns"
+  echo "vcmi_1ua = $&vcmi_ld"
+  if settle_t > 1u
+    let settle_ns = (settle_t - 1u)*1e9
+    echo "settle_ns = $&settle_ns"
+  end
 else
   echo "vcmi = -1"
 end

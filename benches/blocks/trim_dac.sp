@@ -5,7 +5,7 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends
 
-.param tp=200n tend=12.8u
+.param tp=200n
 
 vdd vdd 0 {vdd}
 vss vss 0 0

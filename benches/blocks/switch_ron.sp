@@ -1,0 +1,98 @@
+switch_ron bench: on-resistance of both bootstrapped input switches in track over vin, switch_core with clock_gen, schematic netlists
+
+.subckt bench_inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+.ends
+
+* supply ramped from 0, so the run starts from power-up with every boost capacitor empty
+vdd vdd 0 pwl(0 0 50n {vdd})
+vss vss 0 0
+
+* 5 MHz clock through real edges
+vclk clksrc 0 pulse(0 {vdd} 10n 80p 80p 99.92n 200n)
+xi1 clksrc clkb vdd vss bench_inv
+xi2 clkb clk vdd vss bench_inv
+xi3 vss pdb vdd vss bench_inv
+xi4 pdb pd vdd vss bench_inv
+xi5 pdb cal_en vdd vss bench_inv
+
+xcg vdd vss clk pd cal_en bp bp_b flip flip_b ors ors_b cal cal_b dacs cmp
++ release kick transfer_a transfer_b down_a down_b up_a up_b select_a select_b clock_gen
+xdut vdd vss inp inn xp xn release kick transfer_a transfer_b down_a down_b up_a up_b select_a select_b switch_core
+
+* differential ramp 0.35 to 0.85 V per side over ten periods, 200 ohm sources
+vsp sp 0 pwl(0 0.35 600n 0.35 2500n 0.85 3000n 0.85)
+vsn sn 0 pwl(0 0.85 600n 0.85 2500n 0.35 3000n 0.35)
+rsp sp inp 200
+rsn sn inn 200
+xcp xp vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+xcn xn vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+
+* 100 uA probe drawn from each top plate late in every track
+ipp xp 0 pulse(0 100u 60n 2n 2n 43n 200n)
+ipn xn 0 pulse(0 100u 60n 2n 2n 43n 200n)
+
+.save v(inp) v(inn) v(xp) v(xn) v(xdut.g_p) v(xdut.g_n)
+
+.control
+set num_threads=1
+tran 0.1n 2700n uic
+let dp = v(inp) - v(xp)
+let dn = v(inn) - v(xn)
+let rpmin = 1e9
+let rpmax = 0
+let rnmin = 1e9
+let rnmax = 0
+let nok = 0
+let k = 3
+while k < 13
+  let t0 = 10n + k * 200n + 48n
+  let t1 = 10n + k * 200n + 90n
+  meas tran p0 find dp at=t0
+  meas tran p1 find dp at=t1
+  meas tran n0 find dn at=t0
+  meas tran n1 find dn at=t1
+  let rp = (p1 - p0) / 100u
+  let rn = (n1 - n0) / 100u
+  if rp > 0 & rn > 0
+    let nok = nok + 1
+  end
+  if rp < rpmin
+    let rpmin = rp
+  end
+  if rp > rpmax
+    let rpmax = rp
+  end
+  if rn < rnmin
+    let rnmin = rn
+  end
+  if rn > rnmax
+    let rnmax = rn
+  end
+  let k = k + 1
+end
+let ron = rpmax
+if rnmax > ron
+  let ron = rnmax
+end
+let delta = rpmax - rpmin
+if rnmax - rnmin > delta
+  let delta = rnmax - rnmin
+end
+meas tran gp max v(xdut.g_p) from=600n to=2700n
+meas tran gn max v(xdut.g_n) from=600n to=2700n
+let gmax = gp
+if gn > gmax
+  let gmax = gn
+end
+if nok = 10
+  echo "ron_max_ohm = $&ron"
+  echo "ron_delta_ohm = $&delta"
+  echo "g_max_v = $&gmax"
+else
+  echo "ron_max_ohm = 1e6"
+  echo "ron_delta_ohm = 1e6"
+end
+.endc
+.end

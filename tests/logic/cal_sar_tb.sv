@@ -1,0 +1,274 @@
+`timescale 1ns / 1ps
+
+module cal_sar_tb;
+
+  localparam real PERIOD = 200.0;
+  localparam real LSB_MV = 0.5;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       pd = 1'b0;
+  logic       comp = 1'b0;
+  logic [5:0] code;
+  logic       swap;
+  logic       cal_en;
+  logic       cal_done;
+
+  cal_sar dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .pd(pd),
+      .comp(comp),
+      .code(code),
+      .swap(swap),
+      .cal_en(cal_en),
+      .cal_done(cal_done)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // held output and comparator
+  real offset_mv = 0.0;
+  real comp_offset_mv = 0.0;
+  logic comp_stuck = 1'b0;
+  logic comp_stuck_value = 1'b0;
+
+  function automatic real held_mv(input logic [5:0] c);
+    held_mv = offset_mv - (real'(c) - 32.0) * LSB_MV;
+  endfunction
+
+  // the latch resolves 1 ns after clk rises and holds until the next strobe
+  always @(posedge clk)
+    if (cal_en) begin
+      real seen;
+      seen = swap ? -held_mv(code) : held_mv(code);
+      #1;
+      comp = comp_stuck ? comp_stuck_value : (seen + comp_offset_mv > 0.0);
+    end
+
+  // bookkeeping
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input string name, input bit ok, input string detail);
+    if (ok) begin
+      passed++;
+      $display("PASS %s", name);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  // outputs are watched from the first reset on
+  bit watch = 1'b0;
+  int unknown_seen = 0;
+  int code_on_rise = 0;
+  int swap_in_decision = 0;
+  int cycle = 0;
+  int done_cycle = -1;
+  int en_drop_cycle = -1;
+  bit counting = 1'b0;
+
+  always @(posedge clk) begin
+    if (watch && (^{code, swap, cal_en, cal_done}) === 1'bx) unknown_seen++;
+    if (counting) begin
+      cycle++;
+      #0.5;
+      if (cal_done && done_cycle < 0) done_cycle = cycle;
+      if (!cal_en && en_drop_cycle < 0 && cycle > 3) en_drop_cycle = cycle;
+    end
+  end
+
+  always @(negedge clk)
+    if (watch && (^{code, swap, cal_en, cal_done}) === 1'bx) unknown_seen++;
+
+  // a reset may move code at any time, so only running changes count
+  always @(code)
+    if (watch && clk === 1'b1 && rst_n === 1'b1 && pd === 1'b0) code_on_rise++;
+
+  // releases both pins together just after a falling edge, then counts rising edges
+  task automatic release_both();
+    @(negedge clk);
+    #10;
+    rst_n = 1'b1;
+    pd = 1'b0;
+    cycle = 0;
+    done_cycle = -1;
+    en_drop_cycle = -1;
+    counting = 1'b1;
+  endtask
+
+  task automatic reset_hold();
+    rst_n = 1'b0;
+    pd = 1'b1;
+    counting = 1'b0;
+    repeat (3) @(posedge clk);
+  endtask
+
+  function automatic int ideal_floor(input real x);
+    if (x < 0.0) return 0;
+    if (x >= 63.0) return 63;
+    return $floor(x);
+  endfunction
+
+  // one calibration, final code against the true zero crossing
+  task automatic run_case(input string name, input real offset, input real comp_offset);
+    int expected_low;
+    int expected_high;
+    real x_true;
+    real x_direct;
+    real x_swapped;
+    real err;
+    string detail;
+    offset_mv = offset;
+    comp_offset_mv = comp_offset;
+    reset_hold();
+    release_both();
+    wait (cal_done === 1'b1);
+    @(negedge clk);
+    #1;
+    x_true = 32.0 + offset / LSB_MV;
+    x_direct = 32.0 + (offset + comp_offset) / LSB_MV;
+    x_swapped = 32.0 + (offset - comp_offset) / LSB_MV;
+    err = real'(code) - x_true;
+    detail = $sformatf("code %0d, true %0.2f, passes near %0.2f and %0.2f", code, x_true, x_direct, x_swapped);
+    if (x_true > 63.0)
+      check({name, " final code at the top rail"}, code == 6'd63, detail);
+    else if (x_true < 0.0)
+      check({name, " final code at the bottom rail"}, code == 6'd0, detail);
+    else
+      check({name, " final code within -1 to +0.5 LSB"}, err >= -1.0 && err <= 0.5, detail);
+    check({name, " cal_done at cycle 36"}, done_cycle == 36, $sformatf("cycle %0d", done_cycle));
+  endtask
+
+  initial begin
+    string detail;
+    int seen_code;
+    #5;
+    rst_n = 1'b0;
+    pd = 1'b1;
+    repeat (2) @(posedge clk);
+    watch = 1'b1;
+
+    check("reset values", code == 6'd32 && !swap && !cal_en && !cal_done,
+          $sformatf("code %0d swap %b cal_en %b cal_done %b", code, swap, cal_en, cal_done));
+
+    run_case("positive offset", 4.3, 0.0);
+    run_case("negative offset", -6.1, 0.0);
+    run_case("comparator offset cancelled", 2.2, 3.0);
+    run_case("negative comparator offset cancelled", -1.3, -4.6);
+    run_case("offset beyond the span", 25.0, 0.0);
+
+    // cal_en falls with cal_done
+    check("cal_en falls at cycle 36", en_drop_cycle == 36, $sformatf("cycle %0d", en_drop_cycle));
+
+    // swap high for the comparator strobes of the first pass only
+    begin
+      int high_count;
+      int low_count;
+      high_count = 0;
+      low_count = 0;
+      offset_mv = 1.0;
+      comp_offset_mv = 0.0;
+      reset_hold();
+      release_both();
+      while (cycle < 36) begin
+        @(posedge clk);
+        #0.1;
+        if (cycle >= 12 && cycle <= 22 && cycle % 2 == 0 && swap) high_count++;
+        if (cycle >= 24 && cycle <= 34 && cycle % 2 == 0 && !swap) low_count++;
+      end
+      check("swap high for the swapped pass, low for the direct pass", high_count == 6 && low_count == 6,
+            $sformatf("%0d and %0d of 6", high_count, low_count));
+    end
+
+    // pd mid-calibration: back to reset, then a full calibration from pd release
+    offset_mv = -3.4;
+    comp_offset_mv = 1.0;
+    reset_hold();
+    release_both();
+    repeat (18) @(posedge clk);
+    #20;
+    pd = 1'b1;
+    comp_stuck = 1'b1;
+    comp_stuck_value = 1'b0;
+    repeat (2) @(posedge clk);
+    #1;
+    check("pd mid-calibration returns to reset", code == 6'd32 && !cal_en && !cal_done && !swap,
+          $sformatf("code %0d cal_en %b cal_done %b swap %b", code, cal_en, cal_done, swap));
+    repeat (5) @(posedge clk);
+    check("cal_done low during pd", cal_done == 1'b0, "");
+    comp_stuck = 1'b0;
+    @(negedge clk);
+    #10;
+    pd = 1'b0;
+    cycle = 0;
+    done_cycle = -1;
+    counting = 1'b1;
+    wait (cal_done === 1'b1);
+    @(negedge clk);
+    #1;
+    begin
+      real err;
+      err = real'(code) - (32.0 + offset_mv / LSB_MV);
+      check("restart after pd: final code", err >= -1.0 && err <= 0.5,
+            $sformatf("code %0d, true %0.2f", code, 32.0 + offset_mv / LSB_MV));
+      check("restart after pd: cal_done at cycle 36 from pd release", done_cycle == 36,
+            $sformatf("cycle %0d", done_cycle));
+    end
+
+    // pd released first, rst_n later: counting starts at the later one
+    reset_hold();
+    @(negedge clk);
+    pd = 1'b0;
+    repeat (4) @(negedge clk);
+    #10;
+    rst_n = 1'b1;
+    cycle = 0;
+    done_cycle = -1;
+    counting = 1'b1;
+    wait (cal_done === 1'b1);
+    #1;
+    check("rst_n after pd: cal_done at cycle 36 from rst_n release", done_cycle == 36,
+          $sformatf("cycle %0d", done_cycle));
+
+    // rst_n released first, pd later
+    reset_hold();
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (4) @(negedge clk);
+    #10;
+    pd = 1'b0;
+    cycle = 0;
+    done_cycle = -1;
+    counting = 1'b1;
+    wait (cal_done === 1'b1);
+    #1;
+    check("pd after rst_n: cal_done at cycle 36 from pd release", done_cycle == 36,
+          $sformatf("cycle %0d", done_cycle));
+
+    // cal_done stays high, code steady
+    @(negedge clk);
+    #1;
+    seen_code = code;
+    repeat (20) @(posedge clk);
+    check("cal_done held and code steady after calibration", cal_done && !cal_en && code == seen_code,
+          $sformatf("cal_done %b cal_en %b code %0d", cal_done, cal_en, code));
+
+    check("code changes on clk falling only", code_on_rise == 0, $sformatf("%0d changes with clk high", code_on_rise));
+    check("no X or Z on outputs after reset", unknown_seen == 0, $sformatf("%0d samples", unknown_seen));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "cal_sar_tb failed");
+    $finish;
+  end
+
+  initial begin
+    #2ms;
+    $display("FAIL timeout");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $fatal(1, "cal_sar_tb timed out");
+  end
+
+endmodule
