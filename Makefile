@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-GENERATED := th_core switch_core clock_gen comparator trim_dac ref_div
+GENERATED := th_core switch_core clock_gen comparator trim_dac ref_div ota_fc sc_cmfb bias_gen
 
 .PHONY: all netlist schematics clean
 
@@ -41,7 +41,7 @@ build/cal_sar.spice: rtl/cal_sar.sv rtl/synth.ys
 logic: rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o build/cal_sar_tb.vvp rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
-	vvp -n build/cal_sar_tb.vvp
+	vvp -n build/cal_sar_tb.vvp $(LOGIC_FLAGS)
 
 # what CI runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

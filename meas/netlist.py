@@ -113,11 +113,14 @@ def parse(paths):
 
 
 def devices(paths):
-    """Every kit MOS device as (path, polarity, drain, gate, source, bulk), nets as ngspice names them."""
+    """Every kit MOS device as (path, polarity, drain, gate, source, bulk, cell), nets as ngspice names them.
+
+    cell is the subcircuit that holds the device, or "" at the top level.
+    """
     subcircuits, top = parse(paths)
     found = []
 
-    def walk(instances, prefix, mapping):
+    def walk(instances, prefix, mapping, parent=""):
         for name, nodes, cell in instances:
             nets = [mapping.get(node, node if not prefix else f"{prefix}.{node}") for node in nodes]
             nets = ["0" if net in GROUND else net for net in nets]
@@ -125,7 +128,7 @@ def devices(paths):
             if cell in MOS:
                 if len(nets) != 4:
                     raise NetlistError(f"{path}: a MOS device needs four nets")
-                found.append((path, MOS[cell], *nets))
+                found.append((path, MOS[cell], *nets, parent))
                 continue
             if cell in PASSIVE:
                 continue
@@ -136,7 +139,7 @@ def devices(paths):
                 raise NetlistError(f"{path}: {len(nets)} nets for {len(ports)} ports of {cell}")
             inner = dict(zip(ports, nets))
             inner.update({node: "0" for node in GROUND})
-            walk(body, path, inner)
+            walk(body, path, inner, cell)
 
     walk(top, "", {node: "0" for node in GROUND})
     if not found:

@@ -10,7 +10,7 @@ class StressError(ValueError):
 
 
 def nets(devices):
-    return sorted({net for device in devices for net in device[2:] if net != "0"})
+    return sorted({net for device in devices for net in device[2:6] if net != "0"})
 
 
 def scan(devices, waves):
@@ -31,7 +31,7 @@ def scan(devices, waves):
 
     results = []
     forward = []
-    for path, polarity, drain, gate, source, bulk in devices:
+    for path, polarity, drain, gate, source, bulk, _ in devices:
         d, g, s, b = wave(drain), wave(gate), wave(source), wave(bulk)
         pairs = {"gs": g - s, "gd": g - d, "ds": d - s, "sb": s - b, "db": d - b}
         for pair, difference in pairs.items():

@@ -10,9 +10,9 @@ CASE = os.path.join(os.path.dirname(__file__), "cases", "two_inverters.sp")
 
 def test_flattening_maps_ports_and_inner_nets():
     found = {device[0]: device[1:] for device in netlist.devices([CASE])}
-    assert found["xt.x1.xm1"] == ("p", "xt.b", "a", "vdd", "vdd")
-    assert found["xt.x1.xm2"] == ("n", "xt.b", "a", "xt.x1.mid", "0")
-    assert found["xt.x2.xm3"] == ("n", "xt.x2.mid", "vdd", "0", "0")
+    assert found["xt.x1.xm1"] == ("p", "xt.b", "a", "vdd", "vdd", "inv")
+    assert found["xt.x1.xm2"] == ("n", "xt.b", "a", "xt.x1.mid", "0", "inv")
+    assert found["xt.x2.xm3"] == ("n", "xt.x2.mid", "vdd", "0", "0", "inv")
     assert len(found) == 6
 
 
@@ -115,4 +115,4 @@ def test_kit_passives_are_leaves(tmp_path):
     deck = tmp_path / "mixed.sp"
     deck.write_text("mixed\n.subckt c a b\nxr a b b rppd w=1u l=2u\nxc a b cap_cmim w=5u l=5u\n"
                     "xm a b a b sg13_lv_pmos w=1u l=1u\n.ends\nx1 p q c\n.end\n")
-    assert netlist.devices([str(deck)]) == [("x1.xm", "p", "p", "q", "p", "q")]
+    assert netlist.devices([str(deck)]) == [("x1.xm", "p", "p", "q", "p", "q", "c")]

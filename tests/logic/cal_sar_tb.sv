@@ -259,6 +259,13 @@ module cal_sar_tb;
     check("code changes on clk falling only", code_on_rise == 0, $sformatf("%0d changes with clk high", code_on_rise));
     check("no X or Z on outputs after reset", unknown_seen == 0, $sformatf("%0d samples", unknown_seen));
 
+    // figures for the sign-off logic bench, which judges them itself
+    if ($test$plusargs("figures")) begin
+      $display("failures = %0d", failed);
+      $display("reset_unknowns = %0d", unknown_seen);
+      $finish;
+    end
+
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "cal_sar_tb failed");
     $finish;
