@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from meas import netlist, stress  # noqa: E402
+from meas import netlist, rawfile, stress  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -41,16 +41,19 @@ def main():
         print(f"error: ngspice failed: {failed[:3]}", file=sys.stderr)
         return 1
 
-    waves = stress.waves_from_raw(os.path.join(folder, "stress.raw"))
+    table = rawfile.read(os.path.join(folder, "stress.raw"))
+    waves = stress.node_waves(table)
     results, forward = stress.scan(devices, waves)
     flops = [device for device in devices if device[6].startswith("sg13g2_dfr")]
     if not flops:
         print("error: no kit flip-flop in the circuit", file=sys.stderr)
         return 1
     flop_results, _ = stress.scan(flops, waves)
-    for value, path, pair in results[:5]:
-        print(f"worst {pair} {value:.4f} V at {path}")
-    print(f"forward {forward[2]} {forward[0]:.4f} V at {forward[1]}")
+    time = table["time"]
+    for value, path, pair, index in results[:8]:
+        print(f"worst {pair} {value:.4f} V at {path}, {time[index] * 1e9:.2f} ns")
+    value, path, pair, index = forward
+    print(f"forward {pair} {value:.4f} V at {path}, {time[index] * 1e9:.2f} ns")
     print(f"vmax_v = {results[0][0]:.6g}")
     print(f"fwd_max_v = {forward[0]:.6g}")
     print(f"flop_vmax_v = {flop_results[0][0]:.6g}")

@@ -3,25 +3,26 @@ whole circuit: pd and rst_n released on one edge, calibration, offset, DC levels
 .include $ROOT/build/cal_sar.spice
 .include $ROOT/spice/bistane.spice
 .include $ROOT/benches/fixture.spice
+.option klu
 
 * supply up from 0 with pd high, so the run starts with empty boost capacitors
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 vref vref_src 0 pwl(0 0 0.5u 0.6)
 vclk clk_in 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
 
-* release on one edge, in the hold of cycle 5
-vpd pd_in 0 pwl(0 {vdd} 1.15u {vdd} 1.1501u 0)
-vrst rst_n_in 0 pwl(0 0 1.15u 0 1.1501u {vdd})
+* release on one edge right after the ramp, in the hold of cycle 2, before the bias has settled
+vpd pd_in 0 pwl(0 {vdd} 0.55u {vdd} 0.5501u 0)
+vrst rst_n_in 0 pwl(0 0 0.55u 0 0.5501u {vdd})
 
-* after calibration: 0 V, then +0.45 V from 9.2 us, -0.45 V from 9.8 us
-vinp vinp 0 pwl(0 0.6 9.205u 0.6 9.2051u 0.825 9.805u 0.825 9.8051u 0.375)
-vinn vinn 0 pwl(0 0.6 9.205u 0.6 9.2051u 0.375 9.805u 0.375 9.8051u 0.825)
+* after calibration: 0 V, then +0.45 V from 8.2 us, -0.45 V from 8.4 us
+vinp vinp 0 pwl(0 0.6 8.205u 0.6 8.2051u 0.825 8.405u 0.825 8.4051u 0.375)
+vinn vinn 0 pwl(0 0.6 8.205u 0.6 8.2051u 0.375 8.405u 0.375 8.4051u 0.825)
 
 xb vinp vinn clk_in pd_in rst_n_in outp outn cal_done vdd 0 vref_src bistane_bench
 
 .control
 save v(outp) v(outn) v(cal_done) v(xb.clk) i(vdd) i(vref)
-tran 0.1n 10.4u 0 2n uic
+tran 0.1n 8.7u 0 2n uic
 let clk = v(xb.clk)
 set wr_singlescale
 set wr_vecnames

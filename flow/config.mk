@@ -22,9 +22,9 @@ export PLACE_DENSITY    = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# the platform tracks miss the cell grid, which slows routing badly
+# tracks on the cell grid, which the platform's miss
 export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# decaps in the fill break detailed routing
+# fillers only, no decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

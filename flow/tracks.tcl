@@ -1,4 +1,4 @@
-# on the cell grid: 0.48 site width, 0.42 row pitch over 3.78 rows
+# 0.48 um sites and 3.78 um rows, nine tracks a row
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

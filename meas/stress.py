@@ -14,7 +14,9 @@ def nets(devices):
 
 
 def scan(devices, waves):
-    """Return a list of (figure, value, device, pair), largest first, and the worst forward bias.
+    """Return a list of (value, device, pair, index), largest first, and the worst forward bias alike.
+
+    index is the time point of the value.
 
     waves maps net names (as in the devices) to arrays over the same time points.
     """
@@ -35,22 +37,25 @@ def scan(devices, waves):
         d, g, s, b = wave(drain), wave(gate), wave(source), wave(bulk)
         pairs = {"gs": g - s, "gd": g - d, "ds": d - s, "sb": s - b, "db": d - b}
         for pair, difference in pairs.items():
-            results.append((float(np.max(np.abs(difference))), path, pair))
+            index = int(np.argmax(np.abs(difference)))
+            results.append((float(abs(difference[index])), path, pair, index))
         sign = 1.0 if polarity == "n" else -1.0
         for pair in ("sb", "db"):
-            bias = float(np.max(-sign * pairs[pair]))
-            forward.append((bias, path, pair))
+            bias = -sign * pairs[pair]
+            index = int(np.argmax(bias))
+            forward.append((float(bias[index]), path, pair, index))
     results.sort(reverse=True)
     forward.sort(reverse=True)
     return results, forward[0]
 
 
-def waves_from_raw(path):
-    table = rawfile.read(path)
-    waves = {}
-    for name, value in table.items():
-        if name.startswith("v(") and name.endswith(")"):
-            waves[name[2:-1]] = value
+def node_waves(table):
+    waves = {name[2:-1]: value for name, value in table.items()
+             if name.startswith("v(") and name.endswith(")")}
     if not waves:
-        raise StressError(f"{path}: no node voltages")
+        raise StressError("no node voltages")
     return waves
+
+
+def waves_from_raw(path):
+    return node_waves(rawfile.read(path))

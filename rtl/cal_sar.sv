@@ -22,84 +22,66 @@ module cal_sar (
 
   assign run_n = sync[1];
 
-  // state: 8 to 15 wait, 16 to 27 swapped pass, 32 to 43 direct pass, 44 last;
-  // inside a pass bits 3:1 count the bit (5 down to 0) and bit 0 the cycle
-  localparam logic [5:0] START = 6'd7;
-  localparam logic [5:0] LAST  = 6'd44;
-
-  logic [5:0] state;
-  logic [5:0] state_next;
-  logic [5:0] result;
+  // count: 0 to 9 wait, 10 and 11 the two cycles of a bit, then 12 last and 13 done;
+  // late marks the direct pass and everything after it
+  (* fsm_encoding = "none" *) logic [3:0] count;
+  logic       late;
   logic [5:0] first_code;
-  logic       in_pass;
-  logic       pass_end;
   logic       decide;
+  logic       last;
+  logic       done;
+  logic       pass_end;
   logic       keep;
   logic [5:0] bit_mask;
+  logic [5:0] kept;
 
-  assign in_pass  = state[4] | state[5];
-  assign pass_end = state[3:0] == 4'd11;
-  assign decide   = in_pass & state[0] & state != LAST;
+  assign decide = count[3] & count[1] & count[0];
+  assign last   = count[3] & count[2] & ~count[0];
+  assign done   = count[3] & count[2] & count[0];
+
+  // in a pass the trial bit is the lowest set bit of code
+  assign bit_mask = code & ~(code - 6'd1);
+  assign pass_end = code[0];
 
   // the swapped pass sees the comparator inverted
-  assign keep = state[5] ? comp : ~comp;
+  assign keep = late ? comp : ~comp;
+  assign kept = keep ? code : code & ~bit_mask;
 
-  logic [2:0] step;
-  assign step = state[3:1];
+  // rounded mean of both passes
+  logic [6:0] sum;
+  assign sum = {1'b0, first_code} + {1'b0, code} + 7'd1;
 
-  always_comb
-    case (step)
-      3'd0:    bit_mask = 6'b100000;
-      3'd1:    bit_mask = 6'b010000;
-      3'd2:    bit_mask = 6'b001000;
-      3'd3:    bit_mask = 6'b000100;
-      3'd4:    bit_mask = 6'b000010;
-      default: bit_mask = 6'b000001;
-    endcase
-
-  // the swapped pass ends on 27 and jumps to 32, the direct one on 43 and jumps to 44
-  assign state_next = in_pass && pass_end ? (state[5] ? LAST : 6'd32) : state + 6'd1;
+  // the comparator latch holds its decision from clk rising to the next strobe, so
+  // the registers take it on clk falling, which also keeps code still while the
+  // dac settles after clk rises
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) begin
+      count      <= '0;
+      late       <= 1'b0;
+      code       <= 6'd32;
+      first_code <= '0;
+    end else if (decide) begin
+      count <= pass_end && late ? 4'd12 : 4'd10;
+      late  <= late | pass_end;
+      if (pass_end && !late) begin
+        first_code <= kept;
+        code       <= 6'd32;
+      end else begin
+        code <= kept | bit_mask >> 1;
+      end
+    end else if (last) begin
+      count <= count + 4'd1;
+      code  <= sum[6:1];
+    end else if (!done) begin
+      count <= count + 4'd1;
+    end
 
   always_ff @(posedge clk or negedge run_n)
-    if (!run_n) begin
-      state      <= START;
-      result     <= '0;
-      first_code <= '0;
-      cal_done   <= 1'b0;
-    end else if (!cal_done) begin
-      state <= state_next;
-
-      if (decide && !state[5] && pass_end) begin
-        first_code <= result | (keep ? bit_mask : 6'b0);
-        result     <= '0;
-      end else if (decide && keep) begin
-        result <= result | bit_mask;
-      end
-
-      if (state == LAST) cal_done <= 1'b1;
-    end
+    if (!run_n) cal_done <= 1'b0;
+    else        cal_done <= count[3] & count[2];
 
   // both terms come from flops that never change on the same edge, so no glitch
   assign cal_en = run_n & ~cal_done;
-  assign swap   = run_n & ~state[5];
-
-  // code seen by the dac: trial bit on top of the kept bits, then the rounded mean
-  logic [6:0] sum;
-  logic [5:0] mean;
-  logic [5:0] next_code;
-
-  assign sum  = {1'b0, first_code} + {1'b0, result} + 7'd1;
-  assign mean = sum[6:1];
-
-  always_comb
-    if (cal_done)     next_code = mean;
-    else if (in_pass) next_code = state == LAST ? result : result | bit_mask;
-    else              next_code = 6'd32;
-
-  // the dac must not move while dacs is still high after clk rises, so code
-  // changes on the falling edge only
-  always_ff @(negedge clk or negedge run_n)
-    if (!run_n) code <= 6'd32;
-    else        code <= next_code;
+  assign swap   = run_n & ~late;
 
 endmodule

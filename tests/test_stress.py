@@ -26,8 +26,9 @@ def waves(**override):
 def test_scan_finds_the_worst_pair():
     devices = netlist.devices([CASE])
     results, _ = stress.scan(devices, waves(xt_x2_mid=[0.0, 1.5, 0.0]))
-    value, path, pair = results[0]
+    value, path, pair, index = results[0]
     assert value == pytest.approx(1.5)
+    assert index == 1
     assert path in ("xt.x2.xm2", "xt.x2.xm3")
 
 

@@ -1,0 +1,7 @@
+# Top bench: CPU time
+
+The first whole-circuit run at tt did not finish within 30 CPU minutes (top, signoff sim), and the stress bench on the whole circuit did not either. CI runs the top bench at four corners and 16 mismatch samples, so that cost does not fit its time.
+
+Device evaluation took 85 of 102 s in the first 0.6 µs of the top run (about 12 ms per Newton iteration over some 2,200 PSP devices), and about 1,560 of those devices were the synthesised calibration logic. A looser reltol saved about a quarter and the KLU solver about an eighth on the same slice, which is not enough.
+
+The logic was trimmed first, as the plan requires. The stress bench now runs the hold path and the comparator with a kit flip-flop that makes cal_en as the logic does (set at clk↑, reset at once by rst_n), which keeps the calibration entry, the asynchronous abort in track and the exit, and the kit flip-flop at ff_cold.
