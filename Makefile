@@ -6,9 +6,14 @@ NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 GENERATED := th_core switch_core clock_gen comparator trim_dac ref_div ota_fc sc_cmfb bias_gen
 
-.PHONY: all netlist schematics clean
+.PHONY: main all netlist schematics clean
+.DEFAULT_GOAL := main
 
 all: netlist synth
+
+# the whole circuit at typical, figures printed
+main: all
+	signoff sim signoff/bistane.toml top --corner tt --samples 0
 
 netlist: $(NETLISTS)
 

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification and the plan.
 They worked concrete cases through it at the worst corner and reported faults that they could show.
 A second reading of the plan added cases S1 to S3. Every case below has its fix in the design or
-in the datasheet, or is listed as open in ``signoff/pending``.
+in the datasheet, or is listed as open in ``signoff/pending``. R8 and S2 are still open.
 
 .. list-table::
    :header-rows: 1
@@ -66,14 +66,18 @@ in the datasheet, or is listed as open in ``signoff/pending``.
        output or a node inside a kit flip-flop above VDD.
      - major
      - The stress scan counts every excursion at every time point, kit cells included, with no
-       filter. A row missed by the kit cells' own construction stays unmet with its figure.
-     - ``stress`` at ff_cold
+       filter, and prints the worst pair inside a kit flip-flop on its own. Still open: at tt the
+       scan finds 1.41 V inside the kit flip-flop and up to 1.475 V in the CMFB switches at clock
+       edges. The row is unmet and listed.
+     - ``stress`` (flop_vmax_v), ``signoff/pending``
    * - R9
      - A top run with about 2,000 PSP devices may take 10 to 20 minutes, which puts CI past its
        aim.
      - major
-     - The top bench is held to about 46 cycles and its CPU time is recorded in the README.
-     - CPU time of ``top`` at tt
+     - The top bench is held to 44 cycles. The first top run did not finish in 30 CPU minutes, so
+       the logic was trimmed from 1,560 to 1,196 devices, and the stress bench moved to the hold
+       path with a kit flip-flop making cal_en (doc/notes/top-cpu-time.md).
+     - CPU time of ``top`` at tt, recorded in the README
    * - R10
      - β is about 0.80 and the load at ss about 3.0 pF, so τ is 6.3 ns. The SFDR contributions
        in phase give −68.9 dBc, not 70 dB.
@@ -95,8 +99,9 @@ in the datasheet, or is listed as open in ``signoff/pending``.
      - The comparator strobe and the opening of the flip switches both happen at clk↑, so the
        comparator integrates a collapsing input.
      - medium
-     - The flip switches open only after a delay that exceeds the comparator's decision time.
-     - ``top`` offset, ``clock_gen``
+     - The flip switches open 2.47 ns after clk↑ at tt (4.22 ns at ss_cold), after the
+       comparator's 0.63 ns decision (1.05 ns at ss_cold).
+     - ``clock_gen`` (flip_delay_ns), ``comparator`` (decide_ns), ``top`` offset
    * - R14
      - The swapped pass runs to code 0 or 63 unless the FSM inverts its decisions.
      - medium
@@ -112,17 +117,18 @@ in the datasheet, or is listed as open in ``signoff/pending``.
      - The sfdr row is defined on the extracted switch core, but the bench runs the schematic, so
        a layout that adds capacitance to G and T would pass unseen.
      - major
-     - Not built yet. The switch core is not drawn. The row stays open in ``signoff/pending``
-       until the drawn switch core gets its layout key, which makes the sign-off simulate its
-       extracted netlist in the ``sfdr`` deck.
-     - ``bistane:spec:sfdr`` in ``signoff/pending``
+     - Not built yet. The switch core is not drawn, so the sfdr figure is the schematic's. The
+       layout stays open in ``signoff/pending`` until the drawn switch core gets its layout key,
+       which makes the sign-off simulate its extracted netlist in the ``sfdr`` deck.
+     - ``switch_core-layout`` in ``signoff/pending``
    * - S2
      - Node M rising when the release ends forward-biases the well of the G-release PMOS (p+ at
        1.32 V, well at 0.45 V) every cycle, and a voltage-only stress row passes it.
      - major
-     - M rises only after G has reached k·VDD and before f2 (doc/bootstrap.rst). The stress scan
-       also reports the largest forward bias of any source or drain junction, held to 0.4 V by
-       the project's own row ``stress_forward``.
+     - Still open. The case holds: the stress scan measures 0.845 V of forward bias on the release
+       PMOS about 4.6 ns after clk↑ at tt. The scan now reports the largest forward bias of any
+       source or drain junction, held to 0.4 V by the project's own row ``stress_forward``, which
+       is unmet and listed until M is made to rise after G reaches k·VDD.
      - ``stress``, row ``stress_forward``
    * - S3
      - A converter that connects its 2 pF only at 80 ns into hold pulls the output back and

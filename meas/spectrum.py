@@ -36,20 +36,20 @@ def tone(samples, cycles):
     return signal, others
 
 
+def _ratio_db(signal, power):
+    if power <= 0:
+        return float("inf")
+    return float(10 * np.log10(signal / power))
+
+
 def sfdr_db(samples, cycles):
     signal, others = tone(samples, cycles)
-    spur = others.max()
-    if spur <= 0:
-        return float("inf")
-    return float(10 * np.log10(signal / spur))
+    return _ratio_db(signal, others.max())
 
 
 def sndr_db(samples, cycles):
     signal, others = tone(samples, cycles)
-    rest = others.sum()
-    if rest <= 0:
-        return float("inf")
-    return float(10 * np.log10(signal / rest))
+    return _ratio_db(signal, others.sum())
 
 
 def amplitude(samples, cycles):

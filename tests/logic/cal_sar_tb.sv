@@ -106,6 +106,23 @@ module cal_sar_tb;
     repeat (3) @(posedge clk);
   endtask
 
+  task automatic later_release(input bit pd_first, input string name);
+    reset_hold();
+    @(negedge clk);
+    if (pd_first) pd = 1'b0;
+    else          rst_n = 1'b1;
+    repeat (4) @(negedge clk);
+    #10;
+    if (pd_first) rst_n = 1'b1;
+    else          pd = 1'b0;
+    cycle = 0;
+    done_cycle = -1;
+    counting = 1'b1;
+    wait (cal_done === 1'b1);
+    #1;
+    check(name, done_cycle == 36, $sformatf("cycle %0d", done_cycle));
+  endtask
+
   function automatic int ideal_floor(input real x);
     if (x < 0.0) return 0;
     if (x >= 63.0) return 63;
@@ -218,35 +235,9 @@ module cal_sar_tb;
             $sformatf("cycle %0d", done_cycle));
     end
 
-    // pd released first, rst_n later: counting starts at the later one
-    reset_hold();
-    @(negedge clk);
-    pd = 1'b0;
-    repeat (4) @(negedge clk);
-    #10;
-    rst_n = 1'b1;
-    cycle = 0;
-    done_cycle = -1;
-    counting = 1'b1;
-    wait (cal_done === 1'b1);
-    #1;
-    check("rst_n after pd: cal_done at cycle 36 from rst_n release", done_cycle == 36,
-          $sformatf("cycle %0d", done_cycle));
-
-    // rst_n released first, pd later
-    reset_hold();
-    @(negedge clk);
-    rst_n = 1'b1;
-    repeat (4) @(negedge clk);
-    #10;
-    pd = 1'b0;
-    cycle = 0;
-    done_cycle = -1;
-    counting = 1'b1;
-    wait (cal_done === 1'b1);
-    #1;
-    check("pd after rst_n: cal_done at cycle 36 from pd release", done_cycle == 36,
-          $sformatf("cycle %0d", done_cycle));
+    // released four cycles apart: counting starts at the later one
+    later_release(1'b1, "rst_n after pd: cal_done at cycle 36 from rst_n release");
+    later_release(1'b0, "pd after rst_n: cal_done at cycle 36 from pd release");
 
     // cal_done stays high, code steady
     @(negedge clk);

@@ -15,8 +15,7 @@ SIZES = {
 s = Sheet("bias_gen")
 ports = [("io", "vdd"), ("io", "vss"), ("in", "ibias"), ("in", "pd"),
          ("out", "vbp"), ("out", "vbn"), ("out", "vxr"), ("out", "vyr")]
-for i, (kind, net) in enumerate(ports):
-    s.port(kind, net, (-1200, -400 + 60 * i))
+s.port_column(ports, (-1200, -400), 60)
 
 s.text("power-down", (-800, -450))
 s.pmos("MP0", (-800, -300), "pdb", "pd", "vdd", "vdd", **SIZES["inverter_p"], note="pd inverter, minimum")

@@ -21,8 +21,7 @@ ports = [("io", "vdd"), ("io", "vss"), ("in", "clk"), ("in", "pd"), ("in", "cal_
          ("out", "release"), ("out", "kick"), ("out", "transfer_a"), ("out", "transfer_b"),
          ("out", "down_a"), ("out", "down_b"), ("out", "up_a"), ("out", "up_b"),
          ("out", "select_a"), ("out", "select_b")]
-for i, (kind, net) in enumerate(ports):
-    s.port(kind, net, (-600, -400 + 40 * i))
+s.port_column(ports, (-600, -400), 40)
 
 s.text("delay line, one stage per dead time", (-300, -360), 0.4)
 g = Grid(-300, -240, 260, 170, rows=6)

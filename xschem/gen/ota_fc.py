@@ -23,8 +23,7 @@ SIZES = {
 s = Sheet("ota_fc")
 ports = [("io", "vdd"), ("io", "vss"), ("in", "ip"), ("in", "im"), ("out", "op"), ("out", "om"),
          ("in", "cmfb"), ("in", "pd"), ("in", "vbp"), ("in", "vbn"), ("in", "vxr"), ("in", "vyr")]
-for i, (kind, net) in enumerate(ports):
-    s.port(kind, net, (-2800, -600 + 60 * i))
+s.port_column(ports, (-2800, -600), 60)
 
 # main amplifier
 x = 1000

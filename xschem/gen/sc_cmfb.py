@@ -15,8 +15,7 @@ SIZES = {
 s = Sheet("sc_cmfb")
 ports = [("io", "vdd"), ("io", "vss"), ("in", "op"), ("in", "om"), ("in", "vcmo"), ("out", "cmfb"),
          ("in", "phi"), ("in", "phi_b"), ("in", "vbn"), ("in", "pd")]
-for i, (kind, net) in enumerate(ports):
-    s.port(kind, net, (-2400, -300 + 60 * i))
+s.port_column(ports, (-2400, -300), 60)
 
 
 def inverter(name, a, y, x, top):

@@ -52,6 +52,11 @@ class Sheet:
         self.ports += 1
         self.add(f"C {{{PORTS[kind]}}} {x} {y} 0 0 {{name=p{self.ports} lab={net}}}", x, y)
 
+    def port_column(self, ports, at, step):
+        x, y = at
+        for index, (kind, net) in enumerate(ports):
+            self.port(kind, net, (x, y + step * index))
+
     def label(self, x, y, net, right):
         # two labels on one point join their nets, so refuse a clash
         if self.labels.setdefault((x, y), net) != net:

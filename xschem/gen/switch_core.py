@@ -5,8 +5,7 @@ ports = [("io", "vdd"), ("io", "vss"), ("in", "inp"), ("in", "inn"), ("io", "xp"
          ("in", "release"), ("in", "kick"), ("in", "transfer_a"), ("in", "transfer_b"),
          ("in", "down_a"), ("in", "down_b"), ("in", "up_a"), ("in", "up_b"),
          ("in", "select_a"), ("in", "select_b")]
-for i, (kind, net) in enumerate(ports):
-    s.port(kind, net, (-600, -400 + 40 * i))
+s.port_column(ports, (-600, -400), 40)
 
 s.text("last clock drivers", (-300, -600), 0.4)
 g = Grid(-300, -480, 260, 170, rows=8)

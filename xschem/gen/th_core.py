@@ -4,8 +4,7 @@ s = Sheet("th_core")
 ports = [("io", "vdd"), ("io", "vss"), ("io", "xp"), ("io", "xn"), ("io", "sp"), ("io", "sn"),
          ("out", "op"), ("out", "om"), ("in", "vcmi"), ("in", "vref"), ("in", "bp"), ("in", "flip"),
          ("in", "flip_b"), ("in", "ors"), ("in", "ors_b"), ("in", "cal"), ("in", "cal_b")]
-for i, (kind, net) in enumerate(ports):
-    s.port(kind, net, (-600, -400 + 20 * i))
+s.port_column(ports, (-600, -400), 20)
 
 s.text("sampling capacitors", (0, -480))
 s.cmim("C1", (0, -400), "sp", "xp", "36.4e-6", note="2.0 pf, top plate on the summing node")

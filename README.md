@@ -26,7 +26,51 @@ doc/notes/, one note each with its cause and fix.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (xschem leaves netlisted with estimated wire loads, hand-written SPICE above them) in ngspice, through `signoff sim signoff/bistane.toml BENCH --corner CORNER` on this commit. None comes from an extracted layout or from the model, which do not exist yet. Limits are the specification's. An unmet row stays in signoff/pending with its reason.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| SFDR, 31/64 fs, 1.0 Vppd, 64 held samples | ≥ 64 dB | 86.6 | SFDR_SSH | SFDR_SSC | SFDR_FFC | sfdr |
+| settling error 80 ns after a 1.0 V step | ≤ 0.25 mV | 0.0022 | 0.018 | 0.0022 | 0.0022 | settle |
+| noise, 1 kHz to 1 GHz, track and hold (estimate from .noise) | ≤ 130 µV | 114.5 | 125.3 | 120.3 | 105.0 | noise |
+| differential loop phase margin in hold | ≥ 60° | 81.5 | 81.1 | 70.8 | 80.9 | stability |
+| common-mode loop phase margin in hold | ≥ 45° | 90.5 | 90.2 | 90.0 | 90.7 | stability |
+| cycles from pd release until ready | ≤ 10 | 6 | 6 | 8 | 6 | startup |
+| largest device voltage (unmet) | ≤ 1.32 V | 1.475 | | | | stress |
+| largest junction forward bias (unmet, project row) | ≤ 0.4 V | 0.845 | | | | stress |
+| TOP_ROWS
+| calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic (Icarus) |
+| logic flow: route violations, worst setup and hold slack (slow and fast, 5% derate) | 0, ≥ 0, ≥ 0 | 0, 59.08 ns, 0.097 ns | | | | flow (OpenROAD) |
+
+### Blocks against their budgets
+
+Each block was run alone at tt with `signoff sim signoff/bistane.toml BENCH --corner tt` on the schematic, except where the table says otherwise.
+
+| Block | Budget | Figure at tt | Bench |
+|---|---|---|---|
+| switch_core | Ron ≤ 60 Ω, ΔRon ≤ 5 Ω over 0.35 to 0.85 V | 13.5 Ω, 1.97 Ω (largest gate 2.01 V) | switch_ron |
+| clock_gen | dead times 0.5 to 2 ns | 0.76 to 1.14 ns, flip opens 2.47 ns after clk↑ | clock_gen |
+| th_core | flip switch ≤ 2.5 kΩ at 0.55 V and ss_cold, calibration short ≤ 7 kΩ | 1.76 kΩ and 2.8 kΩ at ss_cold, 88 Ω and 370 Ω at tt (scratch ngspice deck of the two transmission gates) | none |
+| ota_fc | gm ≥ 0.6 mS, A ≥ 66 dB at the centre and ≥ 60 dB at ±0.25 V per side at the slow corners, ≤ 340 µA | 1.49 mS, 75.6 dB and 73.8 dB, 322 µA | ota_ac |
+| sc_cmfb | CM error ≤ 10 mV | 0.19 mV, 80 ns into hold | ota_cmfb |
+| bias_gen | ≤ 50 µA with ibias | 29.4 µA | ota_ac |
+| ref_div | ≤ 10 µA | 8.06 µA (vcmi 0.300 V, vcmo 0.549 V) | ref_div |
+| trim_dac | LSB 0.5 mV, span ±16 mV, ≤ 0.25 pF a node | 0.494 mV, −15.8 to +15.3 mV, 188 fF | trim_dac |
+| comparator | offset σ ≤ 2 mV, noise ≤ 0.3 mV | −0.10 mV without mismatch, decision 0.63 ns at 1 mV; σ 1.56 mV over 16 mismatch samples (scratch deck); noise not measured | comparator |
+| cal_sar | cal_done at cycle 36 | cycle 36 (Icarus, and a transistor-level run of the netlist in a scratch deck) | logic |
+
+The amplifier's gain over the output swing (review finding R11) is 71.8 dB at the centre and 65.5 dB at ±0.25 V per side at ss_hot, and 78.2 dB and 76.4 dB at ss_cold (ota_ac at each corner).
+
+### Run records
+
+| Record | Figure | Run |
+|---|---|---|
+| CPU time of one top run at tt | TOP_CPU | top at tt in the CI run of this commit (ngspice, one thread) |
+| CI wall time, `bash .ci/run` in a fresh clone on 8 cores | CI_WALL | this commit |
+| largest terminal-pair voltage inside a kit flip-flop at ff_cold (review finding R8) | FLOP_FF | stress at ff_cold (flop_vmax_v) in the CI run of this commit |
+| logic netlist after trimming (review finding R9) | 1,196 MOS devices in 20 flip-flops and 107 gates, from 1,560 | `make synth` |
+| logic flow: route violations, setup and hold slack | 0, 58.81 ns, 0.090 ns | `bash flow/run.sh` |
+
 
 ## Use
 
