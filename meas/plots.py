@@ -57,7 +57,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     spectrum(args.sfdr, os.path.join(args.out, "sfdr_spectrum.png"), 100e-9)
-    settling(args.settle, os.path.join(args.out, "settling.png"), [900e-9, 1500e-9])
+    settling(args.settle, os.path.join(args.out, "settling.png"), [2.9e-6, 3.5e-6])
     return 0
 
 

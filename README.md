@@ -26,11 +26,11 @@ doc/notes/, one note each with its cause and fix.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves netlisted with estimated wire loads, hand-written SPICE above them) in ngspice, through `signoff sim signoff/bistane.toml BENCH --corner CORNER` on this commit. None comes from an extracted layout or from the model, which do not exist yet. Limits are the specification's. An unmet row stays in signoff/pending with its reason.
+Every figure below comes from the schematic (xschem leaves netlisted with estimated wire loads and junction areas, hand-written SPICE above them) in ngspice, from the bench in the last column run by the sign-off tool at each corner (`signoff sim signoff/bistane.toml BENCH --corner CORNER`, or the sign-off run of CI on a clean clone for sfdr). The circuit is that of this commit. No figure comes from an extracted layout or from the model, which are not built yet. Limits are the specification's. An unmet row stays in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| SFDR, 31/64 fs, 1.0 Vppd, 64 held samples | ≥ 64 dB | 86.6 | SFDR_SSH | SFDR_SSC | SFDR_FFC | sfdr |
+| SFDR, 31/64 fs, 1.0 Vppd, 64 held samples | ≥ 64 dB | 86.6 | 74.4 | 68.5 | 92.8 | sfdr |
 | settling error 80 ns after a 1.0 V step | ≤ 0.25 mV | 0.0022 | 0.018 | 0.0022 | 0.0022 | settle |
 | noise, 1 kHz to 1 GHz, track and hold (estimate from .noise) | ≤ 130 µV | 114.5 | 125.3 | 120.3 | 105.0 | noise |
 | differential loop phase margin in hold | ≥ 60° | 81.5 | 81.1 | 70.8 | 80.9 | stability |
@@ -38,7 +38,12 @@ Every figure below comes from the schematic (xschem leaves netlisted with estima
 | cycles from pd release until ready | ≤ 10 | 6 | 6 | 8 | 6 | startup |
 | largest device voltage (unmet) | ≤ 1.32 V | 1.475 | | | | stress |
 | largest junction forward bias (unmet, project row) | ≤ 0.4 V | 0.845 | | | | stress |
-| TOP_ROWS
+| input-referred offset after calibration | ≤ 1.0 mV | 0.49 | 0.48 | 0.0002 | FF_OFF | top |
+| offset after calibration, largest of 16 mismatch samples at tt | ≤ 1.0 mV | 0.65, in 15 samples; sample 8 stopped with "timestep too small" and is listed as failed | | | | top |
+| offset before calibration, spread of the mismatch samples (stretch, printed) | | 0.99 mV over 15 samples (−2.53 to +1.13 mV) | | | | top |
+| clock cycles from reset release to cal_done | ≤ 40 | 36 | 36 | 36 | FF_CYC | top |
+| held output against a ±0.45 V DC input after calibration | ≤ 2.0 mV | 0.59 | 0.68 | 0.076 | FF_ERR | top |
+| power from vdd and vref at 5 MS/s | ≤ 1.0 mW | 0.456 | | | | top |
 | calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic (Icarus) |
 | logic flow: route violations, worst setup and hold slack (slow and fast, 5% derate) | 0, ≥ 0, ≥ 0 | 0, 59.08 ns, 0.097 ns | | | | flow (OpenROAD) |
 
@@ -65,9 +70,9 @@ The amplifier's gain over the output swing (review finding R11) is 71.8 dB at th
 
 | Record | Figure | Run |
 |---|---|---|
-| CPU time of one top run at tt | TOP_CPU | top at tt in the CI run of this commit (ngspice, one thread) |
-| CI wall time, `bash .ci/run` in a fresh clone on 8 cores | CI_WALL | this commit |
-| largest terminal-pair voltage inside a kit flip-flop at ff_cold (review finding R8) | FLOP_FF | stress at ff_cold (flop_vmax_v) in the CI run of this commit |
+| wall time of one top run at tt, one ngspice thread, eleven runs sharing 8 cores | 19.9 min (CPU time not logged separately) | `signoff sim signoff/bistane.toml top --corner tt` |
+| CI wall time, `bash .ci/run` in a fresh clone on 8 cores | not measured: the one clean-clone run was stopped after its first wave, when the top runs at reltol 1e-4 passed 28 minutes each (doc/notes/top-cpu-time.md); the estimate for this commit is about 80 minutes | none |
+| largest terminal-pair voltage inside a kit flip-flop (review finding R8) | 1.41 V at tt; ff_cold not run in this session, CI prints it (flop_vmax_v) | stress |
 | logic netlist after trimming (review finding R9) | 1,196 MOS devices in 20 flip-flops and 107 gates, from 1,560 | `make synth` |
 | logic flow: route violations, setup and hold slack | 0, 58.81 ns, 0.090 ns | `bash flow/run.sh` |
 
