@@ -99,4 +99,101 @@ cal_done rises 36 cycles after the release.
 Results
 -------
 
-RESULTS_TABLE
+All figures come from the schematic in ngspice (xschem leaves with estimated wire loads and junction
+areas, hand-written SPICE above them), run by the sign-off tool on the benches named in the last
+column. No figure comes from an extracted layout or from the real-number model, which are not built
+yet. Noise is an estimate from .noise in track and in hold, combined, because ngspice has no
+periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench
+   * - SFDR, 31/64 fs, 1.0 Vppd, 64 held samples (dB)
+     - ≥ 64
+     - 86.6
+     - 74.4
+     - 68.5
+     - 92.8
+     - sfdr
+   * - SNDR of the same record (dB)
+     -
+     - 84.7
+     - 74.0
+     - 68.0
+     - 88.8
+     - sfdr
+   * - settling error 80 ns after a 1.0 V step (mV)
+     - ≤ 0.25
+     - 0.0022
+     - 0.018
+     - 0.0022
+     - 0.0022
+     - settle
+   * - output noise, 1 kHz to 1 GHz, estimate (µV rms)
+     - ≤ 130
+     - 114.5
+     - 125.3
+     - 120.3
+     - 105.0
+     - noise
+   * - phase margin, differential / common mode (°)
+     - ≥ 60 / 45
+     - 81.5 / 90.5
+     - 81.1 / 90.2
+     - 70.8 / 90.0
+     - 80.9 / 90.7
+     - stability
+   * - cycles from pd release until ready
+     - ≤ 10
+     - 6
+     - 6
+     - 8
+     - 6
+     - startup
+   * - offset after calibration (mV)
+     - ≤ 1.0
+     - 0.49
+     - 0.48
+     - 0.0002
+     - 0.49
+     - top
+   * - clock cycles from reset release to cal_done
+     - ≤ 40
+     - 36
+     - 36
+     - 36
+     - 36
+     - top
+   * - held output against ±0.45 V DC after calibration (mV)
+     - ≤ 2.0
+     - 0.59
+     - 0.68
+     - 0.076
+     - 0.57
+     - top
+   * - power from vdd and vref at 5 MS/s (mW)
+     - ≤ 1.0
+     - 0.456
+     -
+     -
+     -
+     - top
+
+Over 16 mismatch samples at tt the offset before calibration spreads by 0.99 mV (σ, 15 samples, from
+−2.53 to +1.13 mV) and the offset after calibration stays at or below 0.65 mV. Sample 8 stopped in the
+simulator and is listed as failed.
+
+The device voltage scan is not met yet: at tt it finds 1.475 V at clock edges and 0.845 V of
+junction forward bias in the switch core's release device. Both are listed as open items.
+
+.. image:: sfdr_spectrum.png
+
+.. image:: settling.png
+

@@ -38,11 +38,11 @@ Every figure below comes from the schematic (xschem leaves netlisted with estima
 | cycles from pd release until ready | ≤ 10 | 6 | 6 | 8 | 6 | startup |
 | largest device voltage (unmet) | ≤ 1.32 V | 1.475 | | | | stress |
 | largest junction forward bias (unmet, project row) | ≤ 0.4 V | 0.845 | | | | stress |
-| input-referred offset after calibration | ≤ 1.0 mV | 0.49 | 0.48 | 0.0002 | FF_OFF | top |
+| input-referred offset after calibration | ≤ 1.0 mV | 0.49 | 0.48 | 0.0002 | 0.49 | top |
 | offset after calibration, largest of 16 mismatch samples at tt | ≤ 1.0 mV | 0.65, in 15 samples; sample 8 stopped with "timestep too small" and is listed as failed | | | | top |
 | offset before calibration, spread of the mismatch samples (stretch, printed) | | 0.99 mV over 15 samples (−2.53 to +1.13 mV) | | | | top |
-| clock cycles from reset release to cal_done | ≤ 40 | 36 | 36 | 36 | FF_CYC | top |
-| held output against a ±0.45 V DC input after calibration | ≤ 2.0 mV | 0.59 | 0.68 | 0.076 | FF_ERR | top |
+| clock cycles from reset release to cal_done | ≤ 40 | 36 | 36 | 36 | 36 | top |
+| held output against a ±0.45 V DC input after calibration | ≤ 2.0 mV | 0.59 | 0.68 | 0.076 | 0.57 | top |
 | power from vdd and vref at 5 MS/s | ≤ 1.0 mW | 0.456 | | | | top |
 | calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic (Icarus) |
 | logic flow: route violations, worst setup and hold slack (slow and fast, 5% derate) | 0, ≥ 0, ≥ 0 | 0, 59.08 ns, 0.097 ns | | | | flow (OpenROAD) |
