@@ -4,9 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-GENERATED := th_core switch_core clock_gen comparator trim_dac ref_div ota_fc sc_cmfb bias_gen
-
-.PHONY: main all netlist schematics clean
+.PHONY: main all netlist clean
 .DEFAULT_GOAL := main
 
 all: netlist synth
@@ -22,10 +20,6 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build $<
 	@test -s $@
-
-# the schematics listed in GENERATED are written by xschem/gen
-schematics:
-	@for block in $(GENERATED); do python3 xschem/gen/$$block.py || exit 1; done
 
 clean:
 	rm -rf build

@@ -91,7 +91,7 @@ with its reason. Those items are not signed off.
 
 | Folder | Content |
 |---|---|
-| xschem/ | leaf schematics, written by the generators in xschem/gen (`make schematics`) |
+| xschem/ | leaf schematics, one block a file |
 | spice/ | th_path.spice (hold path) and bistane.spice (whole circuit) |
 | rtl/ | cal_sar.sv and its synthesis script |
 | benches/ | system benches and block benches (ngspice), the stress bench driver |
