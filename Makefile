@@ -60,3 +60,36 @@ plots:
 	signoff sim signoff/bistane.toml sfdr --corner tt
 	signoff sim signoff/bistane.toml settle --corner tt
 	python3 -m meas.plots --sfdr $(RUNS).sfdr/spec/sfdr/tt --settle $(RUNS).settle/spec/settle/tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings)
+BLOCK_BENCHES := switch_ron clock_gen ota_ac ota_cmfb comparator trim_dac ref_div
+CROSSINGS := build/crossings
+CROSSING_CASES := ff_low_hot ss_high_cold ss_bcs ff_wcs
+CROSSING_RUNS := $(foreach case,$(CROSSING_CASES),$(patsubst %,$(CROSSINGS)/$(case)/%.log,$(BLOCK_BENCHES)))
+
+.PHONY: crossings
+crossings: $(CROSSING_RUNS)
+	@grep -h ': ' $^
+
+$(CROSSING_RUNS): | all
+
+$(CROSSINGS)/ff_low_hot/%.log:
+	@mkdir -p $(@D)
+	signoff sim signoff/bistane.toml $* --corner ff_cold --at vdd=1.08 --at temp=85 --out $(@D)/$* > $@.part
+	@mv $@.part $@
+
+$(CROSSINGS)/ss_high_cold/%.log:
+	@mkdir -p $(@D)
+	signoff sim signoff/bistane.toml $* --corner ss_cold --at vdd=1.32 --out $(@D)/$* > $@.part
+	@mv $@.part $@
+
+# ss devices with bcs passives, ff devices with wcs passives
+$(CROSSINGS)/ss_bcs/%.log:
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $* --corner ss_bcs --out $(@D)/$* > $@.part
+	@mv $@.part $@
+
+$(CROSSINGS)/ff_wcs/%.log:
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $* --corner ff_wcs --out $(@D)/$* > $@.part
+	@mv $@.part $@
