@@ -32,7 +32,7 @@ C {lab_pin.sym} 0 -280 0 1 {name=l3 lab=sn}
 C {lab_pin.sym} 0 -220 0 1 {name=l4 lab=xn}
 T {bottom-plate switches} 300 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=M1 l=0.13e-6 w=2e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sets the sampling instant, 0.3 kohm} 330 -465 0 0 0.2 0.2 {}
+T {sets the sampling instant, 1.7 kohm at ss_cold} 330 -465 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -430 0 1 {name=l5 lab=sp}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=bp}
 C {lab_pin.sym} 320 -370 0 1 {name=l7 lab=vcmi}
@@ -43,6 +43,12 @@ C {lab_pin.sym} 320 -280 0 1 {name=l9 lab=sn}
 C {lab_pin.sym} 280 -250 0 0 {name=l10 lab=bp}
 C {lab_pin.sym} 320 -220 0 1 {name=l11 lab=vcmi}
 C {lab_pin.sym} 320 -250 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -600 0 0 {name=M13 l=0.13e-6 w=8e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sp to sn in track, 0.32 kohm at ss_cold, cuts the dm swing of the summing nodes} 330 -665 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -630 0 1 {name=l65 lab=sp}
+C {lab_pin.sym} 280 -600 0 0 {name=l66 lab=bp}
+C {lab_pin.sym} 320 -570 0 1 {name=l67 lab=sn}
+C {lab_pin.sym} 320 -600 0 1 {name=l68 lab=vss}
 T {flip switches} 650 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 -400 0 0 {name=M3 l=0.13e-6 w=40e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {under 2.5 kohm at 0.55 v, ss_cold} 680 -465 0 0 0.2 0.2 {}
