@@ -43,6 +43,8 @@ echo "plot after track noise: $curplot"
 let track_uv = onoise_total * 1e6
 let hold_uv = {$hold_plot}.hold_uv
 let noise_uv = sqrt(track_uv^2 + hold_uv^2)
+* estimate from .noise: a vcvs stands in for the boosted gate of each sampling switch in track,
+* and vcvs-driven 1 gohm bench paths set the floating nodes
 echo "noise_hold_uv = $&hold_uv"
 echo "noise_track_uv = $&track_uv"
 echo "noise_uv = $&noise_uv"

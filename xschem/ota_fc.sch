@@ -303,11 +303,11 @@ C {sg13g2_pr/cap_cmim.sym} 4350 250 0 0 {name=CBm model=cap_cmim w=14e-6 l=14e-6
 T {limits booster noise bandwidth} 4380 185 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4350 220 0 1 {name=l187 lab=gnm}
 C {lab_pin.sym} 4350 280 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2200 -250 0 0 {name=CD1 model=cap_cmim w=17.7e-6 l=17.7e-6 m=1 spiceprefix=X}
-T {dm load for hold noise, no cm load} 2230 -315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 -250 0 0 {name=CD1 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+T {1.6 pf dm load with cd2, band-limits hold noise, no cm load} 2230 -315 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2200 -280 0 1 {name=l189 lab=op}
 C {lab_pin.sym} 2200 -220 0 1 {name=l190 lab=om}
-C {sg13g2_pr/cap_cmim.sym} 2200 -50 0 0 {name=CD2 model=cap_cmim w=17.7e-6 l=17.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -50 0 0 {name=CD2 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 T {mirrored plates keep the sides equal} 2230 -115 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2200 -80 0 1 {name=l191 lab=om}
 C {lab_pin.sym} 2200 -20 0 1 {name=l192 lab=op}

@@ -31,6 +31,8 @@ let bias = -vdd_bias#branch
 let gm_ms = gm1*1000
 let ota_ua = ota*1e6
 let bias_ua = bias*1e6
+* block figures only: the ideal cm servo ecm and the vcvs inputs stand in for sc_cmfb and the
+* hold network, so the datasheet takes its figures from the system benches
 echo "gm_ms = $&gm_ms"
 echo "ota_ua = $&ota_ua"
 echo "bias_ua = $&bias_ua"
@@ -41,6 +43,7 @@ let again = abs(deriv(vod))
 meas dc a0 find again when vod=0
 meas dc ahi find again when vod=0.5
 meas dc alo find again when vod=-0.5
+* gain over the swing from the ideal cm servo above, not from sc_cmfb
 if a0 > 0
   let gain_db = db(a0)
   echo "gain_db = $&gain_db"

@@ -80,6 +80,8 @@ let tdm = -1/(1-1/(2*(ac1.ix*v(sp)-ac1.vx*i(vpp))+ac1.vx+i(vpp)))
 let pdm = 180 + 180/pi*cph(tdm)
 meas ac dm_ugf when vdb(tdm)=0 cross=last
 meas ac dm_pm find pdm when vdb(tdm)=0 cross=last
+* block figures: a vcvs servo on cmfb through 1 gohm works beside sc_cmfb and ideal sources step
+* the hold network, so the datasheet takes stability from the stability bench
 if dm_ugf > 0
   let dm_pm_deg = dm_pm
   echo "dm_pm_deg = $&dm_pm_deg"
@@ -113,6 +115,7 @@ meas tran vod_end find vod at=2200n
 meas tran vcm_80 find vcm at=1885n
 meas tran vod_pre find vod at=1800n
 
+* same bench servo and ideal step sources, so the datasheet takes settling from the settle bench
 if vod_80 > 0.4
   let settle_err_mv = abs(vod_80 - vod_end)*1000
   echo "settle_err_mv = $&settle_err_mv"
