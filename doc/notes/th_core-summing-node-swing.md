@@ -7,3 +7,7 @@ The sfdr bench gave 68.5 dB at ss_cold, with H3 at bin 29 (−68.5 dBc) from the
 ## Fix
 
 An NMOS of 8/0.13 µm (two fingers, gate on bp) ties sp to sn in track. The input current is differential, so it flows through this device, and the common mode is still set by the two bottom-plate switches. It measured 0.32 kΩ at ss_cold, which takes the differential resistance from 3.4 kΩ to 0.30 kΩ. The same scratch deck now gives sp − sn = ±2.1 to ±2.8 mV at the sampling instants. The device opens on bp with the bottom-plate switches, its charge goes to both summing nodes alike, and it adds a few femtofarads to each summing node (Cp/Cs rose from 0.240 to 0.243 at ss_hot in the noise bench).
+
+## Result
+
+The sfdr bench gives 79.8 dB at ss_cold (schematic, signoff sim, run build/work/hold-20), against 68.5 dB before. That run carried a trial ordering of the sc_cmfb logic stacks that was later withdrawn. Those gates switch the common-mode refresh only, and the differential path was the same as in the committed schematic.
