@@ -21,4 +21,4 @@ A smaller input pair raised β but its own noise rose faster. Capacitance betwee
 
 ## Fix
 
-The two capacitors between op and om went from 17.7 to 23 µm a side (about 1.6 pF in all). The estimate is 107.8 µV at tt and 119.0 µV at ss_hot (runs hold-15 and hold-16), and settling at ss_hot is 0.068 mV at 80 ns against 0.25 mV.
+The two capacitors between op and om went from 17.7 to 23 µm a side (about 1.6 pF in all). The estimate is 107.8 µV at tt and 119.0 µV at ss_hot (runs build/work/hold-31 and hold-32), and settling at ss_hot is 0.068 mV at 80 ns against 0.25 mV (run hold-8). The ota_ac bench, with its ideal common-mode servo, gives 71.8 dB at the centre and 65.5 dB at ±0.25 V per side at ss_hot, 78.2 and 76.4 dB at ss_cold, and 301 to 327 µA over the corners.
