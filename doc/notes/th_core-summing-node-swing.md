@@ -10,4 +10,4 @@ An NMOS of 8/0.13 µm (two fingers, gate on bp) ties sp to sn in track. The inpu
 
 ## Result
 
-The sfdr bench gives 79.8 dB at ss_cold (schematic, signoff sim, run build/work/hold-20), against 68.5 dB before. That run carried a trial ordering of the sc_cmfb logic stacks that was later withdrawn. Those gates switch the common-mode refresh only, and the differential path was the same as in the committed schematic.
+The sfdr bench gives 79.8 dB at ss_cold and 87.7 dB at ss_hot (schematic, signoff sim, runs build/work/hold-20 and hold-23), against 68.5 and 74.4 dB before. Both runs carried trial orderings of the sc_cmfb logic stacks that were later withdrawn. Those gates switch the common-mode refresh only, and the differential path was the same as in the committed schematic.
