@@ -20,16 +20,20 @@ vclk clk_in 0 pwl(0 0 0.1n {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 300n {v
 + 2800.1n {vdd} 2900n {vdd} 2900.1n 0 3400n 0 3400.1n {vdd} 3500n {vdd} 3500.1n 0 4000n 0)
 
 * input sign flips 5 ns into each track, + on even cycles, so each stretched hold follows a full step
-vinp vinp 0 pwl(0 0.85 205n 0.85 205.1n 0.35 405n 0.35 405.1n 0.85 605n 0.85 605.1n 0.35
+vinp inp_src 0 pwl(0 0.85 205n 0.85 205.1n 0.35 405n 0.35 405.1n 0.85 605n 0.85 605.1n 0.35
 + 805n 0.35 805.1n 0.85 1005n 0.85 1005.1n 0.35 1205n 0.35 1205.1n 0.85 1405n 0.85 1405.1n 0.35
 + 1605n 0.35 1605.1n 0.85 1805n 0.85 1805.1n 0.35 2005n 0.35 2005.1n 0.85 2205n 0.85
 + 2205.1n 0.35 2405n 0.35 2405.1n 0.85 2605n 0.85 2605.1n 0.35 2805n 0.35 2805.1n 0.85
 + 3405n 0.85 3405.1n 0.35)
-vinn vinn 0 pwl(0 0.35 205n 0.35 205.1n 0.85 405n 0.85 405.1n 0.35 605n 0.35 605.1n 0.85
+vinn inn_src 0 pwl(0 0.35 205n 0.35 205.1n 0.85 405n 0.85 405.1n 0.35 605n 0.35 605.1n 0.85
 + 805n 0.85 805.1n 0.35 1005n 0.35 1005.1n 0.85 1205n 0.85 1205.1n 0.35 1405n 0.35 1405.1n 0.85
 + 1605n 0.85 1605.1n 0.35 1805n 0.35 1805.1n 0.85 2005n 0.85 2005.1n 0.35 2205n 0.35
 + 2205.1n 0.85 2405n 0.85 2405.1n 0.35 2605n 0.35 2605.1n 0.85 2805n 0.85 2805.1n 0.35
 + 3405n 0.35 3405.1n 0.85)
+
+* inputs follow the supply ramp, never above vdd
+binp vinp 0 v = v(inp_src) * v(vdd) / {vdd}
+binn vinn 0 v = v(inn_src) * v(vdd) / {vdd}
 
 xb vinp vinn clk_in pd_in cal_en_in 0 0 0 0 0 hi outp outn cmp vdd 0 vref_src th_bench
 

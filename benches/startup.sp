@@ -8,8 +8,12 @@ vclk clk_in 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
 vpd pd_in 0 pwl(0 {vdd} 1.25u {vdd} 1.2501u 0)
 vcal cal_en_in 0 0
 vhi hi 0 {vdd}
-vinp vinp 0 0.85
-vinn vinn 0 0.35
+vinp inp_src 0 0.85
+vinn inn_src 0 0.35
+
+* inputs follow the supply ramp, never above vdd
+binp vinp 0 v = v(inp_src) * v(vdd) / {vdd}
+binn vinn 0 v = v(inn_src) * v(vdd) / {vdd}
 
 xb vinp vinn clk_in pd_in cal_en_in 0 0 0 0 0 hi outp outn cmp vdd 0 vref_src th_bench
 
