@@ -22,7 +22,7 @@ ibias vdd ibias 10u
 xclk clk_in clk vdd vss drive_clock
 xpd pd_in pd vdd vss drive_logic
 xcal cal_en_in cal_en vdd vss drive_logic
-xdut vdd vss inp inn outp outn clk pd vref ibias cal_en c0 c1 c2 c3 c4 c5 cmp th_path
+xdut vdd vss inp inn outp outn clk pd vref ibias cal_en cal_en c0 c1 c2 c3 c4 c5 cmp th_path
 xload outp outn vss converter_load
 .ends
 
@@ -49,7 +49,7 @@ xbias vdd vss ibias vss vbp vbn vxr vyr bias_gen
 xota vdd vss sn sp ota_op ota_om cmfb vss vbp vbn vxr vyr ota_fc
 xcmfb vdd vss outp outn vcmo cmfb phi phi_b vbn vss sc_cmfb
 xcore vdd vss xp xn sp sn outp outn vcmi vref bp flip flip_b ors ors_b vss vdd th_core
-xdac vdd vss sp sn vss vss vss vss vss vdd dacs dac_lo dac_hi trim_dac
+xdac vdd vss sp sn vss vss vss vss vss vdd vss dacs dac_lo dac_hi trim_dac
 xload outp outn vss converter_load
 efixp fixp 0 vol='v(outp)-0.3'
 rfixp fixp sp 1e9 noisy=0

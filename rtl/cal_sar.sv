@@ -5,6 +5,7 @@ module cal_sar (
     input  logic       comp,
     output logic [5:0] code,
     output logic       swap,
+    output logic       half,
     output logic       cal_en,
     output logic       cal_done
 );
@@ -83,5 +84,10 @@ module cal_sar (
   // both terms come from flops that never change on the same edge, so no glitch
   assign cal_en = run_n & ~cal_done;
   assign swap   = run_n & ~late;
+
+  // the trim sits half a step low while both passes search, so each pass returns the
+  // nearest code rather than its floor. Of the two decoded bits only count[1] moves at
+  // either end, so half does not glitch.
+  assign half = count[3] & count[1];
 
 endmodule

@@ -13,8 +13,8 @@ vlo dac_lo 0 0.25
 vhi dac_hi 0 0.6
 
 * summing nodes held at 0.25 V, stepped by 10 mV at the end to read their capacitance
-vsp sp 0 pwl(0 0.25 12.8u 0.25 12.801u 0.26)
-vsn sn 0 pwl(0 0.25 12.82u 0.25 12.821u 0.26)
+vsp sp 0 pwl(0 0.25 13.1u 0.25 13.101u 0.26)
+vsn sn 0 pwl(0 0.25 13.12u 0.25 13.121u 0.26)
 
 * charge meters, the source current integrated on 1 pF so the sum uses the simulator's own integration
 fqp 0 qsp vsp 1
@@ -48,13 +48,18 @@ vc5 s5 0 pulse(0 {vdd} 6410n 80p 80p 6399.92n 12800n)
 xc5a s5 b5 vdd vss bench_inv
 xc5b b5 c5 vdd vss bench_inv
 
-xdut vdd vss sp sn c0 c1 c2 c3 c4 c5 dacs dac_lo dac_hi trim_dac
+* period 64 repeats code 0 with the half step
+vhalf sh 0 pwl(0 0 12.81u 0 12.81008u {vdd})
+xha sh bh vdd vss bench_inv
+xhb bh half vdd vss bench_inv
+
+xdut vdd vss sp sn c0 c1 c2 c3 c4 c5 half dacs dac_lo dac_hi trim_dac
 
 .save v(qsp) v(qsn) v(dacs) v(c5)
 
 .control
 set num_threads=1
-tran 0.2n 12.85u
+tran 0.2n 13.15u
 let ncode = 64
 let dmv = vector(64)
 let fail = 0
@@ -74,10 +79,15 @@ while k < ncode
   let dmv[k] = (qp - qn)/2p*1000
   let k = k + 1
 end
-meas tran qcp1 find v(qsp) at=12.799u
-meas tran qcp2 find v(qsp) at=12.815u
-meas tran qcn1 find v(qsn) at=12.819u
-meas tran qcn2 find v(qsn) at=12.84u
+meas tran qh1p find v(qsp) at=12.84u
+meas tran qh2p find v(qsp) at=12.945u
+meas tran qh1n find v(qsn) at=12.84u
+meas tran qh2n find v(qsn) at=12.945u
+let half_mv = ((qh2p - qh1p) - (qh2n - qh1n))*1p/2p*1000
+meas tran qcp1 find v(qsp) at=13.099u
+meas tran qcp2 find v(qsp) at=13.115u
+meas tran qcn1 find v(qsn) at=13.119u
+meas tran qcn2 find v(qsn) at=13.14u
 let qcp = (qcp2 - qcp1)*1p
 let qcn = (qcn2 - qcn1)*1p
 let lsb = (dmv[63] - dmv[0])/63
@@ -96,6 +106,7 @@ if fail = 0
   let span_hi_mv = dmv[63]
   let dnl_max_lsb = dnl
   let zero_lsb = dmv[32]/lsb
+  let half_lsb = (half_mv - dmv[0])/lsb
   let cap_sp_ff = -qcp/10m*1e15
   let cap_sn_ff = -qcn/10m*1e15
   echo "lsb_mv = $&lsb_mv"
@@ -103,6 +114,7 @@ if fail = 0
   echo "span_hi_mv = $&span_hi_mv"
   echo "dnl_max_lsb = $&dnl_max_lsb"
   echo "zero_lsb = $&zero_lsb"
+  echo "half_lsb = $&half_lsb"
   echo "cap_sp_ff = $&cap_sp_ff"
   echo "cap_sn_ff = $&cap_sn_ff"
 else

@@ -11,6 +11,7 @@ module cal_sar_tb;
   logic       comp = 1'b0;
   logic [5:0] code;
   logic       swap;
+  logic       half;
   logic       cal_en;
   logic       cal_done;
 
@@ -21,6 +22,7 @@ module cal_sar_tb;
       .comp(comp),
       .code(code),
       .swap(swap),
+      .half(half),
       .cal_en(cal_en),
       .cal_done(cal_done)
   );
@@ -33,15 +35,16 @@ module cal_sar_tb;
   logic comp_stuck = 1'b0;
   logic comp_stuck_value = 1'b0;
 
-  function automatic real held_mv(input logic [5:0] c);
-    held_mv = offset_mv - (real'(c) - 32.0) * LSB_MV;
+  // the trim dac adds half a step against the code while half is high
+  function automatic real held_mv(input logic [5:0] c, input logic h);
+    held_mv = offset_mv - (real'(c) - 32.0 - (h ? 0.5 : 0.0)) * LSB_MV;
   endfunction
 
   // the latch resolves 1 ns after clk rises and holds until the next strobe
   always @(posedge clk)
     if (cal_en) begin
       real seen;
-      seen = swap ? -held_mv(code) : held_mv(code);
+      seen = swap ? -held_mv(code, half) : held_mv(code, half);
       #1;
       comp = comp_stuck ? comp_stuck_value : (seen + comp_offset_mv > 0.0);
     end
@@ -71,7 +74,7 @@ module cal_sar_tb;
   bit counting = 1'b0;
 
   always @(posedge clk) begin
-    if (watch && (^{code, swap, cal_en, cal_done}) === 1'bx) unknown_seen++;
+    if (watch && (^{code, swap, half, cal_en, cal_done}) === 1'bx) unknown_seen++;
     if (counting) begin
       cycle++;
       #0.5;
@@ -81,7 +84,7 @@ module cal_sar_tb;
   end
 
   always @(negedge clk)
-    if (watch && (^{code, swap, cal_en, cal_done}) === 1'bx) unknown_seen++;
+    if (watch && (^{code, swap, half, cal_en, cal_done}) === 1'bx) unknown_seen++;
 
   // a reset may move code at any time, so only running changes count
   always @(code)
@@ -154,8 +157,10 @@ module cal_sar_tb;
       check({name, " final code at the top rail"}, code == 6'd63, detail);
     else if (x_true < 0.0)
       check({name, " final code at the bottom rail"}, code == 6'd0, detail);
+    else if (comp_offset == 0.0)
+      check({name, " final code the nearest"}, err >= -0.5 && err <= 0.5, detail);
     else
-      check({name, " final code within -1 to +0.5 LSB"}, err >= -1.0 && err <= 0.5, detail);
+      check({name, " final code within -0.5 to +1 LSB"}, err >= -0.5 && err <= 1.0, detail);
     check({name, " cal_done at cycle 36"}, done_cycle == 36, $sformatf("cycle %0d", done_cycle));
   endtask
 
@@ -176,6 +181,12 @@ module cal_sar_tb;
     run_case("comparator offset cancelled", 2.2, 3.0);
     run_case("negative comparator offset cancelled", -1.3, -4.6);
     run_case("offset beyond the span", 25.0, 0.0);
+
+    // a pass that returns its floor misses these by more than half a step
+    run_case("zero offset", 0.0, 0.0);
+    run_case("offset 0.8 step above a code", 0.4, 0.0);
+    run_case("offset 0.3 step below zero", -0.15, 0.0);
+    run_case("offset 0.7 step above a code", 5.35, 0.0);
 
     // cal_en falls with cal_done
     check("cal_en falls at cycle 36", en_drop_cycle == 36, $sformatf("cycle %0d", en_drop_cycle));
@@ -198,6 +209,28 @@ module cal_sar_tb;
       end
       check("swap high for the swapped pass, low for the direct pass", high_count == 6 && low_count == 6,
             $sformatf("%0d and %0d of 6", high_count, low_count));
+    end
+
+    // half high at every strobe of both passes, low through the wait and after cal_done
+    begin
+      int strobes_with_half;
+      int wait_or_after_with_half;
+      strobes_with_half = 0;
+      wait_or_after_with_half = 0;
+      offset_mv = -2.0;
+      comp_offset_mv = 0.0;
+      reset_hold();
+      release_both();
+      while (cycle < 44) begin
+        @(posedge clk);
+        #0.1;
+        if (cycle >= 12 && cycle <= 34 && cycle % 2 == 0 && half) strobes_with_half++;
+        if ((cycle <= 10 || cycle >= 36) && half) wait_or_after_with_half++;
+      end
+      check("half high at the 12 strobes of the passes", strobes_with_half == 12,
+            $sformatf("%0d of 12", strobes_with_half));
+      check("half low in the wait and after calibration", wait_or_after_with_half == 0,
+            $sformatf("%0d cycles", wait_or_after_with_half));
     end
 
     // pd mid-calibration: back to reset, then a full calibration from pd release
@@ -229,7 +262,7 @@ module cal_sar_tb;
     begin
       real err;
       err = real'(code) - (32.0 + offset_mv / LSB_MV);
-      check("restart after pd: final code", err >= -1.0 && err <= 0.5,
+      check("restart after pd: final code", err >= -0.5 && err <= 1.0,
             $sformatf("code %0d, true %0.2f", code, 32.0 + offset_mv / LSB_MV));
       check("restart after pd: cal_done at cycle 36 from pd release", done_cycle == 36,
             $sformatf("cycle %0d", done_cycle));
