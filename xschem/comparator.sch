@@ -144,7 +144,7 @@ C {lab_pin.sym} -450 50 0 1 {name=l90 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 80 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 200 50 0 1 {name=l91 lab=x2}
 C {lab_pin.sym} 200 110 0 1 {name=l92 lab=vss}
-T {buffers, sr latch and output} 400 -640 0 0 0.3 0.3 {}
+T {buffers, set-reset latch and output} 400 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -330 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {equal loads on a, b} 430 -395 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -360 0 1 {name=l93 lab=vdd}
@@ -166,44 +166,36 @@ C {lab_pin.sym} 420 200 0 1 {name=l105 lab=sb}
 C {lab_pin.sym} 380 230 0 0 {name=l106 lab=b}
 C {lab_pin.sym} 420 260 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 420 230 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 -400 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {nor sb, qb} 680 -465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -400 0 0 {name=M16 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {keeper q, weak so a writer wins 20 to 1} 680 -465 0 0 0.2 0.2 {}
 C {lab_pin.sym} 670 -430 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 630 -400 0 0 {name=l110 lab=qb}
-C {lab_pin.sym} 670 -370 0 1 {name=l111 lab=nq}
+C {lab_pin.sym} 670 -370 0 1 {name=l111 lab=q}
 C {lab_pin.sym} 670 -400 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 -300 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 670 -330 0 1 {name=l113 lab=nq}
-C {lab_pin.sym} 630 -300 0 0 {name=l114 lab=sb}
-C {lab_pin.sym} 670 -270 0 1 {name=l115 lab=q}
-C {lab_pin.sym} 670 -300 0 1 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 -190 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -190 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {writer sb, no series stack to float} 540 -255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 670 -220 0 1 {name=l117 lab=q}
 C {lab_pin.sym} 630 -190 0 0 {name=l118 lab=sb}
 C {lab_pin.sym} 670 -160 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 670 -190 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -190 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -190 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -220 0 1 {name=l121 lab=q}
 C {lab_pin.sym} 730 -190 0 0 {name=l122 lab=qb}
 C {lab_pin.sym} 770 -160 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 770 -190 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 60 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {nor sa, q} 680 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 60 0 0 {name=M32 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {keeper qb} 680 -5 0 0 0.2 0.2 {}
 C {lab_pin.sym} 670 30 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 630 60 0 0 {name=l126 lab=q}
-C {lab_pin.sym} 670 90 0 1 {name=l127 lab=nqb}
+C {lab_pin.sym} 670 90 0 1 {name=l127 lab=qb}
 C {lab_pin.sym} 670 60 0 1 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 160 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 670 130 0 1 {name=l129 lab=nqb}
-C {lab_pin.sym} 630 160 0 0 {name=l130 lab=sa}
-C {lab_pin.sym} 670 190 0 1 {name=l131 lab=qb}
-C {lab_pin.sym} 670 160 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 270 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 270 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {writer sa} 540 205 0 0 0.2 0.2 {}
 C {lab_pin.sym} 670 240 0 1 {name=l133 lab=qb}
 C {lab_pin.sym} 630 270 0 0 {name=l134 lab=sa}
 C {lab_pin.sym} 670 300 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 670 270 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 270 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 270 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 240 0 1 {name=l137 lab=qb}
 C {lab_pin.sym} 730 270 0 0 {name=l138 lab=q}
 C {lab_pin.sym} 770 300 0 1 {name=l139 lab=vss}
