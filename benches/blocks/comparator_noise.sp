@@ -58,10 +58,11 @@ if window > 1p
   set bw = $&bandwidth
   set tail = $&vtail
 
-* input network: output resistance, swap gates and the 0.38 pF gate capacitors, in reset
-  noise v(xdut.g1, xdut.g2) vin dec 20 1e3 1e11
+* input network: output resistance, swap gates and the 0.38 pF gate capacitors, in reset;
+* the noise totals of ngspice are rms already
+  noise v(xdut.g1, xdut.g2) vin dec 20 1e3 $&bandwidth
   setplot noise2
-  let gates_uv = sqrt(onoise_total)*1e6
+  let gates_uv = onoise_total*1e6
   echo "gates_uv = $&gates_uv"
   set gates = $&gates_uv
 
