@@ -18,7 +18,8 @@ The trim carries a half-step offset while both passes search, so each comparison
 | trim_dac bench at tt, cap_sp_ff and cap_sn_ff | 190.8 and 192.2 fF |
 | Logic test, make logic | 32 passed, 0 failed |
 | Logic test with half tied low in a scratch copy | 6 failed, among them the new cases at 0.8, 0.7 and -0.3 steps |
-| top at tt, no mismatch, offset_mv (schematic) | 0.019, against 0.49 before |
-| top at tt, offset_precal_mv | 0.019 |
+| top, no mismatch, offset_mv at tt, ss_hot and ff_cold (schematic) | 0.019, 0.021 and 0.018, against 0.49 each before |
+| top, no mismatch, offset_precal_mv at tt, ss_hot and ff_cold | 0.019, 0.020 and 0.017 |
+| top at tt, held output step when half rises at code 32 | +0.247 mV |
 
 With no comparator offset the residue now spans ±0.5 step. When the comparator offset splits the two passes onto neighbouring codes, the rounded mean still leaves up to one step, which the logic test allows for those cases.
