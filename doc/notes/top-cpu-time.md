@@ -15,5 +15,6 @@ The trim brought the logic from 1,560 to 1,196 devices but cut its CPU time by o
 | tt | 1e-3 | 23.1 | top, signoff sim, no mismatch |
 | ss_hot | 1e-3 | 21.4 | top, signoff sim, no mismatch |
 | ff_cold | 1e-4 | 51.2 | top, signoff sim, no mismatch |
+| ss_cold | 1e-3 | 0.9 | top, signoff sim, no mismatch, stopped at 0.363 µs with timestep too small at xb.inp |
 
 The machine was shared with other simulations during these runs. The fast corner at reltol 1e-4 costs more than two runs at 1e-3, so the four corners and 16 samples still take about 8 CPU hours, or about 60 minutes on 8 cores for the top bench alone.
