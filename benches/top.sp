@@ -4,7 +4,6 @@ whole circuit: pd and rst_n released on one edge, calibration, offset, DC levels
 .include $ROOT/spice/bistane.spice
 .include $ROOT/benches/fixture.spice
 .option klu reltol=1e-3
-.csparam supply={vdd}
 
 * supply up from 0 with pd high, so the run starts with empty boost capacitors
 vdd vdd 0 pwl(0 0 0.5u {vdd})
@@ -15,19 +14,15 @@ vclk clk_in 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
 vpd pd_in 0 pwl(0 {vdd} 0.55u {vdd} 0.5501u 0)
 vrst rst_n_in 0 pwl(0 0 0.55u 0 0.5501u {vdd})
 
-* after calibration: 0 V, then +0.45 V from 8.2 us, -0.45 V from 8.4 us
-vinp vinp 0 pwl(0 0.6 8.205u 0.6 8.2051u 0.825 8.405u 0.825 8.4051u 0.375)
-vinn vinn 0 pwl(0 0.6 8.205u 0.6 8.2051u 0.375 8.405u 0.375 8.4051u 0.825)
+* inputs ramp with the supply, then after calibration 0 V, +0.45 V from 8.2 us, -0.45 V from 8.4 us
+vinp vinp 0 pwl(0 0 0.5u 0.6 8.205u 0.6 8.2051u 0.825 8.405u 0.825 8.4051u 0.375)
+vinn vinn 0 pwl(0 0 0.5u 0.6 8.205u 0.6 8.2051u 0.375 8.405u 0.375 8.4051u 0.825)
 
 xb vinp vinn clk_in pd_in rst_n_in outp outn cal_done vdd 0 vref_src bistane_bench
 
 .control
 * 44 cycles of some 2,500 psp devices at four corners and 16 samples: reltol 1e-3 keeps each run near
-* 20 cpu minutes (doc/notes/top-cpu-time.md). At 1.32 v it stopped with timestep too small, so the
-* fast corner takes 1e-4.
-if supply > 1.3
-  option reltol=1e-4
-end
+* 24 cpu minutes (doc/notes/top-cpu-time.md)
 save v(outp) v(outn) v(cal_done) v(xb.clk) i(vdd) i(vref)
 tran 0.1n 8.7u 0 2n uic
 let clk = v(xb.clk)

@@ -18,3 +18,7 @@ The trim brought the logic from 1,560 to 1,196 devices but cut its CPU time by o
 | ss_cold | 1e-3 | 0.9 | top, signoff sim, no mismatch, stopped at 0.363 µs with timestep too small at xb.inp |
 
 The machine was shared with other simulations during these runs. The fast corner at reltol 1e-4 costs more than two runs at 1e-3, so the four corners and 16 samples still take about 8 CPU hours, or about 60 minutes on 8 cores for the top bench alone.
+
+## Input ahead of the supply
+
+The stalls with "timestep too small" at the input node (ff_cold at reltol 1e-3, mismatch sample 8, and ss_cold after the half-step search) all came during the supply ramp, while the bench drove the input at 0.6 V with vdd still below it. The input-side PMOS diffusions of the bottom-plate transmission gates were then forward-biased into their vdd wells. With the input ramped together with the supply, as the datasheet now requires, the top bench ran to the end at reltol 1e-3 at ss_cold (1,456 CPU seconds, offset 0.034 mV) and at ff_cold (1,448 CPU seconds, offset 0.0018 mV), on the schematic (top, signoff sim, no mismatch). The fast corner no longer needs reltol 1e-4, which had cost 51 CPU minutes a run.
