@@ -18,7 +18,8 @@ xb out in vdd vss sg13g2_buf_1
 rsp vinp inp 200
 rsn vinn inn 200
 rref vref_src vref 100
-ibias vdd ibias 10u
+* the reference current source has 0.1 V of compliance, so it cannot lift ibias above vdd
+bibias vdd ibias i = 10u * min(1, max(0, v(vdd, ibias) / 0.1))
 xclk clk_in clk vdd vss drive_clock
 xpd pd_in pd vdd vss drive_logic
 xcal cal_en_in cal_en vdd vss drive_logic

@@ -12,13 +12,16 @@ vpd pd_in 0 pwl(0 {vdd} 1.25u {vdd} 1.2501u 0 5.45u 0 5.4501u {vdd})
 
 * cal_en as the logic makes it: a kit flip-flop set at clk rising, reset at once by rst_n.
 * entry at 1.4 us, abort by rst_n at 2.25 us in track, re-entry at 2.6 us, exit at 3.4 us
-vreq request 0 pwl(0 0 1.3u 0 1.3001u {vdd} 3.3u {vdd} 3.3001u 0)
-vrst rst_n 0 pwl(0 0 1.25u 0 1.2501u {vdd} 2.25u {vdd} 2.2501u 0 2.45u 0 2.4501u {vdd})
-xflop cal_en_in request clk_in rst_n vdd 0 sg13g2_dfrbpq_1
+vreq request_in 0 pwl(0 0 1.3u 0 1.3001u {vdd} 3.3u {vdd} 3.3001u 0)
+vrst rst_n_in 0 pwl(0 0 1.25u 0 1.2501u {vdd} 2.25u {vdd} 2.2501u 0 2.45u 0 2.4501u {vdd})
+xbreq request_in request vdd 0 drive_logic
+xbrst rst_n_in rst_n vdd 0 drive_logic
+xbclk clk_in flop_clk vdd 0 drive_logic
+xflop cal_en_in flop_clk request rst_n vdd 0 sg13g2_dfrbpq_1
 
-* full-scale input near Nyquist throughout
-vinp vinp 0 sin(0.6 0.25 2.421875e6)
-vinn vinn 0 sin(0.6 -0.25 2.421875e6)
+* full-scale input near Nyquist throughout, scaled with the supply so that no input is driven above vdd
+binp vinp 0 v = v(vdd) / {vdd} * (0.6 + 0.25 * sin(6.283185307 * 2.421875e6 * time))
+binn vinn 0 v = v(vdd) / {vdd} * (0.6 - 0.25 * sin(6.283185307 * 2.421875e6 * time))
 
 * hold path at mid code with the comparator on its outputs, strobed while calibrating
 vhi hi 0 {vdd}

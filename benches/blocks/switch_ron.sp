@@ -21,9 +21,9 @@ xcg vdd vss clk pd cal_en bp bp_b flip flip_b ors ors_b cal cal_b dacs cmp
 + release kick transfer_a transfer_b down_a down_b up_a up_b select_a select_b clock_gen
 xdut vdd vss inp inn xp xn release kick transfer_a transfer_b down_a down_b up_a up_b select_a select_b switch_core
 
-* differential ramp 0.35 to 0.85 V per side over ten periods, 200 ohm sources
-vsp sp 0 pwl(0 0.35 600n 0.35 2500n 0.85 3000n 0.85)
-vsn sn 0 pwl(0 0.85 600n 0.85 2500n 0.35 3000n 0.35)
+* differential ramp 0.35 to 0.85 V per side over ten periods, 200 ohm sources, inputs rise with the supply
+vsp sp 0 pwl(0 0 50n 0.35 600n 0.35 2500n 0.85 3000n 0.85)
+vsn sn 0 pwl(0 0 50n 0.85 600n 0.85 2500n 0.35 3000n 0.35)
 rsp sp inp 200
 rsn sn inn 200
 xcp xp vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
