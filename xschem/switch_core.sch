@@ -242,12 +242,12 @@ T {q follows g while a serves} 930 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 410 0 1 {name=l169 lab=g_p}
 C {lab_pin.sym} 880 440 0 0 {name=l170 lab=ja_p}
 C {lab_pin.sym} 920 470 0 1 {name=l171 lab=q_p}
-C {lab_pin.sym} 920 440 0 1 {name=l172 lab=g_p}
+C {lab_pin.sym} 920 440 0 1 {name=l172 lab=wq_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 660 0 0 {name=Mqb_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 1 {name=l173 lab=g_p}
 C {lab_pin.sym} 880 660 0 0 {name=l174 lab=jb_p}
 C {lab_pin.sym} 920 690 0 1 {name=l175 lab=q_p}
-C {lab_pin.sym} 920 660 0 1 {name=l176 lab=g_p}
+C {lab_pin.sym} 920 660 0 1 {name=l176 lab=wq_p}
 C {sg13g2_pr/cap_cmim.sym} 900 880 0 0 {name=Cq_p model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 T {leaves q near 0.1 v} 930 815 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 850 0 1 {name=l177 lab=q_p}
@@ -330,9 +330,9 @@ T {kick ratio about 0.7} 1490 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 410 0 1 {name=l227 lab=ja_p}
 C {lab_pin.sym} 1460 470 0 1 {name=l228 lab=ka_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 660 0 0 {name=Mjca_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q tie gate to t while released} 1490 595 0 0 0.2 0.2 {}
+T {q tie gate to t once q is kicked down} 1490 595 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 630 0 1 {name=l229 lab=ta_p}
-C {lab_pin.sym} 1440 660 0 0 {name=l230 lab=g_p}
+C {lab_pin.sym} 1440 660 0 0 {name=l230 lab=q_p}
 C {lab_pin.sym} 1480 690 0 1 {name=l231 lab=ja_p}
 C {lab_pin.sym} 1480 660 0 1 {name=l232 lab=ta_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 880 0 0 {name=Mkua_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -437,9 +437,9 @@ T {kick ratio about 0.7} 2330 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2300 410 0 1 {name=l297 lab=jb_p}
 C {lab_pin.sym} 2300 470 0 1 {name=l298 lab=kb_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 660 0 0 {name=Mjcb_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q tie gate to t while released} 2330 595 0 0 0.2 0.2 {}
+T {q tie gate to t once q is kicked down} 2330 595 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 630 0 1 {name=l299 lab=tb_p}
-C {lab_pin.sym} 2280 660 0 0 {name=l300 lab=g_p}
+C {lab_pin.sym} 2280 660 0 0 {name=l300 lab=q_p}
 C {lab_pin.sym} 2320 690 0 1 {name=l301 lab=jb_p}
 C {lab_pin.sym} 2320 660 0 1 {name=l302 lab=tb_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 880 0 0 {name=Mkub_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -498,12 +498,12 @@ T {q follows g while a serves} 930 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2610 0 1 {name=l337 lab=g_n}
 C {lab_pin.sym} 880 2640 0 0 {name=l338 lab=ja_n}
 C {lab_pin.sym} 920 2670 0 1 {name=l339 lab=q_n}
-C {lab_pin.sym} 920 2640 0 1 {name=l340 lab=g_n}
+C {lab_pin.sym} 920 2640 0 1 {name=l340 lab=wq_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2860 0 0 {name=Mqb_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2830 0 1 {name=l341 lab=g_n}
 C {lab_pin.sym} 880 2860 0 0 {name=l342 lab=jb_n}
 C {lab_pin.sym} 920 2890 0 1 {name=l343 lab=q_n}
-C {lab_pin.sym} 920 2860 0 1 {name=l344 lab=g_n}
+C {lab_pin.sym} 920 2860 0 1 {name=l344 lab=wq_n}
 C {sg13g2_pr/cap_cmim.sym} 900 3080 0 0 {name=Cq_n model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 T {leaves q near 0.1 v} 930 3015 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 3050 0 1 {name=l345 lab=q_n}
@@ -586,9 +586,9 @@ T {kick ratio about 0.7} 1490 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 2610 0 1 {name=l395 lab=ja_n}
 C {lab_pin.sym} 1460 2670 0 1 {name=l396 lab=ka_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2860 0 0 {name=Mjca_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q tie gate to t while released} 1490 2795 0 0 0.2 0.2 {}
+T {q tie gate to t once q is kicked down} 1490 2795 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 2830 0 1 {name=l397 lab=ta_n}
-C {lab_pin.sym} 1440 2860 0 0 {name=l398 lab=g_n}
+C {lab_pin.sym} 1440 2860 0 0 {name=l398 lab=q_n}
 C {lab_pin.sym} 1480 2890 0 1 {name=l399 lab=ja_n}
 C {lab_pin.sym} 1480 2860 0 1 {name=l400 lab=ta_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3080 0 0 {name=Mkua_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -693,9 +693,9 @@ T {kick ratio about 0.7} 2330 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2300 2610 0 1 {name=l465 lab=jb_n}
 C {lab_pin.sym} 2300 2670 0 1 {name=l466 lab=kb_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2860 0 0 {name=Mjcb_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q tie gate to t while released} 2330 2795 0 0 0.2 0.2 {}
+T {q tie gate to t once q is kicked down} 2330 2795 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 2830 0 1 {name=l467 lab=tb_n}
-C {lab_pin.sym} 2280 2860 0 0 {name=l468 lab=g_n}
+C {lab_pin.sym} 2280 2860 0 0 {name=l468 lab=q_n}
 C {lab_pin.sym} 2320 2890 0 1 {name=l469 lab=jb_n}
 C {lab_pin.sym} 2320 2860 0 1 {name=l470 lab=tb_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 3080 0 0 {name=Mkub_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -736,3 +736,25 @@ C {sg13g2_pr/cap_cpara.sym} 2580 2420 0 0 {name=Cwtb_n model=cparasitic C=3f spi
 T {wire load} 2610 2355 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2580 2390 0 1 {name=l495 lab=tb_n}
 C {lab_pin.sym} 2580 2450 0 1 {name=l496 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 440 0 0 {name=Mwqg_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {q tie well to max(g, q), because q is kicked above g before g rises} 670 375 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 410 0 1 {name=l497 lab=g_p}
+C {lab_pin.sym} 620 440 0 0 {name=l498 lab=q_p}
+C {lab_pin.sym} 660 470 0 1 {name=l499 lab=wq_p}
+C {lab_pin.sym} 660 440 0 1 {name=l500 lab=wq_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 660 0 0 {name=Mwqq_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 630 0 1 {name=l501 lab=q_p}
+C {lab_pin.sym} 620 660 0 0 {name=l502 lab=g_p}
+C {lab_pin.sym} 660 690 0 1 {name=l503 lab=wq_p}
+C {lab_pin.sym} 660 660 0 1 {name=l504 lab=wq_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2640 0 0 {name=Mwqg_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {q tie well to max(g, q), because q is kicked above g before g rises} 670 2575 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 2610 0 1 {name=l505 lab=g_n}
+C {lab_pin.sym} 620 2640 0 0 {name=l506 lab=q_n}
+C {lab_pin.sym} 660 2670 0 1 {name=l507 lab=wq_n}
+C {lab_pin.sym} 660 2640 0 1 {name=l508 lab=wq_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=Mwqq_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2830 0 1 {name=l509 lab=q_n}
+C {lab_pin.sym} 620 2860 0 0 {name=l510 lab=g_n}
+C {lab_pin.sym} 660 2890 0 1 {name=l511 lab=wq_n}
+C {lab_pin.sym} 660 2860 0 1 {name=l512 lab=wq_n}

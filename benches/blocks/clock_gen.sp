@@ -24,8 +24,8 @@ xdut vdd vss clk pd cal_en bp bp_b flip flip_b ors ors_b cal cal_b dacs cmp
 + release kick transfer_a transfer_b down_a down_b up_a up_b select_a select_b clock_gen
 
 * switch core as its own load
-vin inp 0 0.6
-vip inn 0 0.6
+vin inp 0 pwl(0 0 50n 0.6)
+vip inn 0 pwl(0 0 50n 0.6)
 xsw vdd vss inp inn xp xn release kick transfer_a transfer_b down_a down_b up_a up_b select_a select_b switch_core
 xcp xp vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xcn xn vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
@@ -77,18 +77,18 @@ meas tran t_dacsr when v(dacs)=th rise=1 td=th0-5n
 let dead = vector(15)
 let dead[0] = t_bpr - t_flipf
 let dead[1] = t_orsr - t_flipf
-let dead[2] = t_relf - t_bpr
-let dead[3] = t_kickr - t_relf
-let dead[4] = t_trnr - t_kickr
-let dead[5] = t_dwnf - t_trnr
+let dead[2] = t_kickr - t_bpr
+let dead[3] = t_trnr - t_kickr
+let dead[4] = t_relf - t_trnr
+let dead[5] = t_dwnf - t_relf
 let dead[6] = t_uppr - t_dwnf
 let dead[7] = t_orsf - t_bpf
 let dead[8] = t_uppf - t_bpf
 let dead[9] = t_dwnr - t_uppf
 let dead[10] = t_trnf - t_dwnr
-let dead[11] = t_relr - t_trnf
-let dead[12] = t_kickf - t_relr
-let dead[13] = t_flipr - t_kickf
+let dead[11] = t_kickf - t_trnf
+let dead[12] = t_relr - t_kickf
+let dead[13] = t_flipr - t_relr
 let dead[14] = t_dacsr - t_flipr
 let dmin = vecmin(dead) * 1e9
 let dmax = vecmax(dead) * 1e9
