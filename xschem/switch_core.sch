@@ -232,13 +232,13 @@ C {lab_pin.sym} 880 0 0 0 {name=l162 lab=g_p}
 C {lab_pin.sym} 920 30 0 1 {name=l163 lab=xp}
 C {lab_pin.sym} 920 0 0 1 {name=l164 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 220 0 0 {name=Mrel_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {releases g, precharges g to vdd} 930 155 0 0 0.2 0.2 {}
+T {2 um, returns g to vdd, then releases it} 930 155 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 190 0 1 {name=l165 lab=g_p}
 C {lab_pin.sym} 880 220 0 0 {name=l166 lab=q_p}
 C {lab_pin.sym} 920 250 0 1 {name=l167 lab=m_p}
 C {lab_pin.sym} 920 220 0 1 {name=l168 lab=g_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 440 0 0 {name=Mqa_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q follows g while a serves} 930 375 0 0 0.2 0.2 {}
+T {2 um, q follows g while a serves} 930 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 410 0 1 {name=l169 lab=g_p}
 C {lab_pin.sym} 880 440 0 0 {name=l170 lab=ja_p}
 C {lab_pin.sym} 920 470 0 1 {name=l171 lab=q_p}
@@ -268,17 +268,17 @@ C {lab_pin.sym} 900 1510 0 1 {name=l187 lab=g_p}
 C {lab_pin.sym} 900 1570 0 1 {name=l188 lab=vss}
 T {branch a} 1180 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1180 0 0 0 {name=Cba_p model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-T {k about 0.9} 1210 -65 0 0 0.2 0.2 {}
+T {40 x 40 um, k about 0.95} 1210 -65 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 -30 0 1 {name=l189 lab=ta_p}
 C {lab_pin.sym} 1180 30 0 1 {name=l190 lab=ba_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 220 0 0 {name=Mxa_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {transfer, sg rides on cb} 1210 155 0 0 0.2 0.2 {}
+T {4 um, sg rides on cb} 1210 155 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 190 0 1 {name=l191 lab=ta_p}
 C {lab_pin.sym} 1160 220 0 0 {name=l192 lab=pa_p}
 C {lab_pin.sym} 1200 250 0 1 {name=l193 lab=g_p}
 C {lab_pin.sym} 1200 220 0 1 {name=l194 lab=wa_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 440 0 0 {name=Mspa_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gate to max(t, g)} 1210 375 0 0 0.2 0.2 {}
+T {1 um, holds an idle p at max(t, g)} 1210 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 410 0 1 {name=l195 lab=ta_p}
 C {lab_pin.sym} 1160 440 0 0 {name=l196 lab=g_p}
 C {lab_pin.sym} 1200 470 0 1 {name=l197 lab=pa_p}
@@ -289,7 +289,7 @@ C {lab_pin.sym} 1160 660 0 0 {name=l200 lab=ta_p}
 C {lab_pin.sym} 1200 690 0 1 {name=l201 lab=pa_p}
 C {lab_pin.sym} 1200 660 0 1 {name=l202 lab=wa_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 880 0 0 {name=Mwpa_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {well to max(t, g)} 1210 815 0 0 0.2 0.2 {}
+T {0.5 um, well to max(t, g)} 1210 815 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 850 0 1 {name=l203 lab=ta_p}
 C {lab_pin.sym} 1160 880 0 0 {name=l204 lab=g_p}
 C {lab_pin.sym} 1200 910 0 1 {name=l205 lab=wa_p}
@@ -300,19 +300,19 @@ C {lab_pin.sym} 1160 1100 0 0 {name=l208 lab=ta_p}
 C {lab_pin.sym} 1200 1130 0 1 {name=l209 lab=wa_p}
 C {lab_pin.sym} 1200 1100 0 1 {name=l210 lab=wa_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 1320 0 0 {name=Mwta_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {well to t while serving} 1210 1255 0 0 0.2 0.2 {}
+T {0.5 um, well to t while serving} 1210 1255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 1290 0 1 {name=l211 lab=ta_p}
 C {lab_pin.sym} 1160 1320 0 0 {name=l212 lab=pa_p}
 C {lab_pin.sym} 1200 1350 0 1 {name=l213 lab=wa_p}
 C {lab_pin.sym} 1200 1320 0 1 {name=l214 lab=wa_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 1540 0 0 {name=Mra_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharge over a whole period} 1210 1475 0 0 0.2 0.2 {}
+T {2 um, recharges cb over a whole period} 1210 1475 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 1510 0 1 {name=l215 lab=vdd}
 C {lab_pin.sym} 1160 1540 0 0 {name=l216 lab=ra_p}
 C {lab_pin.sym} 1200 1570 0 1 {name=l217 lab=ta_p}
 C {lab_pin.sym} 1200 1540 0 1 {name=l218 lab=wa_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 1760 0 0 {name=Mrta_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharge gate follows t, well on t} 1210 1695 0 0 0.2 0.2 {}
+T {2 um, recharge gate follows t, well on t} 1210 1695 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 1730 0 1 {name=l219 lab=ta_p}
 C {lab_pin.sym} 1160 1760 0 0 {name=l220 lab=ka_p}
 C {lab_pin.sym} 1200 1790 0 1 {name=l221 lab=ra_p}
@@ -330,19 +330,19 @@ T {kick ratio about 0.7} 1490 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 410 0 1 {name=l227 lab=ja_p}
 C {lab_pin.sym} 1460 470 0 1 {name=l228 lab=ka_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 660 0 0 {name=Mjca_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q tie gate to t once q is kicked down} 1490 595 0 0 0.2 0.2 {}
+T {0.5 um, q tie gate to t while g is released} 1490 595 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 630 0 1 {name=l229 lab=ta_p}
-C {lab_pin.sym} 1440 660 0 0 {name=l230 lab=q_p}
+C {lab_pin.sym} 1440 660 0 0 {name=l230 lab=g_p}
 C {lab_pin.sym} 1480 690 0 1 {name=l231 lab=ja_p}
 C {lab_pin.sym} 1480 660 0 1 {name=l232 lab=ta_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 880 0 0 {name=Mkua_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {k to vdd while idle} 1490 815 0 0 0.2 0.2 {}
+T {2 um, k to vdd while idle} 1490 815 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 850 0 1 {name=l233 lab=vdd}
 C {lab_pin.sym} 1440 880 0 0 {name=l234 lab=xa}
 C {lab_pin.sym} 1480 910 0 1 {name=l235 lab=ka_p}
 C {lab_pin.sym} 1480 880 0 1 {name=l236 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1100 0 0 {name=Mkna_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {k to bottom plate} 1490 1035 0 0 0.2 0.2 {}
+T {2 and 4 um, k to bottom plate} 1490 1035 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 1070 0 1 {name=l237 lab=ka_p}
 C {lab_pin.sym} 1440 1100 0 0 {name=l238 lab=xa}
 C {lab_pin.sym} 1480 1130 0 1 {name=l239 lab=ba_p}
@@ -375,17 +375,17 @@ C {lab_pin.sym} 1740 190 0 1 {name=l257 lab=ta_p}
 C {lab_pin.sym} 1740 250 0 1 {name=l258 lab=vss}
 T {branch b} 2020 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 2020 0 0 0 {name=Cbb_p model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-T {k about 0.9} 2050 -65 0 0 0.2 0.2 {}
+T {40 x 40 um, k about 0.95} 2050 -65 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -30 0 1 {name=l259 lab=tb_p}
 C {lab_pin.sym} 2020 30 0 1 {name=l260 lab=bb_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 220 0 0 {name=Mxb_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {transfer, sg rides on cb} 2050 155 0 0 0.2 0.2 {}
+T {4 um, sg rides on cb} 2050 155 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 190 0 1 {name=l261 lab=tb_p}
 C {lab_pin.sym} 2000 220 0 0 {name=l262 lab=pb_p}
 C {lab_pin.sym} 2040 250 0 1 {name=l263 lab=g_p}
 C {lab_pin.sym} 2040 220 0 1 {name=l264 lab=wb_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 440 0 0 {name=Mspb_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gate to max(t, g)} 2050 375 0 0 0.2 0.2 {}
+T {1 um, holds an idle p at max(t, g)} 2050 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 410 0 1 {name=l265 lab=tb_p}
 C {lab_pin.sym} 2000 440 0 0 {name=l266 lab=g_p}
 C {lab_pin.sym} 2040 470 0 1 {name=l267 lab=pb_p}
@@ -396,7 +396,7 @@ C {lab_pin.sym} 2000 660 0 0 {name=l270 lab=tb_p}
 C {lab_pin.sym} 2040 690 0 1 {name=l271 lab=pb_p}
 C {lab_pin.sym} 2040 660 0 1 {name=l272 lab=wb_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 880 0 0 {name=Mwpb_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {well to max(t, g)} 2050 815 0 0 0.2 0.2 {}
+T {0.5 um, well to max(t, g)} 2050 815 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 850 0 1 {name=l273 lab=tb_p}
 C {lab_pin.sym} 2000 880 0 0 {name=l274 lab=g_p}
 C {lab_pin.sym} 2040 910 0 1 {name=l275 lab=wb_p}
@@ -407,19 +407,19 @@ C {lab_pin.sym} 2000 1100 0 0 {name=l278 lab=tb_p}
 C {lab_pin.sym} 2040 1130 0 1 {name=l279 lab=wb_p}
 C {lab_pin.sym} 2040 1100 0 1 {name=l280 lab=wb_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1320 0 0 {name=Mwtb_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {well to t while serving} 2050 1255 0 0 0.2 0.2 {}
+T {0.5 um, well to t while serving} 2050 1255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 1290 0 1 {name=l281 lab=tb_p}
 C {lab_pin.sym} 2000 1320 0 0 {name=l282 lab=pb_p}
 C {lab_pin.sym} 2040 1350 0 1 {name=l283 lab=wb_p}
 C {lab_pin.sym} 2040 1320 0 1 {name=l284 lab=wb_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1540 0 0 {name=Mrb_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharge over a whole period} 2050 1475 0 0 0.2 0.2 {}
+T {2 um, recharges cb over a whole period} 2050 1475 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 1510 0 1 {name=l285 lab=vdd}
 C {lab_pin.sym} 2000 1540 0 0 {name=l286 lab=rb_p}
 C {lab_pin.sym} 2040 1570 0 1 {name=l287 lab=tb_p}
 C {lab_pin.sym} 2040 1540 0 1 {name=l288 lab=wb_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1760 0 0 {name=Mrtb_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharge gate follows t, well on t} 2050 1695 0 0 0.2 0.2 {}
+T {2 um, recharge gate follows t, well on t} 2050 1695 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 1730 0 1 {name=l289 lab=tb_p}
 C {lab_pin.sym} 2000 1760 0 0 {name=l290 lab=kb_p}
 C {lab_pin.sym} 2040 1790 0 1 {name=l291 lab=rb_p}
@@ -437,19 +437,19 @@ T {kick ratio about 0.7} 2330 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2300 410 0 1 {name=l297 lab=jb_p}
 C {lab_pin.sym} 2300 470 0 1 {name=l298 lab=kb_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 660 0 0 {name=Mjcb_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q tie gate to t once q is kicked down} 2330 595 0 0 0.2 0.2 {}
+T {0.5 um, q tie gate to t while g is released} 2330 595 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 630 0 1 {name=l299 lab=tb_p}
-C {lab_pin.sym} 2280 660 0 0 {name=l300 lab=q_p}
+C {lab_pin.sym} 2280 660 0 0 {name=l300 lab=g_p}
 C {lab_pin.sym} 2320 690 0 1 {name=l301 lab=jb_p}
 C {lab_pin.sym} 2320 660 0 1 {name=l302 lab=tb_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 880 0 0 {name=Mkub_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {k to vdd while idle} 2330 815 0 0 0.2 0.2 {}
+T {2 um, k to vdd while idle} 2330 815 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 850 0 1 {name=l303 lab=vdd}
 C {lab_pin.sym} 2280 880 0 0 {name=l304 lab=xb}
 C {lab_pin.sym} 2320 910 0 1 {name=l305 lab=kb_p}
 C {lab_pin.sym} 2320 880 0 1 {name=l306 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1100 0 0 {name=Mknb_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {k to bottom plate} 2330 1035 0 0 0.2 0.2 {}
+T {2 and 4 um, k to bottom plate} 2330 1035 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 1070 0 1 {name=l307 lab=kb_p}
 C {lab_pin.sym} 2280 1100 0 0 {name=l308 lab=xb}
 C {lab_pin.sym} 2320 1130 0 1 {name=l309 lab=bb_p}
@@ -488,13 +488,13 @@ C {lab_pin.sym} 880 2200 0 0 {name=l330 lab=g_n}
 C {lab_pin.sym} 920 2230 0 1 {name=l331 lab=xn}
 C {lab_pin.sym} 920 2200 0 1 {name=l332 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2420 0 0 {name=Mrel_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {releases g, precharges g to vdd} 930 2355 0 0 0.2 0.2 {}
+T {2 um, returns g to vdd, then releases it} 930 2355 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2390 0 1 {name=l333 lab=g_n}
 C {lab_pin.sym} 880 2420 0 0 {name=l334 lab=q_n}
 C {lab_pin.sym} 920 2450 0 1 {name=l335 lab=m_n}
 C {lab_pin.sym} 920 2420 0 1 {name=l336 lab=g_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2640 0 0 {name=Mqa_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q follows g while a serves} 930 2575 0 0 0.2 0.2 {}
+T {2 um, q follows g while a serves} 930 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2610 0 1 {name=l337 lab=g_n}
 C {lab_pin.sym} 880 2640 0 0 {name=l338 lab=ja_n}
 C {lab_pin.sym} 920 2670 0 1 {name=l339 lab=q_n}
@@ -524,17 +524,17 @@ C {lab_pin.sym} 900 3710 0 1 {name=l355 lab=g_n}
 C {lab_pin.sym} 900 3770 0 1 {name=l356 lab=vss}
 T {branch a} 1180 2090 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1180 2200 0 0 {name=Cba_n model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-T {k about 0.9} 1210 2135 0 0 0.2 0.2 {}
+T {40 x 40 um, k about 0.95} 1210 2135 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 2170 0 1 {name=l357 lab=ta_n}
 C {lab_pin.sym} 1180 2230 0 1 {name=l358 lab=ba_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 2420 0 0 {name=Mxa_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {transfer, sg rides on cb} 1210 2355 0 0 0.2 0.2 {}
+T {4 um, sg rides on cb} 1210 2355 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 2390 0 1 {name=l359 lab=ta_n}
 C {lab_pin.sym} 1160 2420 0 0 {name=l360 lab=pa_n}
 C {lab_pin.sym} 1200 2450 0 1 {name=l361 lab=g_n}
 C {lab_pin.sym} 1200 2420 0 1 {name=l362 lab=wa_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 2640 0 0 {name=Mspa_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gate to max(t, g)} 1210 2575 0 0 0.2 0.2 {}
+T {1 um, holds an idle p at max(t, g)} 1210 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 2610 0 1 {name=l363 lab=ta_n}
 C {lab_pin.sym} 1160 2640 0 0 {name=l364 lab=g_n}
 C {lab_pin.sym} 1200 2670 0 1 {name=l365 lab=pa_n}
@@ -545,7 +545,7 @@ C {lab_pin.sym} 1160 2860 0 0 {name=l368 lab=ta_n}
 C {lab_pin.sym} 1200 2890 0 1 {name=l369 lab=pa_n}
 C {lab_pin.sym} 1200 2860 0 1 {name=l370 lab=wa_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 3080 0 0 {name=Mwpa_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {well to max(t, g)} 1210 3015 0 0 0.2 0.2 {}
+T {0.5 um, well to max(t, g)} 1210 3015 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 3050 0 1 {name=l371 lab=ta_n}
 C {lab_pin.sym} 1160 3080 0 0 {name=l372 lab=g_n}
 C {lab_pin.sym} 1200 3110 0 1 {name=l373 lab=wa_n}
@@ -556,19 +556,19 @@ C {lab_pin.sym} 1160 3300 0 0 {name=l376 lab=ta_n}
 C {lab_pin.sym} 1200 3330 0 1 {name=l377 lab=wa_n}
 C {lab_pin.sym} 1200 3300 0 1 {name=l378 lab=wa_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 3520 0 0 {name=Mwta_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {well to t while serving} 1210 3455 0 0 0.2 0.2 {}
+T {0.5 um, well to t while serving} 1210 3455 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 3490 0 1 {name=l379 lab=ta_n}
 C {lab_pin.sym} 1160 3520 0 0 {name=l380 lab=pa_n}
 C {lab_pin.sym} 1200 3550 0 1 {name=l381 lab=wa_n}
 C {lab_pin.sym} 1200 3520 0 1 {name=l382 lab=wa_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 3740 0 0 {name=Mra_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharge over a whole period} 1210 3675 0 0 0.2 0.2 {}
+T {2 um, recharges cb over a whole period} 1210 3675 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 3710 0 1 {name=l383 lab=vdd}
 C {lab_pin.sym} 1160 3740 0 0 {name=l384 lab=ra_n}
 C {lab_pin.sym} 1200 3770 0 1 {name=l385 lab=ta_n}
 C {lab_pin.sym} 1200 3740 0 1 {name=l386 lab=wa_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 3960 0 0 {name=Mrta_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharge gate follows t, well on t} 1210 3895 0 0 0.2 0.2 {}
+T {2 um, recharge gate follows t, well on t} 1210 3895 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 3930 0 1 {name=l387 lab=ta_n}
 C {lab_pin.sym} 1160 3960 0 0 {name=l388 lab=ka_n}
 C {lab_pin.sym} 1200 3990 0 1 {name=l389 lab=ra_n}
@@ -586,19 +586,19 @@ T {kick ratio about 0.7} 1490 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 2610 0 1 {name=l395 lab=ja_n}
 C {lab_pin.sym} 1460 2670 0 1 {name=l396 lab=ka_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2860 0 0 {name=Mjca_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q tie gate to t once q is kicked down} 1490 2795 0 0 0.2 0.2 {}
+T {0.5 um, q tie gate to t while g is released} 1490 2795 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 2830 0 1 {name=l397 lab=ta_n}
-C {lab_pin.sym} 1440 2860 0 0 {name=l398 lab=q_n}
+C {lab_pin.sym} 1440 2860 0 0 {name=l398 lab=g_n}
 C {lab_pin.sym} 1480 2890 0 1 {name=l399 lab=ja_n}
 C {lab_pin.sym} 1480 2860 0 1 {name=l400 lab=ta_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3080 0 0 {name=Mkua_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {k to vdd while idle} 1490 3015 0 0 0.2 0.2 {}
+T {2 um, k to vdd while idle} 1490 3015 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 3050 0 1 {name=l401 lab=vdd}
 C {lab_pin.sym} 1440 3080 0 0 {name=l402 lab=xa}
 C {lab_pin.sym} 1480 3110 0 1 {name=l403 lab=ka_n}
 C {lab_pin.sym} 1480 3080 0 1 {name=l404 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 3300 0 0 {name=Mkna_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {k to bottom plate} 1490 3235 0 0 0.2 0.2 {}
+T {2 and 4 um, k to bottom plate} 1490 3235 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 3270 0 1 {name=l405 lab=ka_n}
 C {lab_pin.sym} 1440 3300 0 0 {name=l406 lab=xa}
 C {lab_pin.sym} 1480 3330 0 1 {name=l407 lab=ba_n}
@@ -631,17 +631,17 @@ C {lab_pin.sym} 1740 2390 0 1 {name=l425 lab=ta_n}
 C {lab_pin.sym} 1740 2450 0 1 {name=l426 lab=vss}
 T {branch b} 2020 2090 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 2020 2200 0 0 {name=Cbb_n model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-T {k about 0.9} 2050 2135 0 0 0.2 0.2 {}
+T {40 x 40 um, k about 0.95} 2050 2135 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 2170 0 1 {name=l427 lab=tb_n}
 C {lab_pin.sym} 2020 2230 0 1 {name=l428 lab=bb_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 2420 0 0 {name=Mxb_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {transfer, sg rides on cb} 2050 2355 0 0 0.2 0.2 {}
+T {4 um, sg rides on cb} 2050 2355 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 2390 0 1 {name=l429 lab=tb_n}
 C {lab_pin.sym} 2000 2420 0 0 {name=l430 lab=pb_n}
 C {lab_pin.sym} 2040 2450 0 1 {name=l431 lab=g_n}
 C {lab_pin.sym} 2040 2420 0 1 {name=l432 lab=wb_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 2640 0 0 {name=Mspb_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gate to max(t, g)} 2050 2575 0 0 0.2 0.2 {}
+T {1 um, holds an idle p at max(t, g)} 2050 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 2610 0 1 {name=l433 lab=tb_n}
 C {lab_pin.sym} 2000 2640 0 0 {name=l434 lab=g_n}
 C {lab_pin.sym} 2040 2670 0 1 {name=l435 lab=pb_n}
@@ -652,7 +652,7 @@ C {lab_pin.sym} 2000 2860 0 0 {name=l438 lab=tb_n}
 C {lab_pin.sym} 2040 2890 0 1 {name=l439 lab=pb_n}
 C {lab_pin.sym} 2040 2860 0 1 {name=l440 lab=wb_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 3080 0 0 {name=Mwpb_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {well to max(t, g)} 2050 3015 0 0 0.2 0.2 {}
+T {0.5 um, well to max(t, g)} 2050 3015 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 3050 0 1 {name=l441 lab=tb_n}
 C {lab_pin.sym} 2000 3080 0 0 {name=l442 lab=g_n}
 C {lab_pin.sym} 2040 3110 0 1 {name=l443 lab=wb_n}
@@ -663,19 +663,19 @@ C {lab_pin.sym} 2000 3300 0 0 {name=l446 lab=tb_n}
 C {lab_pin.sym} 2040 3330 0 1 {name=l447 lab=wb_n}
 C {lab_pin.sym} 2040 3300 0 1 {name=l448 lab=wb_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 3520 0 0 {name=Mwtb_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {well to t while serving} 2050 3455 0 0 0.2 0.2 {}
+T {0.5 um, well to t while serving} 2050 3455 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 3490 0 1 {name=l449 lab=tb_n}
 C {lab_pin.sym} 2000 3520 0 0 {name=l450 lab=pb_n}
 C {lab_pin.sym} 2040 3550 0 1 {name=l451 lab=wb_n}
 C {lab_pin.sym} 2040 3520 0 1 {name=l452 lab=wb_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 3740 0 0 {name=Mrb_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharge over a whole period} 2050 3675 0 0 0.2 0.2 {}
+T {2 um, recharges cb over a whole period} 2050 3675 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 3710 0 1 {name=l453 lab=vdd}
 C {lab_pin.sym} 2000 3740 0 0 {name=l454 lab=rb_n}
 C {lab_pin.sym} 2040 3770 0 1 {name=l455 lab=tb_n}
 C {lab_pin.sym} 2040 3740 0 1 {name=l456 lab=wb_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 3960 0 0 {name=Mrtb_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharge gate follows t, well on t} 2050 3895 0 0 0.2 0.2 {}
+T {2 um, recharge gate follows t, well on t} 2050 3895 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 3930 0 1 {name=l457 lab=tb_n}
 C {lab_pin.sym} 2000 3960 0 0 {name=l458 lab=kb_n}
 C {lab_pin.sym} 2040 3990 0 1 {name=l459 lab=rb_n}
@@ -693,19 +693,19 @@ T {kick ratio about 0.7} 2330 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2300 2610 0 1 {name=l465 lab=jb_n}
 C {lab_pin.sym} 2300 2670 0 1 {name=l466 lab=kb_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2860 0 0 {name=Mjcb_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q tie gate to t once q is kicked down} 2330 2795 0 0 0.2 0.2 {}
+T {0.5 um, q tie gate to t while g is released} 2330 2795 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 2830 0 1 {name=l467 lab=tb_n}
-C {lab_pin.sym} 2280 2860 0 0 {name=l468 lab=q_n}
+C {lab_pin.sym} 2280 2860 0 0 {name=l468 lab=g_n}
 C {lab_pin.sym} 2320 2890 0 1 {name=l469 lab=jb_n}
 C {lab_pin.sym} 2320 2860 0 1 {name=l470 lab=tb_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 3080 0 0 {name=Mkub_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {k to vdd while idle} 2330 3015 0 0 0.2 0.2 {}
+T {2 um, k to vdd while idle} 2330 3015 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 3050 0 1 {name=l471 lab=vdd}
 C {lab_pin.sym} 2280 3080 0 0 {name=l472 lab=xb}
 C {lab_pin.sym} 2320 3110 0 1 {name=l473 lab=kb_n}
 C {lab_pin.sym} 2320 3080 0 1 {name=l474 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 3300 0 0 {name=Mknb_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {k to bottom plate} 2330 3235 0 0 0.2 0.2 {}
+T {2 and 4 um, k to bottom plate} 2330 3235 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 3270 0 1 {name=l475 lab=kb_n}
 C {lab_pin.sym} 2280 3300 0 0 {name=l476 lab=xb}
 C {lab_pin.sym} 2320 3330 0 1 {name=l477 lab=bb_n}
@@ -737,7 +737,7 @@ T {wire load} 2610 2355 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2580 2390 0 1 {name=l495 lab=tb_n}
 C {lab_pin.sym} 2580 2450 0 1 {name=l496 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 440 0 0 {name=Mwqg_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q tie well to max(g, q), because q is kicked above g before g rises} 670 375 0 0 0.2 0.2 {}
+T {0.5 um, q tie well to max(g, q), because q is kicked above g before g rises} 670 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 410 0 1 {name=l497 lab=g_p}
 C {lab_pin.sym} 620 440 0 0 {name=l498 lab=q_p}
 C {lab_pin.sym} 660 470 0 1 {name=l499 lab=wq_p}
@@ -748,7 +748,7 @@ C {lab_pin.sym} 620 660 0 0 {name=l502 lab=g_p}
 C {lab_pin.sym} 660 690 0 1 {name=l503 lab=wq_p}
 C {lab_pin.sym} 660 660 0 1 {name=l504 lab=wq_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 2640 0 0 {name=Mwqg_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {q tie well to max(g, q), because q is kicked above g before g rises} 670 2575 0 0 0.2 0.2 {}
+T {0.5 um, q tie well to max(g, q), because q is kicked above g before g rises} 670 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 2610 0 1 {name=l505 lab=g_n}
 C {lab_pin.sym} 620 2640 0 0 {name=l506 lab=q_n}
 C {lab_pin.sym} 660 2670 0 1 {name=l507 lab=wq_n}

@@ -12,6 +12,8 @@ The release PMOS has its well on G. The old order lifted M to VDD first and let 
 
 The phases were reordered in clock_gen. Start of track: kick rises (Q up, release PMOS off), transfer rises (G shares Cb's charge and rises to about k·VDD), release falls (M to VDD), then down falls and up rises. End of track: down rises, transfer falls, kick falls (Q down, G returns to M = VDD), then release rises. Release is now the NAND of c5, c6 and en.
 
-Kicking Q up while G is still released puts Q about 0.8 V above G, which forward-biased the Q tie diffusions (0.78 V at tt in a scratch deck with the order alone). The two Q ties now sit in a well WQ held at max(G, Q) by two cross-coupled 0.5 um PMOS. With G held at VDD during the kick down, the Q tie's gate J stayed at about VDD + 0.4 while Q fell to 0.1 (1.39 V gate to drain at tt), so the clamp that returns J to T is now gated by Q instead of G and turns on as Q falls. Transferring before the kick was also simulated: it drains Cb into M for one dead time and left the same J fault.
+Kicking Q up while G is still released puts Q about 0.8 V above G, which forward-biased the Q tie diffusions (0.78 V at tt in a scratch deck of clock_gen and switch_core with the new order alone). The two Q ties now sit in a well WQ held at max(G, Q) by two cross-coupled 0.5 um PMOS.
 
-In the scratch deck at tt the release PMOS and the Q ties no longer appear among the forward-biased junctions, and G reaches 1.958 V in track at vin = 0.85 V against 2.01 V before.
+With G held at VDD during the kick down, the gate J of the serving branch's Q tie stays about 0.4 V above VDD while Q falls to 0.1 V. Two cures were simulated and rejected. Gating the J clamp by Q instead of G removed the fault at tt, but at ff_cold Q lags G by about 0.5 V while the bottom plate rises, the clamp turned on, J rose to T and the switch was no longer released (stress at ff_cold, 1.634 V gate to drain on xmrel_n and 0.963 V forward on xmjca_n). A PMOS from J to vdd gated by the branch's transfer drive put J − 0 across its own gate and drain (1.41 V at tt, 1.58 V at ff_cold in the scratch deck). Transferring before the kick drains Cb into M for one dead time and left the same J fault. The clamp stays gated by G, and the tie's gate-drain peak at the kick down remains, listed in doc/notes/stress-attempts.md.
+
+G reaches 1.958 V in track at vin = 0.85 V at tt in the scratch deck, against 2.01 V in the switch_ron run of the old order.
