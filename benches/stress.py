@@ -49,6 +49,10 @@ def main():
         print("error: no kit flip-flop in the circuit", file=sys.stderr)
         return 1
     flop_results, _ = stress.scan(flops, waves)
+    own_results, _ = stress.scan(stress.own(devices), waves)
+    if "vdd" not in waves:
+        print("error: the supply net vdd was not saved", file=sys.stderr)
+        return 1
     time = table["time"]
     for value, path, pair, index in results[:8]:
         print(f"worst {pair} {value:.4f} V at {path}, {time[index] * 1e9:.2f} ns")
@@ -57,6 +61,10 @@ def main():
     print(f"vmax_v = {results[0][0]:.6g}")
     print(f"fwd_max_v = {forward[0]:.6g}")
     print(f"flop_vmax_v = {flop_results[0][0]:.6g}")
+    value, path, pair, index = own_results[0]
+    print(f"own worst {pair} {value:.4f} V at {path}, {time[index] * 1e9:.2f} ns")
+    print(f"own_vmax_v = {value:.6g}")
+    print(f"own_over_v = {stress.over_supply(own_results, waves['vdd']):.6g}")
     print(f"devices = {len(devices)}")
     return 0
 

@@ -49,6 +49,21 @@ def scan(devices, waves):
     return results, forward[0]
 
 
+def own(devices):
+    """Devices of the IP itself, every kit standard cell left out."""
+    return [device for device in devices if not device[6].startswith("sg13g2_")]
+
+
+def over_supply(results, supply):
+    """How far the largest pair in results stands above the supply's plateau, in volts."""
+    if not results:
+        raise StressError("no device to judge")
+    supply = np.asarray(supply, dtype=float)
+    if supply.size == 0 or not np.all(np.isfinite(supply)):
+        raise StressError("no usable supply wave")
+    return results[0][0] - float(np.max(supply))
+
+
 def node_waves(table):
     waves = {name[2:-1]: value for name, value in table.items()
              if name.startswith("v(") and name.endswith(")")}

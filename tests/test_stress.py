@@ -117,3 +117,23 @@ def test_kit_passives_are_leaves(tmp_path):
     deck.write_text("mixed\n.subckt c a b\nxr a b b rppd w=1u l=2u\nxc a b cap_cmim w=5u l=5u\n"
                     "xm a b a b sg13_lv_pmos w=1u l=1u\n.ends\nx1 p q c\n.end\n")
     assert netlist.devices([str(deck)]) == [("x1.xm", "p", "p", "q", "p", "q", "c")]
+
+
+def test_own_leaves_out_kit_cells():
+    devices = [("x1.xm1", "n", "a", "b", "0", "0", "switch_core"),
+               ("x2.xm1", "p", "a", "b", "vdd", "vdd", "sg13g2_dfrbpq_1"),
+               ("xm3", "n", "a", "b", "0", "0", "")]
+    assert [device[0] for device in stress.own(devices)] == ["x1.xm1", "xm3"]
+
+
+def test_over_supply_takes_the_plateau():
+    supply = np.array([0.0, 0.6, 1.32, 1.32, 0.3])
+    assert stress.over_supply([(1.40, "x", "ds", 2), (1.1, "y", "gs", 1)], supply) == pytest.approx(0.08)
+    assert stress.over_supply([(1.20, "x", "ds", 2)], supply[::-1]) == pytest.approx(-0.12)
+
+
+def test_over_supply_needs_input():
+    with pytest.raises(stress.StressError):
+        stress.over_supply([], np.full(3, 1.2))
+    with pytest.raises(stress.StressError):
+        stress.over_supply([(1.3, "x", "ds", 0)], np.array([1.2, np.nan]))
