@@ -2,7 +2,7 @@ Bootstrapped input switches
 ===========================
 
 Each input (inp, inn) reaches its sampling capacitor top plate (xp, xn) through one
-NMOS switch whose gate G is lifted to VDD + k·vin in track. Two boost branches, A and B,
+NMOS switch whose gate G is lifted to about k·(VDD + vin) in track. Two boost branches, A and B,
 serve alternate samples, so each boost capacitor Cb is recharged over a whole clock
 period while the other branch serves. The pump follows the overstress-free charge pump
 of the thesis on low-power analog techniques (Jun Pan, Waseda University, 2008,
@@ -18,12 +18,15 @@ those of the p side (``g_p``, ``ta_p``, ...), and the n side uses the suffix ``_
 Circuit
 -------
 
-At the start of track the release PMOS precharges G to VDD from its middle node M, and
-only then does the serving branch connect the top plate T of its Cb (charged to VDD) to
-G. No charge is shared between Cb and the parasitics of G. Lifting the bottom plate B to
-vin then gives G = VDD + k·vin with k = Cb/(Cb + Cpar), about 0.9. The gate drive of the
-sampling switch is VDD − (1 − k)·vin, which never exceeds VDD, so the k limits
-(k·VDD ≤ 1.2 V at 1.32 V and ≥ 0.85 V at 1.08 V) hold for any k from 0.74 to 1.
+At the start of track Q is kicked up first, which turns the release PMOS off while M is
+still at 0. The serving branch then connects the top plate T of its Cb (charged to VDD) to
+G, so G rises to k·VDD + (1 − k)·rel, where k = Cb/(Cb + Cpar) and rel is the released
+level of G. Only then does M rise to VDD, so M never stands above G, the well of the
+release PMOS, by more than (1 − k)·(VDD − rel). Lifting the bottom plate B to vin then gives
+G = k·(VDD + vin) + (1 − k)·rel. The gate drive of the sampling switch,
+k·VDD − (1 − k)·(vin − rel), never exceeds VDD. In the tt run k is about 0.95, so k·VDD
+is 1.03 V at 1.08 V but 1.25 V at 1.32 V, above the 1.2 V allowed for it. A smaller Cb
+would bring it down at the cost of on-resistance and has not been simulated.
 
 Nodes of branch A (B is identical):
 
@@ -31,7 +34,7 @@ Nodes of branch A (B is identical):
 Node        Net           Role
 ==========  ============  ========================================================
 B_A         ``ba``        bottom plate of Cb, 0 or vin
-T_A         ``ta``        top plate of Cb, VDD or VDD + k·vin
+T_A         ``ta``        top plate of Cb, VDD, or G while the branch serves
 P_A         ``pa``        gate of the transfer PMOS (T_A to G)
 W_A         ``wa``        n-well of the transfer, selector and recharge PMOS
 R_A         ``ra``        gate of the recharge PMOS (VDD to T_A)
@@ -48,6 +51,7 @@ Node        Net           Role
 G           ``g``         gate of the sampling NMOS
 Q           ``q``         gate of the release PMOS (G to M)
 M           ``m``         middle node of the release, VDD or 0
+WQ          ``wq``        n-well of the Q tie PMOS, max(G, Q)
 KQ          ``kq``        kick drive of Q (kick buffered)
 ==========  ============  ========================================================
 
@@ -75,14 +79,20 @@ Shared devices of one switch:
 
 * Sampling NMOS, 60 µm in 12 fingers, L = 0.13 µm.
 * Release PMOS (G to M, 2 µm) in a well tied to G. M is the output of an inverter
-  driven by release, so it is at VDD while G is boosted and at 0 in hold.
-* Q tie PMOS, one per branch (G to Q, 2 µm, well G). Its gate J is kicked from the
-  branch's K through Cj (3 × 3 µm, ratio about 0.7) and is clamped to T by a small PMOS
-  gated by G whenever G is below T. J therefore sits at VDD while the branch is idle and
-  about 0.3·VDD above the bottom plate while it serves, which leaves margin on both
-  sides. The ties hold Q at G while either branch serves. Once M is at 0, Q is kicked down through Cq
-  (5 × 5 µm) from VDD to about 0.1 V, and G falls to about one PMOS threshold above Q and then slowly
-  lower (0.3 to 0.5 V in hold).
+  driven by release, so it is at VDD while G is boosted and at 0 in hold. M rises only
+  after G has been lifted by the transfer, and falls only after G has returned to VDD.
+* Q tie PMOS, one per branch (G to Q, 2 µm). Its gate J is kicked from the branch's K
+  through Cj (3 × 3 µm, ratio about 0.7) and is clamped to T by a small PMOS gated by G
+  whenever G is below T. J therefore sits at VDD while the branch is idle and about
+  0.3·VDD above the bottom plate while it serves. The ties hold Q at G while either
+  branch serves. When the transfer turns off, J is kicked to about VDD + 0.4 V and stays
+  there until G is released, so the tie's gate-drain voltage peaks when Q is kicked down.
+* Q tie well selector, two cross-coupled PMOS (0.5 µm) that hold the n-well WQ of both ties
+  at max(G, Q). Q is kicked about 0.8 V above the released G at the start of track, and a
+  tie well on G would forward-bias the Q diffusions then.
+* Cq (5 × 5 µm) kicks Q up by about VDD at the start of track and down at the end, from
+  VDD to about 0.1 V. G then follows M to 0 until it is about one PMOS threshold above Q,
+  and falls slowly lower (0.3 to 0.5 V in hold).
 
 Node table
 ----------
@@ -115,10 +125,10 @@ those of the tt run with vin = 0.85 V (p side) and 0.35 V (n side).
      - input
      - input
    * - G
-     - V, then V + k·vin
-     - V, then rel
-     - V, then V + k·vin
-     - V, then rel
+     - k·V, then k·(V + vin)
+     - k·V, then V, then rel
+     - k·V, then k·(V + vin)
+     - k·V, then V, then rel
      - rel
      - rel
      - 0 to rel
@@ -133,9 +143,9 @@ those of the tt run with vin = 0.85 V (p side) and 0.35 V (n side).
      - 0
      - 0
    * - Q
-     - G
+     - about V, then G
      - G, then about 0.1
-     - G
+     - about V, then G
      - G, then about 0.1
      - about 0.1
      - about 0.1
@@ -151,7 +161,7 @@ those of the tt run with vin = 0.85 V (p side) and 0.35 V (n side).
      - 0
      - 0
    * - T_A
-     - V, then V + k·vin
+     - k·V, then G
      - V
      - V
      - V
@@ -197,13 +207,22 @@ those of the tt run with vin = 0.85 V (p side) and 0.35 V (n side).
      - about 0.2
    * - J_A
      - 0.3·V + 0.7·B_A
-     - about V + 0.1, then T_A
+     - about V + 0.2, then T_A
      - up to T_A + 0.25
      - V
      - V
      - V
      - 0 to V
      - follows VDD
+   * - WQ
+     - G
+     - max(G, Q)
+     - G
+     - max(G, Q)
+     - max(G, Q)
+     - max(G, Q)
+     - 0 to V
+     - max(G, Q)
    * - KR_A
      - V
      - V, then 0
@@ -233,33 +252,35 @@ The largest magnitude of gate-source, gate-drain, drain-source, source-bulk and
 drain-bulk voltage of each device, from the node table and checked in a scan of every
 device over power-up, normal cycles with vin = 0.85 V, calibration entry and exit, pd
 and supply ramp-down. The n-well to substrate diode of a boosted well reaches
-V + k·vin, is no device terminal pair, and is not listed.
+k·(V + vin), is no device terminal pair, and is not listed.
 
 ==============================  ===================================  ==================
 Device                          Largest pair                         Column
 ==============================  ===================================  ==================
-sampling NMOS                   gs = V − (1 − k)·vin                 serving track
+sampling NMOS                   gs = k·V − (1 − k)·(vin − rel)       serving track
 transfer PMOS                   sg = T − P, about V − 0.2            serving track
 gate and well selectors         ds = T − P                           serving track
 recharge PMOS                   ds, db = k·vin                       other branch serves
 R tie PMOS (gate K)             gs = T − B = voltage on Cb           serving track
 release PMOS                    ds = V (M falls), sg = V − Q         release
-Q tie PMOS (gate J)             gs = G − J, about 0.7·V + 0.2·vin    serving track
-J clamp PMOS                    ds = T − J                           serving track
+Q tie PMOS (gate J)             gd = J − Q, about V + 0.3            kick down
+Q tie well selector             ds = Q − G, about 0.8                kick up
+J clamp PMOS (gate G)           ds = T − J                           serving track
 release inverter, drivers       V                                    every column
 bottom-plate and K drivers      V                                    every column
 ==============================  ===================================  ==================
 
-Three exceptions remain in the first cut, all found by the scan:
+The scan still finds these pairs above VDD or forward-biased junctions in the switch:
 
-* When the transfer turns off, the rising K and J kick G about 70 mV above VDD, so the
-  release PMOS and the M inverter see 1.39 V at ff_cold and 1.28 V at tt once M falls.
-  Kicking Q before M falls, which returns G to VDD through M first, is the intended fix.
-* The minimum-size gates of clock_gen that take pd, cal_en and the latched modes see up
-  to 1.60 V at ff_cold (1.45 V at tt) on their internal stack nodes at those edges.
-* If the inputs stay driven while vdd ramps down, the transmission gate PMOS to B turns
-  on as its gate drive collapses and lifts B toward vin, so T and R end near 1.39 V with
-  vdd at 0.
+* When the transfer turns off, J is kicked about 0.4 V above VDD and stays there until G
+  is released, so the Q tie sees 1.35 V gate to drain at tt (1.49 V at ff_cold) when Q is
+  kicked down, and the J clamp's drain is forward-biased 0.69 V against its well T.
+* At ff_cold, in the first track after a mode change, G has decayed to about 0.15 V. The
+  gate selector and the J clamp, both gated by G, then pull P and J back to T faster than
+  the kick lowers them, the transfer does not turn on, and M rises over a G of 0.45 V
+  (0.89 V forward on the release PMOS). That sample is taken with G below 1.5 V.
+
+These are open faults, listed with their runs in doc/notes/stress-attempts.md.
 
 Phase table
 -----------
@@ -277,18 +298,18 @@ f0                c1      trim DAC step ends                               dacs 
 f0                c2      flip switches open (at least 1.5 ns after clk↑)  flip ↓
 f1                c3      bottom-plate, output-short and calibration       bp ↑, ors ↑,
                           switches close                                   cal ↑
-f1                c4      M to VDD, G precharged to VDD                    release ↓
-f1                c5      Q kicked up to G                                 kick ↑
-f1                c6      serving branch transfer on                       transfer ↑
+f1                c4      Q kicked up, release PMOS off                    kick ↑
+f1                c5      serving branch transfer on, G to about k·VDD     transfer ↑
+f1                c6      M to VDD                                         release ↓
 f2                c7      serving branch pull-down off                     down ↓
 f2                c8      serving branch bottom plate to vin               up ↑
 e0                c0      bottom-plate switches open (sampling instant)    bp ↓
 e1                c1      bottom plate to vin off, output short and        up ↓, ors ↓,
                           calibration short open                           cal ↓
-e1                c2      serving branch pull-down on, G back to VDD       down ↑
+e1                c2      serving branch pull-down on, G to about k·VDD    down ↑
 e1                c3      serving branch transfer off                      transfer ↓
-e2                c4      M to 0                                           release ↑
-e2                c5      Q kicked down, G released                        kick ↓
+e2                c4      Q kicked down, G returns to M = VDD              kick ↓
+e2                c5      M to 0, G released                               release ↑
 e2                c6      flip switches close                              flip ↑
 e2                c7      trim DAC steps, branch select and modes latched  dacs ↑
 ================  ======  ===============================================  ==============
@@ -303,7 +324,12 @@ The same edge latches en = not (pd or cal_en) and the calibration mode
 (cal_en and not pd). select_a is the AND of the toggle and en and drives KR_A directly,
 so R_A is kicked up in the hold before each turn of branch A and kicked down in the hold
 after it. Transfer, down and up are gated by select, kick by en, and release is held high
-while en is low. pd and cal_en therefore act only at a hold boundary after a completed
+while en is low. Because select, en and the calibration mode change while the clock taps
+are low, and the taps keep running while en is low, each series stack that takes a mode
+input has a 0.5 µm keeper on its inner node, gated by the input of the device at the
+rail. The inner node is then held at a rail whenever that device is off, and a gate edge
+cannot kick it past the rail. The two NOR gates that decode pd and cal_en take pd at the
+output and the slower cal_en at the rail for the same reason. pd and cal_en therefore act only at a hold boundary after a completed
 release, and f1, f2 and e1 always belong to the same decision. While calibrating or
 powered down, G stays released, both Cb stay charged to VDD, and cal and cmp follow the
 latched mode.

@@ -14,4 +14,8 @@ Ordering alone does not cure the mode NANDs. With en at the output and the tap a
 
 Each series stack that takes a mode or select input has a 0.5 um keeper on its inner node, gated by the input of the rail device: a PMOS to vdd in the NANDs, an NMOS to vss in the NORs. The node is then held at a rail whenever the rail device is off. Both pd NORs take pd at the output and cal_en at the rail, so the node next to pd is held while pd toggles. Fourteen keepers were added (nen_0, ncal_0, kq_0, rel_1, sela_0, selb_0, cal_1, cmp_0, xfa_1, xfb_1, dna_1, dnb_1, upa_1, upb_1).
 
-In the scratch deck at tt the largest clock_gen pair fell to 1.326 V with the NORs in the old order, and the keeper on ncal_0 was then the worst device, which led to the reordering of the NORs.
+## Result
+
+In the stress bench the devices named above now reach, at tt and at ff_cold: xmncalp1 1.274 and 1.403 V, the select NANDs 1.294 and 1.432 V, the kick NAND 1.238 and 1.357 V, and the release NAND 1.248 and 1.369 V (stress, schematic, signoff sim at tt and ff_cold). At tt they are within the limit. At ff_cold the supply is 1.32 V, and what remains is edge overshoot of the driven nodes, which every gate shows there.
+
+The largest clock_gen pair is now the upper stack node of the up NANDs (xmupan1, 1.313 V at tt and 1.456 V at ff_cold). It floats above VDD while its select input is low and c8 kicks it further. A keeper on that node gated by select was tried in a scratch deck and made it worse (1.53 V at ff_cold on the transfer NAND), because the keeper's own gate edge lifts the node when select rises, so it was removed.

@@ -1,0 +1,28 @@
+# Attempts at the stress row
+
+The stress row of the specification holds every terminal pair of every device, kit cells included, to 1.32 V at every corner. The runs below are the stress bench on the schematic netlists (signoff sim, one corner a run). vmax_v is the row's figure, own_vmax_v leaves the kit standard cells out, and flop_vmax_v is the kit flip-flop alone.
+
+| Attempt | Change | Corner | vmax_v | own_vmax_v | flop_vmax_v | fwd_max_v | Worst device |
+|---|---|---|---|---|---|---|---|
+| 1 | first landing | tt | 1.475 | | 1.41 | 0.845 | sc_cmfb xmp12b (ds) |
+| 2 | flip-flop pins (stress-flop-wiring.md), inputs and bias current within the supply, new release order with the J clamp gated by Q, Q tie well selector, clock_gen stack keepers | tt | 1.4746 | | 1.4092 | 0.4388 | sc_cmfb xmp12b (ds) |
+| 2 | same | ss_cold | 1.4397 | 1.4397 | 1.302 | 0.4600 | sc_cmfb xmp12b (ds) |
+| 2 | same | ff_cold | 1.6339 | 1.6339 | 1.5526 | 0.9631 | switch_core xmrel_n (gd) |
+| 3 | J clamp gated by G again | tt | 1.4746 | 1.4746 | 1.4092 | 0.6894 | sc_cmfb xmp12b (ds) |
+| 3 | same | ff_cold | 1.5950 | 1.5950 | 1.5526 | 0.8897 | sc_cmfb xmp12b (ds) |
+
+Attempt 1 is the figure of the first landing's run. Its flip-flop was wired out of pin order, so the calibration re-entry and exit were not simulated. The own_vmax_v figure of attempt 2 at tt was not printed, because the bench gained it during that run.
+
+## What stands in the way
+
+The kit flip-flop sg13g2_dfrbpq_1 reaches 1.41 V inside at tt (xp11, drain to source, at the calibration exit) and 1.55 V at ff_cold by its own construction. At ff_cold the supply itself is 1.32 V, so any edge that lifts a node above the rail or below ground fails the row there. Neither can be mended in the design, so the row is expected to stay unmet.
+
+Among the IP's own devices, the largest pairs at tt come from sc_cmfb (xmp12b, 1.4746 V), trim_dac (xmc0 to xmc4, 1.4267 V) and the comparator (xm33, 1.3998 V), which are outside the switch and clock blocks. Within the switch core and clock_gen, attempt 3 leaves:
+
+| Device | Pair | tt | ff_cold | Time | Cause |
+|---|---|---|---|---|---|
+| switch_core xmqa_n, xmqb_p (Q tie) | gd | 1.353 V | 1.489 V | kick down, clk falling + 5 ns | J is kicked about 0.4 V above VDD when the transfer turns off and is held there until G is released, while Q falls to 0.1 V |
+| switch_core xmjca_p (J clamp) | db forward | 0.689 V | 0.743 V | clk falling + 3.4 ns | the same J overshoot above T, the clamp's well |
+| switch_core xmrel_p (release) | db forward | | 0.890 V | clk rising + 4.7 ns, first track after a mode change | the transfer loses the race against the gate selector and the J clamp, both gated by the still released G, so G stays near 0.45 V when M rises |
+| clock_gen xmupan1 (up NAND, upper stack node) | db | 1.313 V | 1.456 V | clk falling + 0.9 ns | the upper stack node floats above VDD while select is low and is kicked further by c8 |
+| bias_gen xmp1 | sb | 1.295 V | 1.478 V | pd release, 1.25 us | ibias is pushed below ground when pd falls |
