@@ -370,14 +370,15 @@ th_core.
 ===============  =======  =======  =======  =======  =======
 Figure           Limit    tt       ss_hot   ss_cold  ff_cold
 ===============  =======  =======  =======  =======  =======
-ron_max_ohm      ≤ 60     13.5     19.9     18.2     10.4
-ron_delta_ohm    ≤ 5      1.97     3.57     3.98     1.23
-g_max_v                   2.01     1.89     1.89     2.12
-dead_min_ns      ≥ 0.5    0.76     1.10     1.17     0.56
-dead_max_ns      ≤ 2      1.14     1.81     1.93     0.77
-flip_delay_ns    ≥ 1.5    2.47     3.98     4.22     1.66
+ron_max_ohm      ≤ 60     14.2              19.1      10.9
+ron_delta_ohm    ≤ 5      2.11              4.24     1.33
+g_max_v                   1.98              1.88     2.08
+dead_min_ns      ≥ 0.5    0.81              1.27     0.59
+dead_max_ns      ≤ 2      1.10              1.85     0.76
+flip_delay_ns    ≥ 1.5    2.47              4.22     1.66
 ===============  =======  =======  =======  =======  =======
 
+The ss_hot column was not rerun after the release order changed.
 flip_delay_ns is the time from clk rising to flip falling. Its limit applies at ss_cold.
 The clock and pump supply current at tt was 20 µA (0.025 mW) in a scratch run without the
 th_core gate loads.

@@ -10,6 +10,8 @@ The stress row of the specification holds every terminal pair of every device, k
 | 2 | same | ff_cold | 1.6339 | 1.6339 | 1.5526 | 0.9631 | switch_core xmrel_n (gd) |
 | 3 | J clamp gated by G again | tt | 1.4746 | 1.4746 | 1.4092 | 0.6894 | sc_cmfb xmp12b (ds) |
 | 3 | same | ff_cold | 1.5950 | 1.5950 | 1.5526 | 0.8897 | sc_cmfb xmp12b (ds) |
+| 3 | same | ss_cold | 1.4397 | 1.4397 | 1.302 | 0.5544 | sc_cmfb xmp12b (ds) |
+| 3 | same | ss_hot | 1.3574 | 1.3574 | 1.269 | 0.4604 | sc_cmfb xmp12b (ds) |
 
 Attempt 1 is the figure of the first landing's run. Its flip-flop was wired out of pin order, so the calibration re-entry and exit were not simulated. The own_vmax_v figure of attempt 2 at tt was not printed, because the bench gained it during that run.
 
@@ -26,3 +28,6 @@ Among the IP's own devices, the largest pairs at tt come from sc_cmfb (xmp12b, 1
 | switch_core xmrel_p (release) | db forward | | 0.890 V | clk rising + 4.7 ns, first track after a mode change | the transfer loses the race against the gate selector and the J clamp, both gated by the still released G, so G stays near 0.45 V when M rises |
 | clock_gen xmupan1 (up NAND, upper stack node) | db | 1.313 V | 1.456 V | clk falling + 0.9 ns | the upper stack node floats above VDD while select is low and is kicked further by c8 |
 | bias_gen xmp1 | sb | 1.295 V | 1.478 V | pd release, 1.25 us | ibias is pushed below ground when pd falls |
+| switch_core xmjca_p (J clamp) | db forward | | | 0.57 us at ss_cold (0.554 V) | supply ramp with Cb empty, K and J follow vdd faster than T |
+
+At ss_cold and ss_hot the switch core and clock_gen stay within 1.25 V, and every track is boosted. The J clamp's forward bias at the end of track is 0.46 V at ss_hot.
