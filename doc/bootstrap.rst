@@ -370,7 +370,7 @@ th_core.
 ===============  =======  =======  =======  =======  =======
 Figure           Limit    tt       ss_hot   ss_cold  ff_cold
 ===============  =======  =======  =======  =======  =======
-ron_max_ohm      ≤ 60     14.2              19.1      10.9
+ron_max_ohm      ≤ 60     14.2              19.1     10.9
 ron_delta_ohm    ≤ 5      2.11              4.24     1.33
 g_max_v                   1.98              1.88     2.08
 dead_min_ns      ≥ 0.5    0.81              1.27     0.59
