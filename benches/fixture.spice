@@ -31,7 +31,7 @@ xload outp outn vss converter_load
 rsp vinp inp 200
 rsn vinn inn 200
 rref vref_src vref 100
-ibias vdd ibias 10u
+bibias vdd ibias i = 10u * min(1, max(0, v(vdd, ibias) / 0.1))
 xclk clk_in clk vdd vss drive_clock
 xpd pd_in pd vdd vss drive_logic
 xrst rst_n_in rst_n vdd vss drive_logic
