@@ -61,9 +61,11 @@ Devices of branch A:
   (5.5 × 5.5 µm) from K_A. The K driver holds K_A at VDD while the branch is idle and
   ties it to B_A through a transmission gate while the branch serves, so P_A rides on
   the bottom plate.
-* Gate selector, two cross-coupled PMOS (T_A to P_A gated by G, G to P_A gated by T_A,
-  1 µm), which hold P_A at max(T_A, G) while the branch is idle. They are off while it
-  serves, because T_A equals G then.
+* Gate selector, two cross-coupled PMOS (T_A to P_A gated by G, 0.3 µm by 2 µm long,
+  and G to P_A gated by T_A, 1 µm), which hold P_A at max(T_A, G) while the branch is
+  idle. They are off while it serves, because T_A equals G then. The device gated by G
+  is long and weak because at the start of track it fights the kick on P_A with the
+  full released Vsg (T_A − G, up to 1.2 V), and the kick must win.
 * Well selector, the same pair with output W_A (0.5 µm), and a tie PMOS (T_A to W_A, gate
   P_A) that holds W_A at T_A while the branch serves.
 * Recharge PMOS (VDD to T_A, 2 µm), gate R_A, well W_A. A tie PMOS (T_A to R_A, gate K_A,
@@ -82,10 +84,11 @@ Shared devices of one switch:
   driven by release, so it is at VDD while G is boosted and at 0 in hold. M rises only
   after G has been lifted by the transfer, and falls only after G has returned to VDD.
 * Q tie PMOS, one per branch (G to Q, 2 µm). Its gate J is kicked from the branch's K
-  through Cj (3 × 3 µm, ratio about 0.7) and is clamped to T by a small PMOS gated by G
-  whenever G is below T. J therefore sits at VDD while the branch is idle and about
+  through Cj (3 × 3 µm, ratio about 0.7) and is clamped to T by a PMOS gated by G
+  (0.3 µm by 2 µm long, weak for the same reason as the gate selector) whenever G is
+  below T. J therefore sits at VDD while the branch is idle and about
   0.3·VDD above the bottom plate while it serves. The ties hold Q at G while either
-  branch serves. When the transfer turns off, J is kicked to about VDD + 0.4 V and stays
+  branch serves. When the transfer turns off, J is kicked above VDD and stays
   there until G is released, so the tie's gate-drain voltage peaks when Q is kicked down.
 * Q tie well selector, two cross-coupled PMOS (0.5 µm) that hold the n-well WQ of both ties
   at max(G, Q). Q is kicked about 0.8 V above the released G at the start of track, and a
@@ -270,17 +273,20 @@ release inverter, drivers       V                                    every colum
 bottom-plate and K drivers      V                                    every column
 ==============================  ===================================  ==================
 
-The scan still finds these pairs above VDD or forward-biased junctions in the switch:
+The scan still finds these pairs above VDD or forward-biased junctions in the switch
+(stress bench, schematic):
 
-* When the transfer turns off, J is kicked about 0.4 V above VDD and stays there until G
-  is released, so the Q tie sees 1.35 V gate to drain at tt (1.49 V at ff_cold) when Q is
-  kicked down, and the J clamp's drain is forward-biased 0.69 V against its well T.
-* At ff_cold, in the first track after a mode change, G has decayed to about 0.15 V. The
-  gate selector and the J clamp, both gated by G, then pull P and J back to T faster than
-  the kick lowers them, the transfer does not turn on, and M rises over a G of 0.45 V
-  (0.89 V forward on the release PMOS). That sample is taken with G below 1.5 V.
+* When the transfer turns off, J is kicked above VDD and stays there until G is
+  released, so the Q tie sees 1.276 V gate to drain at tt and 1.434 V at ff_cold when Q
+  is kicked down.
+* The K drivers and the K-side devices of the serving branch reach 1.267 V at tt and
+  1.406 V at ff_cold (drain to bulk) a few nanoseconds after the start of track.
+* On the supply ramp with Cb empty, the J clamps are forward-biased 0.389 V at tt and
+  0.403 V at ff_cold.
 
-These are open faults, listed with their runs in doc/notes/stress-attempts.md.
+These are open faults, listed with their runs in doc/notes/stress-attempts.md. Every
+track after a mode change is now boosted at ff_cold, because the devices gated by G are
+weak enough for the kick to win (doc/notes/switch_core-boost-race.md).
 
 Phase table
 -----------
@@ -371,14 +377,15 @@ th_core.
 Figure           Limit    tt       ss_hot   ss_cold  ff_cold
 ===============  =======  =======  =======  =======  =======
 ron_max_ohm      ≤ 60     14.2              19.1     10.9
-ron_delta_ohm    ≤ 5      2.11              4.24     1.33
+ron_delta_ohm    ≤ 5      2.11              4.16     1.33
 g_max_v                   1.98              1.88     2.08
 dead_min_ns      ≥ 0.5    0.81              1.27     0.59
 dead_max_ns      ≤ 2      1.10              1.85     0.76
 flip_delay_ns    ≥ 1.5    2.47              4.22     1.66
 ===============  =======  =======  =======  =======  =======
 
-The ss_hot column was not rerun after the release order changed.
+The ss_hot column was not rerun after the release order changed. Only switch_ron at
+ss_cold was rerun after the gate selector and J clamp were made weak.
 flip_delay_ns is the time from clk rising to flip falling. Its limit applies at ss_cold.
 The clock and pump supply current at tt was 20 µA (0.025 mW) in a scratch run without the
 th_core gate loads.

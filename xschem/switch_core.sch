@@ -277,8 +277,8 @@ C {lab_pin.sym} 1200 190 0 1 {name=l191 lab=ta_p}
 C {lab_pin.sym} 1160 220 0 0 {name=l192 lab=pa_p}
 C {lab_pin.sym} 1200 250 0 1 {name=l193 lab=g_p}
 C {lab_pin.sym} 1200 220 0 1 {name=l194 lab=wa_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 440 0 0 {name=Mspa_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1 um, holds an idle p at max(t, g)} 1210 375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 440 0 0 {name=Mspa_p l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3/2 um, idle p to t, weak so the kick on p wins while g is low} 1210 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 410 0 1 {name=l195 lab=ta_p}
 C {lab_pin.sym} 1160 440 0 0 {name=l196 lab=g_p}
 C {lab_pin.sym} 1200 470 0 1 {name=l197 lab=pa_p}
@@ -329,8 +329,8 @@ C {sg13g2_pr/cap_cmim.sym} 1460 440 0 0 {name=Cja_p model=cap_cmim w=3e-6 l=3e-6
 T {kick ratio about 0.7} 1490 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 410 0 1 {name=l227 lab=ja_p}
 C {lab_pin.sym} 1460 470 0 1 {name=l228 lab=ka_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 660 0 0 {name=Mjca_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {0.5 um, q tie gate to t while g is released} 1490 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 660 0 0 {name=Mjca_p l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3/2 um, q tie gate to t, weak so the kick on j wins while g is low} 1490 595 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 630 0 1 {name=l229 lab=ta_p}
 C {lab_pin.sym} 1440 660 0 0 {name=l230 lab=g_p}
 C {lab_pin.sym} 1480 690 0 1 {name=l231 lab=ja_p}
@@ -384,8 +384,8 @@ C {lab_pin.sym} 2040 190 0 1 {name=l261 lab=tb_p}
 C {lab_pin.sym} 2000 220 0 0 {name=l262 lab=pb_p}
 C {lab_pin.sym} 2040 250 0 1 {name=l263 lab=g_p}
 C {lab_pin.sym} 2040 220 0 1 {name=l264 lab=wb_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 440 0 0 {name=Mspb_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1 um, holds an idle p at max(t, g)} 2050 375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 440 0 0 {name=Mspb_p l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3/2 um, idle p to t, weak so the kick on p wins while g is low} 2050 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 410 0 1 {name=l265 lab=tb_p}
 C {lab_pin.sym} 2000 440 0 0 {name=l266 lab=g_p}
 C {lab_pin.sym} 2040 470 0 1 {name=l267 lab=pb_p}
@@ -436,8 +436,8 @@ C {sg13g2_pr/cap_cmim.sym} 2300 440 0 0 {name=Cjb_p model=cap_cmim w=3e-6 l=3e-6
 T {kick ratio about 0.7} 2330 375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2300 410 0 1 {name=l297 lab=jb_p}
 C {lab_pin.sym} 2300 470 0 1 {name=l298 lab=kb_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 660 0 0 {name=Mjcb_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {0.5 um, q tie gate to t while g is released} 2330 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 660 0 0 {name=Mjcb_p l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3/2 um, q tie gate to t, weak so the kick on j wins while g is low} 2330 595 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 630 0 1 {name=l299 lab=tb_p}
 C {lab_pin.sym} 2280 660 0 0 {name=l300 lab=g_p}
 C {lab_pin.sym} 2320 690 0 1 {name=l301 lab=jb_p}
@@ -533,8 +533,8 @@ C {lab_pin.sym} 1200 2390 0 1 {name=l359 lab=ta_n}
 C {lab_pin.sym} 1160 2420 0 0 {name=l360 lab=pa_n}
 C {lab_pin.sym} 1200 2450 0 1 {name=l361 lab=g_n}
 C {lab_pin.sym} 1200 2420 0 1 {name=l362 lab=wa_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 2640 0 0 {name=Mspa_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1 um, holds an idle p at max(t, g)} 1210 2575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 2640 0 0 {name=Mspa_n l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3/2 um, idle p to t, weak so the kick on p wins while g is low} 1210 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 2610 0 1 {name=l363 lab=ta_n}
 C {lab_pin.sym} 1160 2640 0 0 {name=l364 lab=g_n}
 C {lab_pin.sym} 1200 2670 0 1 {name=l365 lab=pa_n}
@@ -585,8 +585,8 @@ C {sg13g2_pr/cap_cmim.sym} 1460 2640 0 0 {name=Cja_n model=cap_cmim w=3e-6 l=3e-
 T {kick ratio about 0.7} 1490 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 2610 0 1 {name=l395 lab=ja_n}
 C {lab_pin.sym} 1460 2670 0 1 {name=l396 lab=ka_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2860 0 0 {name=Mjca_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {0.5 um, q tie gate to t while g is released} 1490 2795 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2860 0 0 {name=Mjca_n l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3/2 um, q tie gate to t, weak so the kick on j wins while g is low} 1490 2795 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 2830 0 1 {name=l397 lab=ta_n}
 C {lab_pin.sym} 1440 2860 0 0 {name=l398 lab=g_n}
 C {lab_pin.sym} 1480 2890 0 1 {name=l399 lab=ja_n}
@@ -640,8 +640,8 @@ C {lab_pin.sym} 2040 2390 0 1 {name=l429 lab=tb_n}
 C {lab_pin.sym} 2000 2420 0 0 {name=l430 lab=pb_n}
 C {lab_pin.sym} 2040 2450 0 1 {name=l431 lab=g_n}
 C {lab_pin.sym} 2040 2420 0 1 {name=l432 lab=wb_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 2640 0 0 {name=Mspb_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1 um, holds an idle p at max(t, g)} 2050 2575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 2640 0 0 {name=Mspb_n l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3/2 um, idle p to t, weak so the kick on p wins while g is low} 2050 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 2610 0 1 {name=l433 lab=tb_n}
 C {lab_pin.sym} 2000 2640 0 0 {name=l434 lab=g_n}
 C {lab_pin.sym} 2040 2670 0 1 {name=l435 lab=pb_n}
@@ -692,8 +692,8 @@ C {sg13g2_pr/cap_cmim.sym} 2300 2640 0 0 {name=Cjb_n model=cap_cmim w=3e-6 l=3e-
 T {kick ratio about 0.7} 2330 2575 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2300 2610 0 1 {name=l465 lab=jb_n}
 C {lab_pin.sym} 2300 2670 0 1 {name=l466 lab=kb_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2860 0 0 {name=Mjcb_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {0.5 um, q tie gate to t while g is released} 2330 2795 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2860 0 0 {name=Mjcb_n l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3/2 um, q tie gate to t, weak so the kick on j wins while g is low} 2330 2795 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 2830 0 1 {name=l467 lab=tb_n}
 C {lab_pin.sym} 2280 2860 0 0 {name=l468 lab=g_n}
 C {lab_pin.sym} 2320 2890 0 1 {name=l469 lab=jb_n}

@@ -12,6 +12,8 @@ The stress row of the specification holds every terminal pair of every device, k
 | 3 | same | ff_cold | 1.5950 | 1.5950 | 1.5526 | 0.8897 | sc_cmfb xmp12b (ds) |
 | 3 | same | ss_cold | 1.4397 | 1.4397 | 1.302 | 0.5544 | sc_cmfb xmp12b (ds) |
 | 3 | same | ss_hot | 1.3574 | 1.3574 | 1.269 | 0.4604 | sc_cmfb xmp12b (ds) |
+| 4 | gate selector and J clamp gated by G made 0.3 µm by 2 µm (switch_core-boost-race.md) | ff_cold | 1.5950 | 1.5950 | 1.5526 | 0.4718 | sc_cmfb xmp12b (ds) |
+| 4 | same | tt | 1.4746 | 1.4746 | 1.4092 | 0.4384 | sc_cmfb xmp12b (ds) |
 
 Attempt 1 is the figure of the first landing's run. Its flip-flop was wired out of pin order, so the calibration re-entry and exit were not simulated. The own_vmax_v figure of attempt 2 at tt was not printed, because the bench gained it during that run.
 
@@ -19,15 +21,14 @@ Attempt 1 is the figure of the first landing's run. Its flip-flop was wired out 
 
 The kit flip-flop sg13g2_dfrbpq_1 reaches 1.41 V inside at tt (xp11, drain to source, at the calibration exit) and 1.55 V at ff_cold by its own construction. At ff_cold the supply itself is 1.32 V, so any edge that lifts a node above the rail or below ground fails the row there. Neither can be mended in the design, so the row is expected to stay unmet.
 
-Among the IP's own devices, the largest pairs at tt come from sc_cmfb (xmp12b, 1.4746 V), trim_dac (xmc0 to xmc4, 1.4267 V) and the comparator (xm33, 1.3998 V), which are outside the switch and clock blocks. Within the switch core and clock_gen, attempt 3 leaves:
+Among the IP's own devices, the largest pairs at tt come from sc_cmfb (xmp12b, 1.4746 V), trim_dac (xmc0 to xmc4, 1.4267 V) and the comparator (xm33, 1.3998 V), which are outside the switch and clock blocks. Within the switch core and clock_gen, attempt 4 leaves:
 
 | Device | Pair | tt | ff_cold | Time | Cause |
 |---|---|---|---|---|---|
-| switch_core xmqa_n, xmqb_p (Q tie) | gd | 1.353 V | 1.489 V | kick down, clk falling + 5 ns | J is kicked about 0.4 V above VDD when the transfer turns off and is held there until G is released, while Q falls to 0.1 V |
-| switch_core xmjca_p (J clamp) | db forward | 0.689 V | 0.743 V | clk falling + 3.4 ns | the same J overshoot above T, the clamp's well |
-| switch_core xmrel_p (release) | db forward | | 0.890 V | clk rising + 4.7 ns, first track after a mode change | the transfer loses the race against the gate selector and the J clamp, both gated by the still released G, so G stays near 0.45 V when M rises |
+| switch_core xmqa_p (Q tie) | gd | 1.276 V | 1.434 V | kick down, clk falling + 3.5 ns | J is kicked above VDD when the transfer turns off and is held there until G is released, while Q falls to 0.1 V |
+| switch_core xmtpa_p, xmkpa_p (K drivers) | db | 1.267 V | 1.406 V | clk rising + 4 to 8.6 ns | start of track, not yet analysed (1.333 V at tt and 1.442 V at ff_cold in attempt 3) |
 | clock_gen xmupan1 (up NAND, upper stack node) | db | 1.313 V | 1.456 V | clk falling + 0.9 ns | the upper stack node floats above VDD while select is low and is kicked further by c8 |
 | bias_gen xmp1 | sb | 1.295 V | 1.478 V | pd release, 1.25 us | ibias is pushed below ground when pd falls |
-| switch_core xmjca_p (J clamp) | db forward | | | 0.57 us at ss_cold (0.554 V) | supply ramp with Cb empty, K and J follow vdd faster than T |
+| switch_core xmjcb_n, xmjca_n (J clamp) | db forward | 0.389 V | 0.403 V | 0.35 to 0.57 us (0.554 V at ss_cold, attempt 3) | supply ramp with Cb empty, K and J follow vdd faster than T |
 
 At ss_cold and ss_hot the switch core and clock_gen stay within 1.25 V, and every track is boosted. The J clamp's forward bias at the end of track is 0.46 V at ss_hot.
