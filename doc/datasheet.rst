@@ -32,6 +32,8 @@ Operating conditions
      - 0.6 V, decoupled on chip
    * - Bias ibias
      - 10 µA sunk into the IP
+   * - Input and bias pins
+     - between vss and vdd at all times, also while vdd ramps up or down
 
 Ports
 -----
@@ -73,6 +75,8 @@ Ports
      - output
      - high once calibration has finished, until the next reset or pd
 
+No input, ibias included, may be driven above vdd, also while the supply ramps up or down.
+Each input reaches PMOS diffusions in wells on vdd, which would otherwise be forward-biased.
 Before vdd is removed, pd must be high for one falling edge of clk, so that no boost capacitor is
 left charged. The n-well to substrate diode of each boosted well reaches vin + k·VDD. It is no
 device terminal pair and is not counted by the device voltage scan.
@@ -94,6 +98,8 @@ Calibration starts from the later of rst_n↑ and pd↓. The input switches stay
 switch pair ties both top plates to vref in track, so the circuit samples zero. The logic waits
 10 cycles, then runs a 6-bit search with the comparator inputs swapped (each decision inverted)
 and a 6-bit search direct, two cycles a bit, and applies the rounded average of the two codes.
+During both searches the trim DAC holds the trim half a step low (cal_sar's half output), so each
+search returns the nearest code rather than its floor.
 cal_done rises 36 cycles after the release.
 
 Results

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification and the plan.
 They worked concrete cases through it at the worst corner and reported faults that they could show.
 A second reading of the plan added cases S1 to S3. Every case below has its fix in the design or
-in the datasheet, or is listed as open in ``signoff/pending``. R8 and S2 are still open.
+in the datasheet, or is listed as open in ``signoff/pending``. R8 and S1 are still open, and S2
+is mended for the release PMOS but its row is still missed elsewhere.
 
 .. list-table::
    :header-rows: 1
@@ -125,10 +126,10 @@ in the datasheet, or is listed as open in ``signoff/pending``. R8 and S2 are sti
      - Node M rising when the release ends forward-biases the well of the G-release PMOS (p+ at
        1.32 V, well at 0.45 V) every cycle, and a voltage-only stress row passes it.
      - major
-     - Still open. The case holds: the stress scan measures 0.845 V of forward bias on the release
-       PMOS about 4.6 ns after clk↑ at tt. The scan now reports the largest forward bias of any
-       source or drain junction, held to 0.4 V by the project's own row ``stress_forward``, which
-       is unmet and listed until M is made to rise after G reaches k·VDD.
+     - The case held (0.845 V at tt). M now rises only after the kick and the transfer have lifted
+       G (C7), and the release PMOS stays at 0.29 V or less. The scan reports the largest forward
+       bias of any source or drain junction, held to 0.4 V by the project's own row
+       ``stress_forward``, which is still missed elsewhere (sc_cmfb, J clamps at power-up).
      - ``stress``, row ``stress_forward``
    * - S3
      - A converter that connects its 2 pF only at 80 ns into hold pulls the output back and
@@ -137,3 +138,124 @@ in the datasheet, or is listed as open in ``signoff/pending``. R8 and S2 are sti
      - The datasheet requires the converter's capacitors to be connected from the start of hold
        and its sampling switch to open between 80 ns into hold and clk↑.
      - every bench keeps the 2 pF load connected
+
+Review of the first landing
+---------------------------
+
+The circuit of the first landing was reviewed at the schematic by reviewers who read its netlists
+and benches and ran short cut-down decks at one corner each, one on the bootstrapped switch and the
+overstress scan, one on the hold path's figures. The SFDR spectra of the sign-off run were also
+recomputed from its records. Each case was reproduced with the shortest bench before it was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The noise bench took the charge across Cs alone, while the held output follows the whole
+       summing-node charge, which adds −(Cp/Cs)·v(sp). The estimate at ss_hot was 132.3 µV
+       against 130 µV.
+     - major
+     - The bench now takes the track sample as (xp − sp) − (Cp/Cs)·sp per side, with Cp/Cs
+       read from the circuit at the sampling instant (0.243 at ss_hot). The hold part was
+       band-limited by larger capacitors between the amplifier outputs (23 µm a side), and the
+       sp to sn short of C2 lowered the track part. The estimate is 107.8 µV at tt and 119.0 µV
+       at ss_hot.
+     - ``noise`` at tt and ss_hot
+   * - C2
+     - SFDR at ss_cold was 68.5 dB, H3 at −68.5 dBc, because the 2 µm bottom-plate switches let
+       sp − sn swing 27.8 mV in track.
+     - major
+     - An 8/0.13 µm NMOS ties sp to sn in track (0.32 kΩ at ss_cold), so sp − sn swings
+       2.1 to 2.8 mV at the sampling instant instead of 24 to 28 mV.
+     - ``sfdr`` at ss_hot and ss_cold (row ``sfdr``, stretch row ``sfdr_slow_70``)
+   * - C3
+     - Each search pass returned the floor of the offset, and the rounded mean of two floors kept
+       the bias, so the calibrated offset was one whole step (0.49 mV) with no mismatch.
+     - major
+     - cal_sar drives a new output, half, high through both search passes, and the trim DAC
+       then holds the trim half a step low, so each pass returns the nearest code. With no
+       mismatch the calibrated offset fell from 0.49 mV to about 0.02 mV.
+     - ``make logic`` (nearest-code case), ``top`` offset at every corner
+   * - C4
+     - The offset margin was not shown: mismatch sample 8 gave no figure, the top bench read the
+       offset at reltol 1e-3, the comparator noise was never estimated, and two samples carried
+       almost no mismatch into the pre-calibration offset.
+     - major
+     - Sample 8 stalled, as ss_cold later did, while the input led the supply ramp and
+       forward-biased the input-side PMOS wells. The benches now ramp the input with the supply
+       (C8). ngspice keeps the tolerance that a transient starts with, so the reads cannot be
+       tightened after cal_done within one run. The comparator noise is estimated from .noise by
+       the comparator_noise bench. Samples 1 and 3 are not explained yet.
+     - ``top`` with 16 samples, ``comparator_noise``
+   * - C5
+     - The stress bench wired the kit flip-flop against its pin order and drove it from ideal
+       edges, so the calibration re-entry and exit never happened.
+     - major
+     - The flip-flop is wired in the cell's pin order, and its data, clock and reset come
+       through kit buffers. Calibration entry, abort, re-entry and exit now happen in the run.
+     - ``stress``, every corner
+   * - C6
+     - Series-stack nodes floated at a rail and were kicked past it: sc_cmfb (1.478 V), the trim
+       DAC (−0.22 V inside, 1.423 V drain-source), the comparator's SR latch (1.398 V) and
+       clock_gen's mode gates at ff_cold (up to 1.596 V).
+     - major
+     - The trim DAC select stages and the comparator latch were redrawn without series
+       stacks, and clock_gen's mode gates got keepers on their inner stack nodes. sc_cmfb's
+       stacks are not mended: two stack orders were tried and both still overshoot
+       (doc/notes/sc_cmfb-stack-overshoot.md).
+     - ``stress``, every corner
+   * - C7
+     - At the start of track M rose before G had reached k·VDD, forward-biasing the release PMOS
+       by 0.845 V at tt. At the end of track the transfer edge lifted the floating G to 1.39 V.
+     - major
+     - clock_gen now orders the start of track as kick↑, transfer↑, release↓ and the end as
+       transfer↓, kick↓, release↑. The release PMOS's forward bias fell to 0.29 V at tt, but the
+       Q-tie gate J is left above VDD after transfer↓, and at ff_cold the first track after a
+       mode change is not boosted. Both are open (doc/bootstrap.rst).
+     - ``stress`` (row ``stress_forward``), ``switch_ron``
+   * - C8
+     - The bottom-plate transmission gate's PMOS was forward-biased about 0.8 V when the input
+       was driven before the supply, and bias_gen's xmp1 at the end of the ramp-down.
+     - medium
+     - The datasheet requires every input, ibias included, to stay between vss and vdd, also
+       while the supply ramps, and every bench ramps its inputs with the supply. The bench bias
+       source has 0.1 V of compliance. A well on max(vdd, vin) was not chosen because it would
+       float on a device that carries the signal.
+     - ``stress`` with supply ramp-up and ramp-down
+   * - C9
+     - At ff_cold VDD equals the 1.32 V limit, so any overshoot fails, and the kit flip-flop
+       reaches 1.41 V inside at tt by its own construction.
+     - major
+     - The project adds stress_own (the IP's own devices within 1.32 V at tt, ss_hot and
+       ss_cold) and prints the largest excursion beyond the rails at ff_cold. The locked row
+       stays unmet, with its attempts in doc/notes/stress-attempts.md.
+     - ``stress``, rows ``stress``, ``stress_own`` and ``stress_overshoot``
+   * - C10
+     - One clean-clone CI run took 63 minutes before the tighter offset reads, the extracted
+       core, the model and the faults were added.
+     - major
+     - The stalls that forced reltol 1e-4 at ff_cold came from inputs driven ahead of the
+       supply (C8), so every top run now uses reltol 1e-3 (about 24 CPU minutes each, against 51
+       at 1e-4). One bit a cycle, which would end calibration near cycle 24, is not built,
+       because it changes the plan's timing and needs a review. The measured wall time is in
+       the README.
+     - CI wall time in the README
+   * - C11
+     - The schematics were written by a program and edited only through its tables.
+     - medium
+     - The generators were removed. The .sch files are the sources, with each size's reason
+       beside its device.
+     - ``make netlist``
+   * - C12
+     - ota_ac and ota_cmfb use an ideal common-mode servo, and the noise bench a VCVS for the
+       boosted gate.
+     - minor
+     - Each of these benches says beside its figure which ideal element stands in, and the
+       datasheet takes its figures from the system benches.
+     - ``ota_ac``, ``ota_cmfb``, ``noise``
