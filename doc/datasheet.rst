@@ -106,10 +106,10 @@ Results
 -------
 
 All figures come from the schematic in ngspice (xschem leaves with estimated wire loads and junction
-areas, hand-written SPICE above them), run by the sign-off tool on the benches named in the last
-column. No figure comes from an extracted layout or from the real-number model, which are not built
-yet. Noise is an estimate from .noise in track and in hold, combined, because ngspice has no
-periodic noise analysis.
+areas, hand-written SPICE above them), from the sign-off run of CI on a clean clone of commit
+e1c86b4, on the benches named in the last column. No figure comes from an extracted layout or from
+the real-number model, which are not built yet. Noise is an estimate from .noise in track and in
+hold, combined, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -121,40 +121,47 @@ periodic noise analysis.
      - ss_cold
      - ff_cold
      - Bench
-   * - SFDR, 31/64 fs, 1.0 Vppd, 64 held samples (dB)
-     - ≥ 64
-     - 86.6
-     - 74.4
-     - 68.5
-     - 92.8
+   * - SFDR, 31/64 fs, 1.0 Vppd, 64 held samples
+     - ≥ 64 dB
+     - 85.6
+     - 86.5
+     - 80.5
+     - 88.6
      - sfdr
-   * - SNDR of the same record (dB)
+   * - SFDR at the slow corners (stretch)
+     - ≥ 70 dB
      -
-     - 84.7
-     - 74.0
-     - 68.0
-     - 88.8
+     - 86.5
+     - 80.5
+     -
      - sfdr
-   * - settling error 80 ns after a 1.0 V step (mV)
-     - ≤ 0.25
-     - 0.0022
-     - 0.018
-     - 0.0022
-     - 0.0022
+   * - settling error 80 ns after a 1.0 V step
+     - ≤ 0.25 mV
+     - 0.011
+     - 0.072
+     - 0.0086
+     - 0.0021
      - settle
-   * - output noise, 1 kHz to 1 GHz, estimate (µV rms)
-     - ≤ 130
-     - 114.5
-     - 125.3
-     - 120.3
-     - 105.0
+   * - noise, 1 kHz to 1 GHz, track and hold (estimate from .noise)
+     - ≤ 130 µV
+     - 107.9
+     - 119.0
+     -
+     -
      - noise
-   * - phase margin, differential / common mode (°)
-     - ≥ 60 / 45
-     - 81.5 / 90.5
-     - 81.1 / 90.2
-     - 70.8 / 90.0
-     - 80.9 / 90.7
+   * - differential loop phase margin in hold
+     - ≥ 60°
+     - 81.8
+     - 81.3
+     - 72.9
+     - 81.2
+     - stability
+   * - common-mode loop phase margin in hold
+     - ≥ 45°
+     - 90.5
+     - 90.2
+     - 90.1
+     - 90.7
      - stability
    * - cycles from pd release until ready
      - ≤ 10
@@ -163,12 +170,54 @@ periodic noise analysis.
      - 8
      - 6
      - startup
-   * - offset after calibration (mV)
-     - ≤ 1.0
-     - 0.49
-     - 0.48
-     - 0.0002
-     - 0.49
+   * - largest device voltage, kit cells included (unmet)
+     - ≤ 1.32 V
+     - 1.472
+     - 1.356
+     - 1.438
+     - 1.592
+     - stress
+   * - largest device voltage of the IP's own devices (project row, unmet)
+     - ≤ 1.32 V
+     - 1.472
+     - 1.356
+     - 1.438
+     -
+     - stress
+   * - own devices above the supply (printed)
+     -
+     -
+     -
+     -
+     - 0.272
+     - stress
+   * - largest junction forward bias (project row, unmet)
+     - ≤ 0.4 V
+     - 0.435
+     - 0.400
+     - 0.557
+     - 0.465
+     - stress
+   * - input-referred offset after calibration
+     - ≤ 1.0 mV
+     - 0.025
+     - 0.035
+     - 0.034
+     - 0.0020
+     - top
+   * - offset after calibration, largest of 16 mismatch samples at tt
+     - ≤ 1.0 mV
+     - 0.392 (sample 3)
+     -
+     -
+     -
+     - top
+   * - offset before calibration, σ of the 16 samples (printed)
+     -
+     - 1.85
+     -
+     -
+     -
      - top
    * - clock cycles from reset release to cal_done
      - ≤ 40
@@ -177,27 +226,122 @@ periodic noise analysis.
      - 36
      - 36
      - top
-   * - held output against ±0.45 V DC after calibration (mV)
-     - ≤ 2.0
-     - 0.59
-     - 0.68
-     - 0.076
-     - 0.57
+   * - held output against a ±0.45 V DC input after calibration
+     - ≤ 2.0 mV
+     - 0.145
+     - 0.121
+     - 0.121
+     - 0.082
      - top
-   * - power from vdd and vref at 5 MS/s (mW)
-     - ≤ 1.0
+   * - power from vdd and vref at 5 MS/s
+     - ≤ 1.0 mW
      - 0.456
      -
      -
      -
      - top
+   * - calibration logic: failed checks, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     -
+     - logic (Icarus)
+   * - logic flow: route violations, worst setup and hold slack (slow and fast, 5% derate)
+     - 0, ≥ 0, ≥ 0
+     - 0, 58.61 ns, 0.099 ns
+     -
+     -
+     -
+     - flow (OpenROAD)
 
-Over 16 mismatch samples at tt the offset before calibration spreads by 0.99 mV (σ, 15 samples, from
-−2.53 to +1.13 mV) and the offset after calibration stays at or below 0.65 mV. Sample 8 stopped in the
-simulator and is listed as failed.
+Over 16 mismatch samples at tt the offset before calibration spreads by 1.85 mV (σ, from −2.89 to
++3.51 mV, every sample at least 0.17 mV away from the nominal 0.008 mV), and the offset after calibration stays at or
+below 0.392 mV. The comparator's input-referred noise, which devices silent in transient do not
+show, is estimated at 306 µV rms at tt from .noise (comparator_noise) and is not in these figures.
 
-The device voltage scan is not met yet: at tt it finds 1.475 V at clock edges and 0.845 V of
-junction forward bias in the switch core's release device. Both are listed as open items.
+The device voltage scan is not met. The kit flip-flop that makes cal_en reaches 1.41 V inside at tt
+by its own construction, and sc_cmfb's switch drivers reach 1.47 V at clock edges. Both are listed
+as open items.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings of the ranges (``make -j8
+crossings``, schematic, signoff sim): fast devices at the low supply and hot, slow devices at the
+high supply and cold, and the MOS devices with the passives on the opposite corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Budget
+     - ff, 1.08 V, 85 C, passives bcs
+     - ss, 1.32 V, −40 C, passives wcs
+     - ss, 1.08 V, 85 C, passives bcs
+     - ff, 1.32 V, −40 C, passives wcs
+   * - switch Ron, ΔRon over 0.35 to 0.85 V (Ω, switch_ron)
+     - ≤ 60, ≤ 5
+     - 18.2, 2.74
+     - 11.3, 1.59
+     - 21.4, 4.01
+     - 10.7, 1.22
+   * - dead times (ns, clock_gen)
+     - 0.5 to 2
+     - 0.71 to 0.99
+     - 0.93 to 1.21
+     - 0.93 to 1.47
+     - 0.80 to 0.99
+   * - amplifier gain at the centre, at ±0.25 V per side (dB, ota_ac)
+     - ≥ 66, ≥ 60
+     - 70.2, 65.9
+     - 79.2, 78.2
+     - 69.3, 65.9
+     - 79.2, 77.3
+   * - amplifier and bias current (µA, ota_ac)
+     - ≤ 340, ≤ 50
+     - 327.7, 29.6
+     - 314.2, 29.1
+     - 312.8, 29.1
+     - 329.2, 29.8
+   * - phase margin DM / CM (°, ota_cmfb)
+     - ≥ 60 / 45
+     - no figure
+     - no figure
+     - 80.5 / 88.7
+     - 82.8 / 88.3
+   * - common-mode error (mV, ota_cmfb)
+     - ≤ 10
+     - 4.30
+     - no figure
+     - 9.23
+     - 1.40
+   * - comparator offset without mismatch, decision time (mV, ns, comparator)
+     -
+     - −1.54, 0.78
+     - 0.063, 0.66
+     - −0.096, 1.06
+     - −0.42, 0.46
+   * - trim step, span (mV, trim_dac)
+     - 0.5, ±16
+     - 0.449, −14.4 to +13.9
+     - 0.540, −17.3 to +16.7
+     - 0.449, −14.4 to +13.9
+     - 0.540, −17.3 to +16.7
+   * - reference divider current (µA, ref_div)
+     - ≤ 10
+     - 8.84
+     - 7.41
+     - 8.83
+     - 7.41
+
+The ota_cmfb block bench gave no figure at two crossings. At the fast, low-supply, hot crossing its
+loop-gain probes found no unity crossing, and at the slow, high-supply, cold crossing its operating
+point failed. The bench closes the loop with an ideal common-mode servo beside sc_cmfb. The system
+stability bench at the same two crossings gives 80.5° / 90.9° and 82.3° / 89.8° (stability, signoff
+sim), so both loops are stable there. The trim step moves with the passive corner. With bcs passives
+the span narrows to about ±14 mV, which is at the 4σ range that the trim must cover and below the
+±16 mV budget. Its cause has not been analysed yet. Both are listed in signoff/pending.
 
 .. image:: sfdr_spectrum.png
 

@@ -191,7 +191,8 @@ recomputed from its records. Each case was reproduced with the shortest bench be
        forward-biased the input-side PMOS wells. The benches now ramp the input with the supply
        (C8). ngspice keeps the tolerance that a transient starts with, so the reads cannot be
        tightened after cal_done within one run. The comparator noise is estimated from .noise by
-       the comparator_noise bench. Samples 1 and 3 are not explained yet.
+       the comparator_noise bench. In the clean-clone CI run every one of the 16 samples carries its
+       mismatch (samples 1 and 3 give −1.22 and −0.41 mV before calibration).
      - ``top`` with 16 samples, ``comparator_noise``
    * - C5
      - The stress bench wired the kit flip-flop against its pin order and drove it from ideal
