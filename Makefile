@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 .PHONY: main all netlist clean
 .DEFAULT_GOAL := main
 
-all: netlist synth
+all: netlist synth layout
 
 # the whole circuit at typical, figures printed
 main: all
@@ -23,6 +23,16 @@ build/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# switch core drawn in magic; the script writes one .mag per cell into build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/switch_core.gds
+
+build/layout/switch_core.gds: layout/switch_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/switch_core.tcl < /dev/null > magic.log 2>&1
+	@test -s $@
 
 # calibration logic
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

@@ -75,7 +75,7 @@ Devices of branch A:
   R_A is kicked back up in the hold before the branch's next turn, while T_A is static.
 * Bottom-plate driver: an NMOS pull-down (3 µm) and a private transmission gate to vin
   (6 µm NMOS, 12 µm PMOS) sized for 0.85 V at ss_cold.
-* Cb, cap_cmim 40 × 40 µm (about 2.4 pF).
+* Cb, four cap_cmim units of 20 × 20 µm in parallel (about 2.4 pF).
 
 Shared devices of one switch:
 
@@ -84,7 +84,7 @@ Shared devices of one switch:
   driven by release, so it is at VDD while G is boosted and at 0 in hold. M rises only
   after G has been lifted by the transfer, and falls only after G has returned to VDD.
 * Q tie PMOS, one per branch (G to Q, 2 µm). Its gate J is kicked from the branch's K
-  through Cj (3 × 3 µm, ratio about 0.7) and is clamped to T by a PMOS gated by G
+  through Cj (4.5 × 4.5 µm, ratio about 0.7 with the 8 fF of extracted wiring on J) and is clamped to T by a PMOS gated by G
   (0.3 µm by 2 µm long, weak for the same reason as the gate selector) whenever G is
   below T. J therefore sits at VDD while the branch is idle and about
   0.3·VDD above the bottom plate while it serves. The ties hold Q at G while either

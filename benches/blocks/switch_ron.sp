@@ -1,24 +1,33 @@
-switch_ron bench: on-resistance of both bootstrapped input switches in track over vin, switch_core with clock_gen, schematic netlists
-
-.subckt bench_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-.ends
+switch_ron bench: on-resistance of both bootstrapped input switches in track over vin, switch_core alone with ideal phases
 
 * supply ramped from 0, so the run starts from power-up with every boost capacitor empty
 vdd vdd 0 pwl(0 0 50n {vdd})
 vss vss 0 0
 
-* 5 MHz clock through real edges
-vclk clksrc 0 pulse(0 {vdd} 10n 80p 80p 99.92n 200n)
-xi1 clksrc clkb vdd vss bench_inv
-xi2 clkb clk vdd vss bench_inv
-xi3 vss pdb vdd vss bench_inv
-xi4 pdb pd vdd vss bench_inv
-xi5 pdb cal_en vdd vss bench_inv
+* ideal phases stand in for clock_gen: clk rises at 10 ns, period 200 ns, track while clk
+* is high, branch a serves the even tracks; each step follows the one before by one 1 ns
+* stage of the phase table, and every phase is scaled with the supply as it ramps
+vkick kick_s 0 pulse(0 1 14n 100p 100p 100n 200n)
+vrel rel_s 0 pulse(1 0 16n 100p 100p 99n 200n)
+vxa xa_s 0 pulse(0 1 15n 100p 100p 98n 400n)
+vxb xb_s 0 pulse(0 1 215n 100p 100p 98n 400n)
+vda da_s 0 pulse(1 0 17n 100p 100p 95n 400n)
+vdb db_s 0 pulse(1 0 217n 100p 100p 95n 400n)
+vua ua_s 0 pulse(0 1 18n 100p 100p 93n 400n)
+vub ub_s 0 pulse(0 1 218n 100p 100p 93n 400n)
+vsa sa_s 0 pulse(1 0 117n 100p 100p 200n 400n)
+vsb sb_s 0 pulse(0 1 117n 100p 100p 200n 400n)
+bkick kick 0 v=v(kick_s)*v(vdd)
+brel release 0 v=v(rel_s)*v(vdd)
+bxa transfer_a 0 v=v(xa_s)*v(vdd)
+bxb transfer_b 0 v=v(xb_s)*v(vdd)
+bda down_a 0 v=v(da_s)*v(vdd)
+bdb down_b 0 v=v(db_s)*v(vdd)
+bua up_a 0 v=v(ua_s)*v(vdd)
+bub up_b 0 v=v(ub_s)*v(vdd)
+bsa select_a 0 v=v(sa_s)*v(vdd)
+bsb select_b 0 v=v(sb_s)*v(vdd)
 
-xcg vdd vss clk pd cal_en bp bp_b flip flip_b ors ors_b cal cal_b dacs cmp
-+ release kick transfer_a transfer_b down_a down_b up_a up_b select_a select_b clock_gen
 xdut vdd vss inp inn xp xn release kick transfer_a transfer_b down_a down_b up_a up_b select_a select_b switch_core
 
 * differential ramp 0.35 to 0.85 V per side over ten periods, 200 ohm sources, inputs rise with the supply
@@ -26,8 +35,9 @@ vsp sp 0 pwl(0 0 50n 0.35 600n 0.35 2500n 0.85 3000n 0.85)
 vsn sn 0 pwl(0 0 50n 0.85 600n 0.85 2500n 0.35 3000n 0.35)
 rsp sp inp 200
 rsn sn inn 200
-xcp xp vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
-xcn xn vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+* ideal 2.03 pF loads stand in for the 36.5 um sampling capacitors
+cp xp vss 2.03p
+cn xn vss 2.03p
 
 * 100 uA probe drawn from each top plate late in every track
 ipp xp 0 pulse(0 100u 60n 2n 2n 43n 200n)
