@@ -367,25 +367,80 @@ select_x       high     R_x kicked up, falling edge kicks it down (recharge on)
 Results
 -------
 
-Block benches, schematic netlists, signoff sim. The switch_ron bench runs switch_core
-with clock_gen from 200 Ω sources into 2 pF cap_cmim loads and reads the on-resistance of
-each switch from a 100 µA probe late in each track while the inputs ramp from 0.35 to
-0.85 V. The clock_gen bench loads clock_gen with switch_core and with the gate loads of
-th_core.
+The switch_ron bench drives switch_core alone from ideal phases, one 1 ns stage apart in the order
+of the phase table, with 200 Ω sources into ideal 2.03 pF loads that stand in for the sampling
+capacitors. It reads the on-resistance of each switch from a 100 µA probe late in each track while
+the inputs ramp from 0.35 to 0.85 V. The figures below come from the extracted core in the
+sign-off run of signoff/switch_core.toml at commit 1bdd67e, where the rows ron (at most 60 Ω) and
+ron_spread (at most 5 Ω) are the plan's budget for this block.
 
 ===============  =======  =======  =======  =======  =======
 Figure           Limit    tt       ss_hot   ss_cold  ff_cold
 ===============  =======  =======  =======  =======  =======
-ron_max_ohm      ≤ 60     14.2              19.1     10.9
-ron_delta_ohm    ≤ 5      2.11              4.16     1.33
-g_max_v                   1.98              1.88     2.08
+ron_max_ohm      ≤ 60     14.68    21.80    19.92    11.11
+ron_delta_ohm    ≤ 5      2.38     4.33     4.71     1.46
+g_max_v                   1.950    1.844    1.854    2.052
+===============  =======  =======  =======  =======  =======
+
+The clock_gen bench (schematic, signoff sim signoff/bistane.toml clock_gen) loads clock_gen with
+switch_core and with the gate loads of th_core.
+
+===============  =======  =======  =======  =======  =======
+Figure           Limit    tt       ss_hot   ss_cold  ff_cold
+===============  =======  =======  =======  =======  =======
 dead_min_ns      ≥ 0.5    0.81              1.27     0.59
 dead_max_ns      ≤ 2      1.10              1.85     0.76
 flip_delay_ns    ≥ 1.5    2.47              4.22     1.66
 ===============  =======  =======  =======  =======  =======
 
-The ss_hot column was not rerun after the release order changed. Only switch_ron at
-ss_cold was rerun after the gate selector and J clamp were made weak.
+The ss_hot column of clock_gen was not rerun after the release order changed.
 flip_delay_ns is the time from clk rising to flip falling. Its limit applies at ss_cold.
 The clock and pump supply current at tt was 20 µA (0.025 mW) in a scratch run without the
 th_core gate loads.
+
+Layout
+------
+
+layout/switch_core.tcl draws the core in Magic from the kit's device procedures, and ``make
+layout`` writes build/layout/switch_core.gds. Each device sits in a cell of its own, and the
+wiring is written out rectangle by rectangle. Four cells are drawn and placed as mirror images.
+
+=========  ====================================================  ===============
+Cell       Content                                               Size (µm)
+=========  ====================================================  ===============
+sc_caps    eight 20 × 20 µm Cb units of one switch, their        52.4 × 96
+           metal4 channel
+sc_branch  one boost branch (15 MOS, Cr, Ck, Cj)                 14.0 × 27.3
+sc_qsw     sampling NMOS, release PMOS and inverter, Q tie, Cq   13.0 × 38.4
+sc_drv     five last clock drivers                               29.5 × 10.5
+=========  ====================================================  ===============
+
+The p switch lies west of the vertical axis and the n switch east of it, as mirror images, so
+input, output and clock wiring are equal on both sides. Branch A lies below the horizontal axis
+and branch B above it, again as mirror images, and G runs from the switch cell to both branches
+on one spine that is centred on that axis. The 16 boost-capacitor units form a 4 × 4 array in the
+middle, p units west and n units east. Within each side the A and B units alternate in a
+checkerboard, so both branches of one switch share one centroid and a gradient across the array
+gives them the same Cb. The p and n pairs are mirror images about the array's vertical axis. A
+difference between A and B gives a spur at fs/2 − fin, while one between p and n only shifts k of
+one switch, so the array keeps the sides apart to keep the wiring short. Each side's units
+connect through four metal4 tracks in a channel between its two columns. The branch B tracks lie
+nearer the axis, so their jogs are 4.5 µm (T) and 1.5 µm (B) longer than branch A's, and the
+extraction gives 53.9 fF on ta_p and 54.3 fF on tb_p.
+
+The driver row for the A phases and release lies along the south edge, and its mirror image for
+the B phases and kick along the north edge. Each output runs on a metal3 bus across the core to
+both switches. The taps sit within 13 µm of the axis, so the two sides' bus lengths differ by
+at most 26 µm of metal3. Every floating well (W, T, G and WQ of each branch or switch) is an n-well
+of its own with its own tap, spaced from its neighbours as the kit's rules require, and p-taps in
+every cell with NMOS devices tie the substrate to vss. Ports are labelled on metal in the top cell.
+
+signoff/switch_core.toml checks the core alone: the kit's DRC deck, LVS against the schematic,
+extraction (capacitance only, 949 fF of wiring) and the two on-resistance rows at the four
+corners of the lock. Its planted fault (tests/faults/boosted_well_merged.patch) draws each T well
+as one rectangle with the drivers' vdd well, and LVS catches it. Every bench of
+signoff/bistane.toml simulates the extracted core. Extraction put 8 fF of wiring on each J, which
+cut the kick ratio of the Q tie to about 0.5 and kept the n switch released for eight tracks after
+power-up with 0.85 V at its input (doc/notes/switch_core-j-wiring.md), so Cj was grown to 4.5 µm.
+
+.. image:: switch_core_layout.png

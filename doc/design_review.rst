@@ -251,8 +251,10 @@ recomputed from its records. Each case was reproduced with the shortest bench be
      - The schematics were written by a program and edited only through its tables.
      - medium
      - The generators were removed. The .sch files are the sources, with each size's reason
-       beside its device.
-     - ``make netlist``
+       beside its device. switch_core.sch shows the two switches side by side, each branch
+       grouped as boost capacitor, charge path, level shifters and gate transfer, in the order
+       of the thesis's figures, and the clock drivers as one group.
+     - ``make netlist``, and LVS of the drawn switch core (signoff/switch_core.toml)
    * - C12
      - ota_ac and ota_cmfb use an ideal common-mode servo, and the noise bench a VCVS for the
        boosted gate.
