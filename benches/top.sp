@@ -14,17 +14,17 @@ vclk clk_in 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
 vpd pd_in 0 pwl(0 {vdd} 0.55u {vdd} 0.5501u 0)
 vrst rst_n_in 0 pwl(0 0 0.55u 0 0.5501u {vdd})
 
-* inputs ramp with the supply, then after calibration 0 V, +0.45 V from 8.2 us, -0.45 V from 8.4 us
-vinp vinp 0 pwl(0 0 0.5u 0.6 8.205u 0.6 8.2051u 0.825 8.405u 0.825 8.4051u 0.375)
-vinn vinn 0 pwl(0 0 0.5u 0.6 8.205u 0.6 8.2051u 0.375 8.405u 0.375 8.4051u 0.825)
+* inputs ramp with the supply, then after calibration 0 V, +0.45 V from 5.8 us, -0.45 V from 6.0 us
+vinp vinp 0 pwl(0 0 0.5u 0.6 5.805u 0.6 5.8051u 0.825 6.005u 0.825 6.0051u 0.375)
+vinn vinn 0 pwl(0 0 0.5u 0.6 5.805u 0.6 5.8051u 0.375 6.005u 0.375 6.0051u 0.825)
 
 xb vinp vinn clk_in pd_in rst_n_in outp outn cal_done vdd 0 vref_src bistane_bench
 
 .control
-* 44 cycles of some 2,500 psp devices at four corners and 16 samples: reltol 1e-3 keeps each run near
-* 24 cpu minutes (doc/notes/top-cpu-time.md)
+* 32 cycles of some 2,500 psp devices at four corners and 16 samples: reltol 1e-3 keeps each run near
+* 16 to 21 cpu minutes (doc/notes/top-cpu-time.md, doc/notes/cal_sar-one-bit-a-cycle.md)
 save v(outp) v(outn) v(cal_done) v(xb.clk) i(vdd) i(vref)
-tran 0.1n 8.7u 0 2n uic
+tran 0.1n 6.3u 0 2n uic
 let clk = v(xb.clk)
 set wr_singlescale
 set wr_vecnames

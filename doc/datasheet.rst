@@ -97,10 +97,12 @@ Calibration
 Calibration starts from the later of rst_n↑ and pd↓. The input switches stay released and a
 switch pair ties both top plates to vref in track, so the circuit samples zero. The logic waits
 10 cycles, then runs a 6-bit search with the comparator inputs swapped (each decision inverted)
-and a 6-bit search direct, two cycles a bit, and applies the rounded average of the two codes.
+and a 6-bit search direct, one bit a cycle, and applies the rounded average of the two codes.
+The comparator fires at the rising edge on the hold set up by the trial code of the falling edge
+before, and the next trial code is registered at the following falling edge.
 During both searches the trim DAC holds the trim half a step low (cal_sar's half output), so each
 search returns the nearest code rather than its floor.
-cal_done rises 36 cycles after the release.
+cal_done rises 24 cycles after the release.
 
 Results
 -------

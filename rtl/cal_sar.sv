@@ -23,8 +23,8 @@ module cal_sar (
 
   assign run_n = sync[1];
 
-  // count: 0 to 9 wait, 10 and 11 the two cycles of a bit, then 12 last and 13 done;
-  // late marks the direct pass and everything after it
+  // count 0 to 9 waits, 10 searches one bit a cycle, 12 is last and 13 done, and late
+  // marks the direct pass and everything after it
   (* fsm_encoding = "none" *) logic [3:0] count;
   logic       late;
   logic [5:0] first_code;
@@ -36,7 +36,9 @@ module cal_sar (
   logic [5:0] bit_mask;
   logic [5:0] kept;
 
-  assign decide = count[3] & count[1] & count[0];
+  // decoded in full, because the two-bit decode mapped to a netlist that stalls the top
+  // bench in its supply ramp at ss_cold (doc/notes/top-ss_cold-ramp-stall.md)
+  assign decide = count == 4'd10;
   assign last   = count[3] & count[2] & ~count[0];
   assign done   = count[3] & count[2] & count[0];
 
@@ -52,9 +54,9 @@ module cal_sar (
   logic [6:0] sum;
   assign sum = {1'b0, first_code} + {1'b0, code} + 7'd1;
 
-  // the comparator latch holds its decision from clk rising to the next strobe, so
-  // the registers take it on clk falling, which also keeps code still while the
-  // dac settles after clk rises
+  // the strobe at clk rising reads the hold set up by the code of the falling edge
+  // before, and the latch keeps that decision to the next strobe, so the registers take
+  // it on clk falling together with the step of the next trial code
   always_ff @(negedge clk or negedge run_n)
     if (!run_n) begin
       count      <= '0;
@@ -62,7 +64,7 @@ module cal_sar (
       code       <= 6'd32;
       first_code <= '0;
     end else if (decide) begin
-      count <= pass_end && late ? 4'd12 : 4'd10;
+      if (pass_end && late) count <= 4'd12;
       late  <= late | pass_end;
       if (pass_end && !late) begin
         first_code <= kept;

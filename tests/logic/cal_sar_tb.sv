@@ -4,6 +4,8 @@ module cal_sar_tb;
 
   localparam real PERIOD = 200.0;
   localparam real LSB_MV = 0.5;
+  localparam real DAC_STEP = 10.0;
+  localparam int DONE_CYCLE = 24;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -40,11 +42,22 @@ module cal_sar_tb;
     held_mv = offset_mv - (real'(c) - 32.0 - (h ? 0.5 : 0.0)) * LSB_MV;
   endfunction
 
+  // the dac takes the code it finds shortly after clk falls, and the hold keeps that
+  // charge until the strobe
+  logic [5:0] dac_code = 6'd32;
+  logic dac_half = 1'b0;
+
+  always @(negedge clk) begin
+    #(DAC_STEP);
+    dac_code = code;
+    dac_half = half;
+  end
+
   // the latch resolves 1 ns after clk rises and holds until the next strobe
   always @(posedge clk)
     if (cal_en) begin
       real seen;
-      seen = swap ? -held_mv(code, half) : held_mv(code, half);
+      seen = swap ? -held_mv(dac_code, dac_half) : held_mv(dac_code, dac_half);
       #1;
       comp = comp_stuck ? comp_stuck_value : (seen + comp_offset_mv > 0.0);
     end
@@ -67,6 +80,8 @@ module cal_sar_tb;
   bit watch = 1'b0;
   int unknown_seen = 0;
   int code_on_rise = 0;
+  int code_late_in_hold = 0;
+  realtime last_fall = 0;
   int swap_in_decision = 0;
   int cycle = 0;
   int done_cycle = -1;
@@ -83,12 +98,17 @@ module cal_sar_tb;
     end
   end
 
-  always @(negedge clk)
+  always @(negedge clk) begin
+    last_fall = $realtime;
     if (watch && (^{code, swap, half, cal_en, cal_done}) === 1'bx) unknown_seen++;
+  end
 
   // a reset may move code at any time, so only running changes count
-  always @(code)
-    if (watch && clk === 1'b1 && rst_n === 1'b1 && pd === 1'b0) code_on_rise++;
+  always @(code or half)
+    if (watch && rst_n === 1'b1 && pd === 1'b0) begin
+      if (clk === 1'b1) code_on_rise++;
+      else if ($realtime - last_fall >= DAC_STEP) code_late_in_hold++;
+    end
 
   // releases both pins together just after a falling edge, then counts rising edges
   task automatic release_both();
@@ -123,7 +143,7 @@ module cal_sar_tb;
     counting = 1'b1;
     wait (cal_done === 1'b1);
     #1;
-    check(name, done_cycle == 36, $sformatf("cycle %0d", done_cycle));
+    check(name, done_cycle == DONE_CYCLE, $sformatf("cycle %0d", done_cycle));
   endtask
 
   function automatic int ideal_floor(input real x);
@@ -161,7 +181,7 @@ module cal_sar_tb;
       check({name, " final code the nearest"}, err >= -0.5 && err <= 0.5, detail);
     else
       check({name, " final code within -0.5 to +1 LSB"}, err >= -0.5 && err <= 1.0, detail);
-    check({name, " cal_done at cycle 36"}, done_cycle == 36, $sformatf("cycle %0d", done_cycle));
+    check({name, " cal_done at cycle 24"}, done_cycle == DONE_CYCLE, $sformatf("cycle %0d", done_cycle));
   endtask
 
   initial begin
@@ -189,7 +209,7 @@ module cal_sar_tb;
     run_case("offset 0.7 step above a code", 5.35, 0.0);
 
     // cal_en falls with cal_done
-    check("cal_en falls at cycle 36", en_drop_cycle == 36, $sformatf("cycle %0d", en_drop_cycle));
+    check("cal_en falls at cycle 24", en_drop_cycle == DONE_CYCLE, $sformatf("cycle %0d", en_drop_cycle));
 
     // swap high for the comparator strobes of the first pass only
     begin
@@ -201,14 +221,35 @@ module cal_sar_tb;
       comp_offset_mv = 0.0;
       reset_hold();
       release_both();
-      while (cycle < 36) begin
+      while (cycle < DONE_CYCLE) begin
         @(posedge clk);
         #0.1;
-        if (cycle >= 12 && cycle <= 22 && cycle % 2 == 0 && swap) high_count++;
-        if (cycle >= 24 && cycle <= 34 && cycle % 2 == 0 && !swap) low_count++;
+        if (cycle >= 12 && cycle <= 17 && swap) high_count++;
+        if (cycle >= 18 && cycle <= 23 && !swap) low_count++;
       end
       check("swap high for the swapped pass, low for the direct pass", high_count == 6 && low_count == 6,
             $sformatf("%0d and %0d of 6", high_count, low_count));
+    end
+
+    // every strobe of both passes sees a trial of its own
+    begin
+      int trials;
+      logic [6:0] previous;
+      logic [6:0] strobed;
+      trials = 0;
+      previous = 7'd0;
+      offset_mv = 2.7;
+      comp_offset_mv = 0.0;
+      reset_hold();
+      release_both();
+      while (cycle < DONE_CYCLE) begin
+        @(posedge clk);
+        #0.1;
+        strobed = {dac_code, dac_half};
+        if (cycle >= 12 && cycle <= 23 && strobed != previous) trials++;
+        previous = strobed;
+      end
+      check("a new trial at each of the 12 strobes of the passes", trials == 12, $sformatf("%0d of 12", trials));
     end
 
     // half high at every strobe of both passes, low through the wait and after cal_done
@@ -221,11 +262,11 @@ module cal_sar_tb;
       comp_offset_mv = 0.0;
       reset_hold();
       release_both();
-      while (cycle < 44) begin
+      while (cycle < DONE_CYCLE + 8) begin
         @(posedge clk);
         #0.1;
-        if (cycle >= 12 && cycle <= 34 && cycle % 2 == 0 && half) strobes_with_half++;
-        if ((cycle <= 10 || cycle >= 36) && half) wait_or_after_with_half++;
+        if (cycle >= 12 && cycle <= 23 && half) strobes_with_half++;
+        if ((cycle <= 11 || cycle >= DONE_CYCLE) && half) wait_or_after_with_half++;
       end
       check("half high at the 12 strobes of the passes", strobes_with_half == 12,
             $sformatf("%0d of 12", strobes_with_half));
@@ -238,7 +279,7 @@ module cal_sar_tb;
     comp_offset_mv = 1.0;
     reset_hold();
     release_both();
-    repeat (18) @(posedge clk);
+    repeat (14) @(posedge clk);
     #20;
     pd = 1'b1;
     comp_stuck = 1'b1;
@@ -264,13 +305,13 @@ module cal_sar_tb;
       err = real'(code) - (32.0 + offset_mv / LSB_MV);
       check("restart after pd: final code", err >= -0.5 && err <= 1.0,
             $sformatf("code %0d, true %0.2f", code, 32.0 + offset_mv / LSB_MV));
-      check("restart after pd: cal_done at cycle 36 from pd release", done_cycle == 36,
+      check("restart after pd: cal_done at cycle 24 from pd release", done_cycle == DONE_CYCLE,
             $sformatf("cycle %0d", done_cycle));
     end
 
     // released four cycles apart: counting starts at the later one
-    later_release(1'b1, "rst_n after pd: cal_done at cycle 36 from rst_n release");
-    later_release(1'b0, "pd after rst_n: cal_done at cycle 36 from pd release");
+    later_release(1'b1, "rst_n after pd: cal_done at cycle 24 from rst_n release");
+    later_release(1'b0, "pd after rst_n: cal_done at cycle 24 from pd release");
 
     // cal_done stays high, code steady
     @(negedge clk);
@@ -281,6 +322,8 @@ module cal_sar_tb;
           $sformatf("cal_done %b cal_en %b code %0d", cal_done, cal_en, code));
 
     check("code changes on clk falling only", code_on_rise == 0, $sformatf("%0d changes with clk high", code_on_rise));
+    check("code and half still once the dac has stepped", code_late_in_hold == 0,
+          $sformatf("%0d changes later in hold", code_late_in_hold));
     check("no X or Z on outputs after reset", unknown_seen == 0, $sformatf("%0d samples", unknown_seen));
 
     // figures for the sign-off logic bench, which judges them itself

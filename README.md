@@ -66,7 +66,7 @@ Each block was run alone with `signoff sim signoff/bistane.toml BENCH --corner C
 | ref_div | ≤ 10 µA | 8.06 µA (vcmi 0.300 V, vcmo 0.549 V) | ref_div |
 | trim_dac | LSB 0.5 mV, span ±16 mV, ≤ 0.25 pF a node | 0.494 mV, half step −0.4996 LSB, 190.8 fF on sp and 192.2 fF on sn at tt | trim_dac |
 | comparator | offset σ ≤ 2 mV, noise ≤ 0.3 mV rms | −0.257 mV without mismatch, the same swapped, decision 0.67 ns at tt; noise 306 µV at tt and 313 µV at ss_hot (estimate from .noise, unmet) | comparator, comparator_noise |
-| cal_sar | cal_done at cycle 36 | cycle 36 | logic |
+| cal_sar | cal_done at cycle 24 | cycle 24 | logic |
 
 ### Run records
 
