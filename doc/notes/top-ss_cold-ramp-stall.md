@@ -1,0 +1,23 @@
+# Top bench: stall in the supply ramp at ss_cold after a logic change
+
+## What failed
+
+With the first netlist of the one-bit-a-cycle search (137 kit cells), the top bench at ss_cold stopped at 0.273 µs with "timestep too small" at xb.inp, before pd and rst_n were released (top, signoff sim, run build/work/top_ss_cold_onebit). The previous netlist (131 cells) ran through the same ramp at ss_cold (run build/work/top_ss_cold_base), and the new one ran at tt and ss_hot.
+
+## Cause
+
+At 0.273 µs the supply is at 0.59 V, about the threshold of the slow devices at -40 C, and the logic wakes up. In a scratch copy of the deck with every node saved, the clock nodes of 17 kit flip-flops and the hold-phase nets of sc_cmfb moved by about 0.22 V in one 2 ns step, and from the next point no step down to 2.5e-21 s converged. The stall is numerical, because the same logic function with another gate mapping passes. Scratch copies of the deck, run to 0.7 µs, gave these results.
+
+| Variant | Result |
+|---|---|
+| as in the bench | stops at 0.273 µs (xb.inp) |
+| itl4 = 100 | stops at 0.273 µs (xb.inp) |
+| without KLU | stops at 0.273 µs (xb.vref) |
+| rshunt = 1e12 | stops at 0.273 µs (xb.inp) |
+| largest step 1 ns | passes (102 CPU seconds) |
+
+## Fix
+
+decide in cal_sar now decodes the search state in full (count equal to 10) instead of from two count bits. The logic is the same in every reachable state, and Yosys maps it to 136 cells, with which the ss_cold run passes the ramp and completes (run build/work/top_ss_cold_onebit_v2). A largest step of 1 ns would also pass, but it halves the step over the whole record of every top run, so the bench keeps 2 ns.
+
+The ramp stays sensitive to the gate mapping, as mismatch sample 8 at tt already showed (doc/notes/top-cpu-time.md). A later change to cal_sar must be followed by a top run at ss_cold.
