@@ -10,7 +10,7 @@ The top bench keeps the same holds 12 cycles earlier. The record ends at 6.3 µs
 
 ## Figures
 
-Every run is `signoff sim signoff/bistane.toml top --corner CORNER --samples 0` on the schematic, in build/work/NAME, one ngspice thread each on a shared machine. The before runs are of commit 4aba99a. CPU minutes are the user time of the whole command, and they vary by about 2 minutes with the load, as the two tt runs of the same circuit show.
+Every run is `signoff sim signoff/bistane.toml top --corner CORNER --samples 0` on the schematic, in build/work/NAME, one ngspice thread each on a shared machine. The before runs are of commit 4aba99a. CPU minutes are the user time of the whole command, and they vary by about 2 minutes with the load, as the two one-bit runs at tt show.
 
 | Corner | Timing | offset_mv | cal_cycles | hold_err_mv | CPU minutes | Run |
 |---|---|---|---|---|---|---|
