@@ -200,6 +200,68 @@ C {lab_pin.sym} 220 -1130 0 1 {name=l133 lab=hld_b}
 C {lab_pin.sym} 180 -1100 0 0 {name=l134 lab=hld}
 C {lab_pin.sym} 220 -1070 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 220 -1100 0 1 {name=l136 lab=vss}
+T {stack keepers} 800 -2650 0 0 0.3 0.3 {}
+T {each inner node is held low while a device between it and vdd is off} 800 -2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -2400 0 0 {name=MN12k l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum keeper, MP12a off} 830 -2465 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -2430 0 1 {name=l201 lab=n12}
+C {lab_pin.sym} 780 -2400 0 0 {name=l202 lab=phi_b}
+C {lab_pin.sym} 820 -2370 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 820 -2400 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -2400 0 0 {name=MN13k l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum keeper, MP13a off} 1130 -2465 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 -2430 0 1 {name=l205 lab=n13}
+C {lab_pin.sym} 1080 -2400 0 0 {name=l206 lab=trk0}
+C {lab_pin.sym} 1120 -2370 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 1120 -2400 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -2400 0 0 {name=MN18k l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum keeper, MP18a off in pd} 1430 -2465 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -2430 0 1 {name=l209 lab=n18}
+C {lab_pin.sym} 1380 -2400 0 0 {name=l210 lab=pd}
+C {lab_pin.sym} 1420 -2370 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 1420 -2400 0 1 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -2400 0 0 {name=MN19k l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum keeper, MP19a off} 1730 -2465 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 -2430 0 1 {name=l213 lab=n19}
+C {lab_pin.sym} 1680 -2400 0 0 {name=l214 lab=trk0}
+C {lab_pin.sym} 1720 -2370 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 1720 -2400 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -2000 0 0 {name=MN15ka l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum keeper, MP15a off} 830 -2065 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -2030 0 1 {name=l217 lab=n15a}
+C {lab_pin.sym} 780 -2000 0 0 {name=l218 lab=phi}
+C {lab_pin.sym} 820 -1970 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 820 -2000 0 1 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -2000 0 0 {name=MN15ba l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum keeper, MP15a off} 1130 -2065 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 -2030 0 1 {name=l221 lab=n15b}
+C {lab_pin.sym} 1080 -2000 0 0 {name=l222 lab=phi}
+C {lab_pin.sym} 1120 -1970 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 1120 -2000 0 1 {name=l224 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -2000 0 0 {name=MN15bb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum keeper, MP15b off} 1430 -2065 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -2030 0 1 {name=l225 lab=n15b}
+C {lab_pin.sym} 1380 -2000 0 0 {name=l226 lab=phi_bn}
+C {lab_pin.sym} 1420 -1970 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 1420 -2000 0 1 {name=l228 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1700 0 0 {name=MN15ca l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum keeper, MP15a off} 830 -1765 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -1730 0 1 {name=l229 lab=n15c}
+C {lab_pin.sym} 780 -1700 0 0 {name=l230 lab=phi}
+C {lab_pin.sym} 820 -1670 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 820 -1700 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -1700 0 0 {name=MN15cb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum keeper, MP15b off} 1130 -1765 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 -1730 0 1 {name=l233 lab=n15c}
+C {lab_pin.sym} 1080 -1700 0 0 {name=l234 lab=phi_bn}
+C {lab_pin.sym} 1120 -1670 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 1120 -1700 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1700 0 0 {name=MN15cc l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum keeper, MP15c off} 1430 -1765 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -1730 0 1 {name=l237 lab=n15c}
+C {lab_pin.sym} 1380 -1700 0 0 {name=l238 lab=trk}
+C {lab_pin.sym} 1420 -1670 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 1420 -1700 0 1 {name=l240 lab=vss}
 T {op side} -600 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1p model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 T {sense cap, hold load} 630 -65 0 0 0.2 0.2 {}
