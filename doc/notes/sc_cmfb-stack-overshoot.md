@@ -14,4 +14,4 @@ The order was reversed, so that the inner nodes follow the falling output down b
 
 ## Status
 
-Neither order holds every inner node within the supply in every mode, because an input that is static in normal operation toggles while pd is high, and a slow inverter used to order the edges is itself kicked past the rails. The schematic is kept at the first-landing version. A cure needs the gate edges sequenced by design in every mode (pd included), for example by gating the rdy latch so that rdy_n is static while pd is high, or gates with no series stack on the switching inputs.
+Neither order holds every inner node within the supply in every mode, because an input that is static in normal operation toggles while pd is high, and a slow inverter used to order the edges is itself kicked past the rails. The schematic was kept at the first-landing version, and keepers on the stack nodes were added later (sc_cmfb-stack-keepers.md). A cure needs the gate edges sequenced by design in every mode (pd included), for example by gating the rdy latch so that rdy_n is static while pd is high, or gates with no series stack on the switching inputs.

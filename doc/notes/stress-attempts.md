@@ -14,6 +14,10 @@ The stress row of the specification holds every terminal pair of every device, k
 | 3 | same | ss_hot | 1.3574 | 1.3574 | 1.269 | 0.4604 | sc_cmfb xmp12b (ds) |
 | 4 | gate selector and J clamp gated by G made 0.3 µm by 2 µm (switch_core-boost-race.md) | ff_cold | 1.5950 | 1.5950 | 1.5526 | 0.4718 | sc_cmfb xmp12b (ds) |
 | 4 | same | tt | 1.4746 | 1.4746 | 1.4092 | 0.4384 | sc_cmfb xmp12b (ds) |
+| 5 | keepers on every inner stack node of the sc_cmfb logic (sc_cmfb-stack-keepers.md) | tt | 1.4093 | 1.3836 | 1.4093 | 0.3694 | sc_cmfb xmn15cb (gd, phi_bn) |
+| 5 | same | ss_cold | 1.3020 | 1.2915 | 1.302 | 0.5298 | sc_cmfb xmn15cb (gs, phi_bn) |
+
+In attempt 5 the sc_cmfb stack nodes stay within the rails, and its largest pair at tt is the inverter output phi_bn, lifted to 1.383 V by the swing of the kept node n15a. The runs of attempt 5 are build/work/stress_tt_keep and build/work/stress_ss_cold_keep.
 
 Attempt 1 is the figure of the first landing's run. Its flip-flop was wired out of pin order, so the calibration re-entry and exit were not simulated. The own_vmax_v figure of attempt 2 at tt was not printed, because the bench gained it during that run.
 
@@ -21,7 +25,7 @@ Attempt 1 is the figure of the first landing's run. Its flip-flop was wired out 
 
 The kit flip-flop sg13g2_dfrbpq_1 reaches 1.41 V inside at tt (xp11, drain to source, at the calibration exit) and 1.55 V at ff_cold by its own construction. At ff_cold the supply itself is 1.32 V, so any edge that lifts a node above the rail or below ground fails the row there. Neither can be mended in the design, so the row is expected to stay unmet.
 
-Among the IP's own devices, the largest pairs at tt come from sc_cmfb (xmp12b, 1.4746 V), trim_dac (xmc0 to xmc4, 1.4267 V) and the comparator (xm33, 1.3998 V), which are outside the switch and clock blocks. Within the switch core and clock_gen, attempt 4 leaves:
+Among the IP's own devices, the largest pairs at tt came from sc_cmfb (xmp12b, 1.4746 V, before attempt 5), trim_dac (xmc0 to xmc4, 1.4267 V) and the comparator (xm33, 1.3998 V), which are outside the switch and clock blocks. Within the switch core and clock_gen, attempt 4 leaves:
 
 | Device | Pair | tt | ff_cold | Time | Cause |
 |---|---|---|---|---|---|
