@@ -63,13 +63,14 @@ test: all
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# datasheet plots from sign-off runs at tt (matplotlib)
+# datasheet plots from sign-off runs: the spectrum at the worst corner, settling at tt (matplotlib)
 RUNS := build/signoff/bistane.sim
 .PHONY: plots
 plots:
-	signoff sim signoff/bistane.toml sfdr --corner tt
+	signoff sim signoff/bistane.toml sfdr --corner ss_cold
 	signoff sim signoff/bistane.toml settle --corner tt
-	python3 -m meas.plots --sfdr $(RUNS).sfdr/spec/sfdr/tt --settle $(RUNS).settle/spec/settle/tt
+	python3 -m meas.plots --sfdr $(RUNS).sfdr/spec/sfdr/ss_cold --settle $(RUNS).settle/spec/settle/tt
+	$(or $(PYTHON_EXE),python3) meas/layout_plot.py build/layout/switch_core.gds doc/switch_core_layout.png --width 720 --height 560
 
 # each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings)
 BLOCK_BENCHES := switch_ron clock_gen ota_ac ota_cmfb comparator trim_dac ref_div

@@ -24,9 +24,11 @@ G, so G rises to k·VDD + (1 − k)·rel, where k = Cb/(Cb + Cpar) and rel is th
 level of G. Only then does M rise to VDD, so M never stands above G, the well of the
 release PMOS, by more than (1 − k)·(VDD − rel). Lifting the bottom plate B to vin then gives
 G = k·(VDD + vin) + (1 − k)·rel. The gate drive of the sampling switch,
-k·VDD − (1 − k)·(vin − rel), never exceeds VDD. In the tt run k is about 0.95, so k·VDD
-is 1.03 V at 1.08 V but 1.25 V at 1.32 V, above the 1.2 V allowed for it. A smaller Cb
-would bring it down at the cost of on-resistance and has not been simulated.
+k·VDD − (1 − k)·(vin − rel), never exceeds VDD. On the schematic k was about 0.95, so k·VDD
+was 1.25 V at 1.32 V, above the 1.2 V allowed for it. The extracted wiring on T and G lowers k
+to about 0.91: G then peaks at 2.052 V at ff_cold with 0.85 V at the input (switch_ron,
+extracted core), so k·VDD is about 1.20 V at 1.32 V, at the allowance with no margin. A smaller
+Cb would add margin at the cost of on-resistance and has not been simulated.
 
 Nodes of branch A (B is identical):
 
@@ -273,8 +275,8 @@ release inverter, drivers       V                                    every colum
 bottom-plate and K drivers      V                                    every column
 ==============================  ===================================  ==================
 
-The scan still finds these pairs above VDD or forward-biased junctions in the switch
-(stress bench, schematic):
+The scan still found these pairs above VDD or forward-biased junctions in the switch
+(stress bench, schematic switch core, before the layout):
 
 * When the transfer turns off, J is kicked above VDD and stays there until G is
   released, so the Q tie sees 1.276 V gate to drain at tt and 1.434 V at ff_cold when Q
@@ -282,7 +284,8 @@ The scan still finds these pairs above VDD or forward-biased junctions in the sw
 * The K drivers and the K-side devices of the serving branch reach 1.267 V at tt and
   1.406 V at ff_cold (drain to bulk) a few nanoseconds after the start of track.
 * On the supply ramp with Cb empty, the J clamps are forward-biased 0.389 V at tt and
-  0.403 V at ff_cold.
+  0.403 V at ff_cold. On the extracted core the clean-clone CI run of commit 6a579a1 gives
+  0.530 V at ss_cold, the largest forward bias of the whole IP.
 
 These are open faults, listed with their runs in doc/notes/stress-attempts.md. Every
 track after a mode change is now boosted at ff_cold, because the devices gated by G are

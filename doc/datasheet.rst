@@ -107,11 +107,13 @@ cal_done rises 24 cycles after the release.
 Results
 -------
 
-All figures come from the schematic in ngspice (xschem leaves with estimated wire loads and junction
-areas, hand-written SPICE above them), from the sign-off run of CI on a clean clone of commit
-e1c86b4, on the benches named in the last column. No figure comes from an extracted layout or from
-the real-number model, which are not built yet. Noise is an estimate from .noise in track and in
-hold, combined, because ngspice has no periodic noise analysis.
+All figures come from the sign-off run of CI on a clean clone of commit 6a579a1, on the benches
+named in the last column, in ngspice. The switch core is simulated from its extracted layout
+(capacitance only) and every other block from its schematic (xschem leaves with estimated wire
+loads and junction areas, hand-written SPICE above them). No figure comes from the real-number
+model, which is not built yet. Noise is an estimate from .noise in track and in hold, combined,
+because ngspice has no periodic noise analysis. The ideal phases and loads of the switch_ron
+bench stand in for clock_gen and the sampling capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -123,26 +125,26 @@ hold, combined, because ngspice has no periodic noise analysis.
      - ss_cold
      - ff_cold
      - Bench
-   * - SFDR, 31/64 fs, 1.0 Vppd, 64 held samples
+   * - SFDR, 31/64 fs, 1.0 Vppd, 64 held samples, extracted switch core
      - ≥ 64 dB
-     - 85.6
-     - 86.5
-     - 80.5
+     - 85.0
+     - 84.0
+     - 78.0
      - 88.6
      - sfdr
    * - SFDR at the slow corners (stretch)
      - ≥ 70 dB
      -
-     - 86.5
-     - 80.5
+     - 84.0
+     - 78.0
      -
      - sfdr
    * - settling error 80 ns after a 1.0 V step
      - ≤ 0.25 mV
-     - 0.011
-     - 0.072
-     - 0.0086
-     - 0.0021
+     - 0.012
+     - 0.075
+     - 0.0095
+     - 0.0024
      - settle
    * - noise, 1 kHz to 1 GHz, track and hold (estimate from .noise)
      - ≤ 130 µV
@@ -174,16 +176,16 @@ hold, combined, because ngspice has no periodic noise analysis.
      - startup
    * - largest device voltage, kit cells included (unmet)
      - ≤ 1.32 V
-     - 1.472
-     - 1.356
-     - 1.438
-     - 1.592
+     - 1.409
+     - 1.269
+     - 1.302
+     - 1.553
      - stress
-   * - largest device voltage of the IP's own devices (project row, unmet)
+   * - largest device voltage of the IP's own devices (project row, unmet at tt)
      - ≤ 1.32 V
-     - 1.472
-     - 1.356
-     - 1.438
+     - 1.384
+     - 1.260
+     - 1.291
      -
      - stress
    * - own devices above the supply (printed)
@@ -191,53 +193,53 @@ hold, combined, because ngspice has no periodic noise analysis.
      -
      -
      -
-     - 0.272
+     - 0.191
      - stress
-   * - largest junction forward bias (project row, unmet)
+   * - largest junction forward bias (project row, unmet at ss_cold)
      - ≤ 0.4 V
-     - 0.435
-     - 0.400
-     - 0.557
-     - 0.465
+     - 0.369
+     - 0.377
+     - 0.530
+     - 0.380
      - stress
    * - input-referred offset after calibration
      - ≤ 1.0 mV
-     - 0.025
+     - 0.024
+     - 0.036
      - 0.035
-     - 0.034
-     - 0.0020
+     - 0.0035
      - top
    * - offset after calibration, largest of 16 mismatch samples at tt
      - ≤ 1.0 mV
-     - 0.392 (sample 3)
+     - 0.414 (sample 15)
      -
      -
      -
      - top
    * - offset before calibration, σ of the 16 samples (printed)
      -
-     - 1.85
+     - 1.31
      -
      -
      -
      - top
    * - clock cycles from reset release to cal_done
      - ≤ 40
-     - 36
-     - 36
-     - 36
-     - 36
+     - 24
+     - 24
+     - 24
+     - 24
      - top
    * - held output against a ±0.45 V DC input after calibration
      - ≤ 2.0 mV
-     - 0.145
-     - 0.121
-     - 0.121
-     - 0.082
+     - 0.149
+     - 0.122
+     - 0.123
+     - 0.090
      - top
    * - power from vdd and vref at 5 MS/s
      - ≤ 1.0 mW
-     - 0.456
+     - 0.458
      -
      -
      -
@@ -251,20 +253,38 @@ hold, combined, because ngspice has no periodic noise analysis.
      - logic (Icarus)
    * - logic flow: route violations, worst setup and hold slack (slow and fast, 5% derate)
      - 0, ≥ 0, ≥ 0
-     - 0, 58.61 ns, 0.099 ns
+     - 0, 58.74 ns, 0.101 ns
      -
      -
      -
      - flow (OpenROAD)
+   * - switch on-resistance, either switch, 0.35 to 0.85 V, extracted core alone
+     - ≤ 60 Ω
+     - 14.68
+     - 21.80
+     - 19.92
+     - 11.11
+     - switch_ron (switch_core.toml)
+   * - its spread over the input range
+     - ≤ 5 Ω
+     - 2.38
+     - 4.33
+     - 4.71
+     - 1.46
+     - switch_ron (switch_core.toml)
 
-Over 16 mismatch samples at tt the offset before calibration spreads by 1.85 mV (σ, from −2.89 to
-+3.51 mV, every sample at least 0.17 mV away from the nominal 0.008 mV), and the offset after calibration stays at or
-below 0.392 mV. The comparator's input-referred noise, which devices silent in transient do not
-show, is estimated at 306 µV rms at tt from .noise (comparator_noise) and is not in these figures.
+Over 16 mismatch samples at tt the offset before calibration spreads by 1.31 mV (σ, from −3.00 to
++2.13 mV, every sample at least 0.05 mV away from the nominal 0.009 mV), and the offset after
+calibration stays at or below 0.414 mV. The comparator's input-referred noise, which devices
+silent in transient do not show, is estimated at 306 µV rms at tt from .noise (comparator_noise,
+schematic) and is not in these figures.
 
 The device voltage scan is not met. The kit flip-flop that makes cal_en reaches 1.41 V inside at tt
-by its own construction, and sc_cmfb's switch drivers reach 1.47 V at clock edges. Both are listed
-as open items.
+and 1.55 V at ff_cold by its own construction. The IP's own worst pair is 1.384 V at tt, on the hold
+NOR of sc_cmfb, whose new keepers couple the full swing of their nodes into the weak phase drives
+(doc/notes/sc_cmfb-stack-keepers.md). The largest forward bias, 0.530 V at ss_cold, is a J clamp
+of the switch core during the supply ramp with the boost capacitors empty. All three are listed as
+open items.
 
 Crossings
 ---------
@@ -348,4 +368,19 @@ the span narrows to about ±14 mV, which is at the 4σ range that the trim must 
 .. image:: sfdr_spectrum.png
 
 .. image:: settling.png
+
+Layout
+------
+
+The switch core is drawn in Magic (layout/switch_core.tcl, ``make layout``) and occupies
+29,747 µm² (197 × 151 µm). The two switches are mirror images about the vertical axis, and
+the two branches of each switch mirror images about the horizontal axis. The 16 boost-capacitor
+units form a 4 × 4 array in the middle, with the A and B units of each side in a checkerboard
+about one centroid. The last clock drivers lie in one row on the south edge (A phases and
+release) and one on the north edge (B phases and kick). The core passes the kit's DRC deck and
+LVS against its schematic, and its extracted netlist (capacitance only, 949 fF of wiring) is the
+one that every bench simulates. The other blocks are not drawn yet and are simulated from their
+schematics. doc/bootstrap.rst describes the floorplan and its matching.
+
+.. image:: switch_core_layout.png
 

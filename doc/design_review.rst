@@ -192,7 +192,7 @@ recomputed from its records. Each case was reproduced with the shortest bench be
        (C8). ngspice keeps the tolerance that a transient starts with, so the reads cannot be
        tightened after cal_done within one run. The comparator noise is estimated from .noise by
        the comparator_noise bench. In the clean-clone CI run every one of the 16 samples carries its
-       mismatch (samples 1 and 3 give −1.22 and −0.41 mV before calibration).
+       mismatch (samples 1 and 3 give −0.64 and +0.58 mV before calibration in the run of commit 6a579a1).
      - ``top`` with 16 samples, ``comparator_noise``
    * - C5
      - The stress bench wired the kit flip-flop against its pin order and drove it from ideal
@@ -236,16 +236,18 @@ recomputed from its records. Each case was reproduced with the shortest bench be
      - The project adds stress_own (the IP's own devices within 1.32 V at tt, ss_hot and
        ss_cold) and prints the largest excursion beyond the rails at ff_cold. The locked row
        stays unmet, with its attempts in doc/notes/stress-attempts.md.
-     - ``stress``, rows ``stress``, ``stress_own`` and ``stress_overshoot``
+     - ``stress``, rows ``stress``, ``stress_own`` and ``stress_own_fast``
    * - C10
      - One clean-clone CI run took 63 minutes before the tighter offset reads, the extracted
        core, the model and the faults were added.
      - major
      - The stalls that forced reltol 1e-4 at ff_cold came from inputs driven ahead of the
        supply (C8), so every top run now uses reltol 1e-3 (about 24 CPU minutes each, against 51
-       at 1e-4). One bit a cycle, which would end calibration near cycle 24, is not built,
-       because it changes the plan's timing and needs a review. The measured wall time is in
-       the README.
+       at 1e-4). The search now decides one bit a cycle, so cal_done rises at cycle 24 and each
+       top run takes about 19 CPU minutes. The extracted switch core nearly doubles the sfdr
+       runs (about 46 CPU minutes each), which are listed first so that they start first. The
+       clean-clone run took 95.6 minutes, over the 60 aimed at, and stays open in
+       signoff/pending. The measured wall time is in the README.
      - CI wall time in the README
    * - C11
      - The schematics were written by a program and edited only through its tables.

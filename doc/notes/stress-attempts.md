@@ -16,8 +16,12 @@ The stress row of the specification holds every terminal pair of every device, k
 | 4 | same | tt | 1.4746 | 1.4746 | 1.4092 | 0.4384 | sc_cmfb xmp12b (ds) |
 | 5 | keepers on every inner stack node of the sc_cmfb logic (sc_cmfb-stack-keepers.md) | tt | 1.4093 | 1.3836 | 1.4093 | 0.3694 | sc_cmfb xmn15cb (gd, phi_bn) |
 | 5 | same | ss_cold | 1.3020 | 1.2915 | 1.302 | 0.5298 | sc_cmfb xmn15cb (gs, phi_bn) |
+| 5 | same, clean-clone CI run of commit 6a579a1 with the extracted switch core | tt | 1.4093 | 1.3836 | 1.4093 | 0.3694 | kit flip-flop xp11 (ds); own: sc_cmfb xmn15cb (gd) |
+| 5 | same | ss_hot | 1.2690 | 1.2597 | 1.2690 | 0.3766 | kit flip-flop xn5 (ds) |
+| 5 | same | ss_cold | 1.3020 | 1.2915 | 1.3020 | 0.5298 | kit flip-flop xn10 (ds); forward: switch core J clamp in the supply ramp |
+| 5 | same | ff_cold | 1.5525 | 1.5106 | 1.5525 | 0.3797 | kit flip-flop xn5 (ds); own: sc_cmfb xmp11 (ds) |
 
-In attempt 5 the sc_cmfb stack nodes stay within the rails, and its largest pair at tt is the inverter output phi_bn, lifted to 1.383 V by the swing of the kept node n15a. The runs of attempt 5 are build/work/stress_tt_keep and build/work/stress_ss_cold_keep.
+In attempt 5 the sc_cmfb stack nodes stay within the rails, and its largest pair at tt is the inverter output phi_bn, lifted to 1.383 V by the swing of the kept node n15a. The first runs of attempt 5 are build/work/stress_tt_keep and build/work/stress_ss_cold_keep. In the CI run the row is met at ss_hot and ss_cold. At tt and ff_cold the kit flip-flop gives the largest pair, and the IP's own devices still exceed the limit there too (1.384 V and 1.511 V, both in sc_cmfb).
 
 Attempt 1 is the figure of the first landing's run. Its flip-flop was wired out of pin order, so the calibration re-entry and exit were not simulated. The own_vmax_v figure of attempt 2 at tt was not printed, because the bench gained it during that run.
 
