@@ -365,6 +365,10 @@ sim), so both loops are stable there. The trim step moves with the passive corne
 the span narrows to about ±14 mV, which is at the 4σ range that the trim must cover and below the
 ±16 mV budget. Its cause has not been analysed yet. Both are listed in signoff/pending.
 
+The spectrum below is that of the held samples at ss_cold, the worst corner, and the settling plot
+shows both full steps at tt. Both come from the clean-clone CI run of commit 6a579a1 with the
+extracted switch core (``make plots`` draws them again from signoff sim runs).
+
 .. image:: sfdr_spectrum.png
 
 .. image:: settling.png
