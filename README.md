@@ -86,7 +86,7 @@ Each block was run alone with `signoff sim signoff/bistane.toml BENCH --corner C
 ## Use
 
 `make` builds the netlists, the calibration logic and the switch-core layout, runs the whole circuit at typical and prints
-its figures. `make -j8 crossings` runs each block's bench at the crossings of the ranges, outside CI. `make test` does what CI does: it builds everything from source, runs the measurement
+its figures. `make -j8 crossings` runs each block's bench at the crossings of the ranges, outside CI. `make plots` draws the datasheet's plots again from fresh signoff sim runs (matplotlib, and the klayout module of $PYTHON_EXE for the layout image). `make test` does what CI does: it builds everything from source, runs the measurement
 tests (pytest) and the logic test (Icarus), then `signoff run` on each configuration in signoff/, and
 prints the open items of signoff/pending.
 
