@@ -80,6 +80,7 @@ Each block was run alone with `signoff sim signoff/bistane.toml BENCH --corner C
 | top run, one ngspice thread, reltol 1e-3, one bit a cycle | 18.6 CPU minutes at tt, 17.7 at ss_hot, 20.6 at ss_cold, 20.5 at ff_cold (schematic switch core) | `signoff sim signoff/bistane.toml top --corner CORNER`, doc/notes/cal_sar-one-bit-a-cycle.md |
 | sfdr run on the extracted switch core | about 46 CPU minutes at tt, against about 25 on the schematic | `signoff sim signoff/bistane.toml sfdr --corner tt` |
 | settle, startup and stress runs on the extracted switch core | about 5 to 16 CPU minutes each | clean-clone run of commit 6a579a1, process times seen during the run |
+| noise, stability, logic and flow benches | not timed one by one in this run | clean-clone run of commit 6a579a1 |
 | switch_core.toml, every check | about 3 minutes on 8 cores, switch_ron about 2.5 CPU minutes a corner | `signoff run signoff/switch_core.toml` |
 | largest terminal-pair voltage inside the kit flip-flop | 1.41 V at tt, 1.55 V at ff_cold | stress |
 
