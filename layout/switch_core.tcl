@@ -638,7 +638,7 @@ proc draw_switch_core {} {
     ports
 }
 
-# boost capacitor to branch: metal4 track out of the array, metal3 jog, metal4 spine, metal3 into the pin
+# boost capacitor to branch: metal4 track out of the array, metal3 jog, metal4 spine, metal2 into the pin
 proc quadrant {sx sy} {
     # the array's tracks for branch b sit 4.5 um (t) and 1.5 um (b) nearer the axis than
     # those for branch a, about 0.5 fF more on 2.4 pF

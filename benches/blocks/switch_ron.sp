@@ -7,26 +7,20 @@ vss vss 0 0
 * ideal phases stand in for clock_gen: clk rises at 10 ns, period 200 ns, track while clk
 * is high, branch a serves the even tracks; each step follows the one before by one 1 ns
 * stage of the phase table, and every phase is scaled with the supply as it ramps
-vkick kick_s 0 pulse(0 1 14n 100p 100p 100n 200n)
-vrel rel_s 0 pulse(1 0 16n 100p 100p 99n 200n)
-vxa xa_s 0 pulse(0 1 15n 100p 100p 98n 400n)
-vxb xb_s 0 pulse(0 1 215n 100p 100p 98n 400n)
-vda da_s 0 pulse(1 0 17n 100p 100p 95n 400n)
-vdb db_s 0 pulse(1 0 217n 100p 100p 95n 400n)
-vua ua_s 0 pulse(0 1 18n 100p 100p 93n 400n)
-vub ub_s 0 pulse(0 1 218n 100p 100p 93n 400n)
-vsa sa_s 0 pulse(1 0 117n 100p 100p 200n 400n)
-vsb sb_s 0 pulse(0 1 117n 100p 100p 200n 400n)
-bkick kick 0 v=v(kick_s)*v(vdd)
-brel release 0 v=v(rel_s)*v(vdd)
-bxa transfer_a 0 v=v(xa_s)*v(vdd)
-bxb transfer_b 0 v=v(xb_s)*v(vdd)
-bda down_a 0 v=v(da_s)*v(vdd)
-bdb down_b 0 v=v(db_s)*v(vdd)
-bua up_a 0 v=v(ua_s)*v(vdd)
-bub up_b 0 v=v(ub_s)*v(vdd)
-bsa select_a 0 v=v(sa_s)*v(vdd)
-bsb select_b 0 v=v(sb_s)*v(vdd)
+.subckt phase out vdd low=0 high=1 delay=0 width=100n period=200n
+vs s 0 pulse({low} {high} {delay} 100p 100p {width} {period})
+bs out 0 v=v(s)*v(vdd)
+.ends
+xkick kick vdd phase delay=14n width=100n
+xrel release vdd phase low=1 high=0 delay=16n width=99n
+xxa transfer_a vdd phase delay=15n width=98n period=400n
+xxb transfer_b vdd phase delay=215n width=98n period=400n
+xda down_a vdd phase low=1 high=0 delay=17n width=95n period=400n
+xdb down_b vdd phase low=1 high=0 delay=217n width=95n period=400n
+xua up_a vdd phase delay=18n width=93n period=400n
+xub up_b vdd phase delay=218n width=93n period=400n
+xsa select_a vdd phase low=1 high=0 delay=117n width=200n period=400n
+xsb select_b vdd phase delay=117n width=200n period=400n
 
 xdut vdd vss inp inn xp xn release kick transfer_a transfer_b down_a down_b up_a up_b select_a select_b switch_core
 
