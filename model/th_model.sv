@@ -1,0 +1,227 @@
+`timescale 1ns / 1ps
+
+// a measured curve y(x) from plusargs +X_0=.. +Y_0=.., linear between points and flat past
+// either end; left out whole, it reads zero
+module th_table #(
+    parameter X = "x",
+    parameter Y = "y"
+);
+
+  localparam int MAX = 16;
+
+  real x[MAX];
+  real y[MAX];
+  int  points = 0;
+
+  initial begin
+    for (int i = 0; i < MAX; i++) begin
+      real xi, yi;
+      if (!$value$plusargs($sformatf("%s_%0d=%%f", X, i), xi)) break;
+      if (!$value$plusargs($sformatf("%s_%0d=%%f", Y, i), yi)) $fatal(1, "th_table: no +%s_%0d", Y, i);
+      if (i > 0 && xi <= x[i - 1]) $fatal(1, "th_table: +%s_%0d does not rise", X, i);
+      x[i] = xi;
+      y[i] = yi;
+      points++;
+    end
+    if (points == 1) $fatal(1, "th_table: %s has one point", X);
+  end
+
+  function automatic real at(input real value);
+    if (points == 0) return 0.0;
+    if (value <= x[0]) return y[0];
+    for (int i = 1; i < points; i++)
+      if (value <= x[i]) return y[i - 1] + (y[i] - y[i - 1]) * (value - x[i - 1]) / (x[i] - x[i - 1]);
+    return y[points - 1];
+  endfunction
+
+endmodule
+
+// hold path: bootstrapped track, bottom-plate sample, flip-around hold
+module th_hold (
+    input  logic clk,
+    input  logic cal_en,
+    input  real  vinp,
+    input  real  vinn,
+    input  real  trim_v,
+    output real  vout
+);
+
+  // on-resistance over the input, charge injection over the differential input, and the
+  // amplifier's gain over its differential output
+  th_table #(.X("vin"), .Y("ron_p")) ron_p ();
+  th_table #(.X("vin"), .Y("ron_n")) ron_n ();
+  th_table #(.X("vd"), .Y("inject")) inject ();
+  th_table #(.X("vout"), .Y("gain")) gain ();
+
+  real source_ohm;
+  real bottom_ohm;
+  real cs_f;
+  real noise_v;
+  real feedback;
+  real offset_v;
+  real settle_frac;
+  int  seed;
+
+  initial begin
+    if (!$value$plusargs("source_ohm=%f", source_ohm)) source_ohm = 200.0;
+    if (!$value$plusargs("bottom_ohm=%f", bottom_ohm)) bottom_ohm = 0.0;
+    if (!$value$plusargs("cs=%f", cs_f)) cs_f = 2.0e-12;
+    if (!$value$plusargs("noise=%f", noise_v)) noise_v = 0.0;
+    if (!$value$plusargs("feedback=%f", feedback)) feedback = 1.0;
+    if (!$value$plusargs("offset=%f", offset_v)) offset_v = 0.0;
+    if (!$value$plusargs("settle_frac=%f", settle_frac)) settle_frac = 0.0;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+  end
+
+  // track: each capacitor charges through the source, its switch and the bottom plate,
+  // integrated exactly over each input step as a ramp at constant tau
+  real vcp = 0.0, vcn = 0.0;
+  real last_p = 0.0, last_n = 0.0;
+  realtime last_t = 0;
+
+  function automatic real track(input real vc, input real v0, input real v1, input real h, input real tau);
+    real slope;
+    slope = (v1 - v0) / h;
+    return v1 - tau * slope + (vc - v0 + tau * slope) * $exp(-h / tau);
+  endfunction
+
+  always @(vinp or vinn) begin
+    real h, tau_p, tau_n;
+    h = ($realtime - last_t) * 1.0e-9;
+    if (clk && !cal_en && h > 0.0) begin
+      tau_p = (source_ohm + ron_p.at(0.5 * (last_p + vinp)) + bottom_ohm) * cs_f;
+      tau_n = (source_ohm + ron_n.at(0.5 * (last_n + vinn)) + bottom_ohm) * cs_f;
+      vcp = track(vcp, last_p, vinp, h, tau_p);
+      vcn = track(vcn, last_n, vinn, h, tau_n);
+    end
+    last_p = vinp;
+    last_n = vinn;
+    last_t = $realtime;
+  end
+
+  // in calibration both top plates sit on vref, so zero is sampled
+  always @(posedge cal_en) begin
+    vcp = 0.0;
+    vcn = 0.0;
+  end
+
+  // flip-around gain, with the amplifier's gain taken at its own output
+  function automatic real closed_loop(input real vs);
+    real v;
+    v = vs;
+    if (gain.points == 0) return v;
+    repeat (4) v = vs / (1.0 + 1.0 / (gain.at(v) * feedback));
+    return v;
+  endfunction
+
+  // the bottom plates open at clk falling and fix the charge, with its injection and kT/C noise
+  real sampled;
+  always @(negedge clk) begin
+    real vd;
+    vd = vcp - vcn;
+    if (!cal_en) vd = vd + inject.at(vinp - vinn);
+    sampled = vd + noise_v * $dist_normal(seed, 0, 1000000) / 1.0e6;
+  end
+
+  // the trim dac steps 10 ns into hold; the output is read 80 ns into hold
+  always @(negedge clk) begin
+    #10;
+    vout = (1.0 - settle_frac) * (closed_loop(sampled) + offset_v + trim_v);
+  end
+
+endmodule
+
+// trim dac: one step per code about mid code, half a step low while half is high
+module th_trim (
+    input  logic [5:0] code,
+    input  logic       half,
+    output real        trim_v
+);
+
+  real step_v;
+  real step_error[64];
+
+  initial begin
+    if (!$value$plusargs("trim_step=%f", step_v)) step_v = 0.45e-3;
+    foreach (step_error[i]) step_error[i] = 0.0;
+  end
+
+  // sum of unit steps from mid code, each with its own relative error
+  function automatic real level(input int c);
+    real sum;
+    sum = 0.0;
+    if (c > 32) for (int i = 32; i < c; i++) sum += step_v * (1.0 + step_error[i]);
+    else for (int i = c; i < 32; i++) sum -= step_v * (1.0 + step_error[i]);
+    return sum;
+  endfunction
+
+  always @* trim_v = -(level(code) - (half ? 0.5 * step_v : 0.0));
+
+endmodule
+
+// strobed comparator with the swap at its inputs
+module th_comparator (
+    input  logic clk,
+    input  logic swap,
+    input  real  vin,
+    output logic comp
+);
+
+  real offset_v;
+  real noise_v;
+  int  seed;
+
+  initial begin
+    if (!$value$plusargs("comp_offset=%f", offset_v)) offset_v = 0.0;
+    if (!$value$plusargs("comp_noise=%f", noise_v)) noise_v = 0.0;
+    if (!$value$plusargs("comp_seed=%d", seed)) seed = 2;
+    comp = 1'b0;
+  end
+
+  // the latch resolves 1 ns after the strobe and holds to the next one
+  always @(posedge clk) begin
+    real seen;
+    seen = (swap ? -vin : vin) + offset_v + noise_v * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    #1;
+    comp = seen > 0.0;
+  end
+
+endmodule
+
+module th_model (
+    input  logic       clk,
+    input  logic       cal_en,
+    input  real        vinp,
+    input  real        vinn,
+    input  logic [5:0] code,
+    input  logic       half,
+    input  logic       swap,
+    output real        vout,
+    output logic       comp
+);
+
+  real trim_v;
+
+  th_trim trim (
+      .code(code),
+      .half(half),
+      .trim_v(trim_v)
+  );
+
+  th_hold hold (
+      .clk(clk),
+      .cal_en(cal_en),
+      .vinp(vinp),
+      .vinn(vinn),
+      .trim_v(trim_v),
+      .vout(vout)
+  );
+
+  th_comparator comparator (
+      .clk(clk),
+      .swap(swap),
+      .vin(vout),
+      .comp(comp)
+  );
+
+endmodule

@@ -1,0 +1,131 @@
+import math
+import os
+import subprocess
+
+import numpy as np
+import pytest
+
+from meas import model_params, spectrum
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def ron_values(ron_p, ron_n):
+    values = {}
+    for k in range(11):
+        values[f"vin_p_{k}"] = 0.35 + 0.05 * k
+        values[f"vin_n_{k}"] = 0.85 - 0.05 * k
+        values[f"ron_p_{k}"] = ron_p(0.35 + 0.05 * k)
+        values[f"ron_n_{k}"] = ron_n(0.85 - 0.05 * k)
+    return values
+
+
+def static_values(gain, cp_ratio, inject, offset, settle):
+    feedback = 1 / (1 + cp_ratio)
+    values = {}
+    for k in range(7):
+        vd = 0.5 - k / 6
+        vout = vd / (1 + 1 / (gain * feedback)) + inject(vd) + offset
+        values[f"vd_{k}"] = vd
+        values[f"vout_{k}"] = vout
+        values[f"vsum_{k}"] = 1e-4 - (vout - offset) / gain
+    values["settle_late"] = 0.5
+    values["settle_early"] = 0.5 * (1 - settle)
+    return values
+
+
+def test_figures_reads_echo_lines():
+    text = "Circuit: x\nron_p_0 = 12.5\nnoise = 1e-6 V\ncs_f = 2e-12\n"
+    assert model_params.figures(text, "t") == {"ron_p_0": 12.5, "cs_f": 2e-12}
+
+
+def test_figures_failed_measure_voids_the_log():
+    with pytest.raises(model_params.BlockError):
+        model_params.figures("meas tran p0 failed!\nron_p_0 = 12.5\n", "t")
+
+
+def test_figures_garbled_value_fails():
+    with pytest.raises(model_params.BlockError):
+        model_params.figures("ron_p_0 = 12.5.3\n", "t")
+    with pytest.raises(model_params.BlockError):
+        model_params.figures("ron_p_0 = nan\n", "t")
+
+
+def test_on_resistance_known_values():
+    vin, ron_p, ron_n = model_params.on_resistance(ron_values(lambda v: 10 + 20 * v, lambda v: 30 - 4 * v))
+    assert vin[0] == pytest.approx(0.35) and vin[-1] == pytest.approx(0.85)
+    assert ron_p[0] == pytest.approx(17.0) and ron_p[-1] == pytest.approx(27.0)
+    # the n table is put on the rising input axis
+    assert ron_n[0] == pytest.approx(28.6) and ron_n[-1] == pytest.approx(26.6)
+
+
+def test_on_resistance_missing_or_negative_fails():
+    values = ron_values(lambda v: 12.0, lambda v: 12.0)
+    del values["ron_n_4"]
+    with pytest.raises(model_params.BlockError):
+        model_params.on_resistance(values)
+    values = ron_values(lambda v: 12.0, lambda v: -1.0)
+    with pytest.raises(model_params.BlockError):
+        model_params.on_resistance(values)
+
+
+def test_static_known_gain_injection_offset_and_settling():
+    def inject(vd):
+        return 0.2e-3 * (vd / 0.5) ** 3
+
+    result = model_params.static_transfer(static_values(4000.0, 0.25, inject, 0.1e-3, 2e-4), 0.25)
+    assert result["feedback"] == pytest.approx(0.8)
+    assert result["offset_mv"] == pytest.approx(0.1, abs=1e-9)
+    assert result["gain_vv"] == pytest.approx([4000.0] * 7, rel=1e-9)
+    assert result["settle_frac"] == pytest.approx(2e-4)
+    assert result["vd_v"][0] == pytest.approx(-0.5) and result["vd_v"][-1] == pytest.approx(0.5)
+    # a known injected charge: 0.2 mV on 2 pF is 0.4 fC at full scale, odd in the input
+    assert result["inject_mv"][0] == pytest.approx(-0.2, abs=1e-6)
+    assert result["inject_mv"][-1] == pytest.approx(0.2, abs=1e-6)
+    assert result["inject_mv"][3] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_static_gain_halved_is_seen():
+    values = static_values(2000.0, 0.25, lambda vd: 0.0, 0.0, 0.0)
+    assert model_params.static_transfer(values, 0.25)["gain_vv"][0] == pytest.approx(2000.0, rel=1e-9)
+
+
+def test_static_no_zero_level_or_flat_hold_fails():
+    values = static_values(4000.0, 0.25, lambda vd: 0.0, 0.0, 0.0)
+    values["vd_3"] = 0.1
+    with pytest.raises(model_params.BlockError):
+        model_params.static_transfer(values, 0.25)
+    values = static_values(4000.0, 0.25, lambda vd: 0.0, 0.0, 0.0)
+    values["settle_late"] = 0.0
+    with pytest.raises(model_params.BlockError):
+        model_params.static_transfer(values, 0.25)
+    with pytest.raises(model_params.BlockError):
+        model_params.static_transfer(static_values(4000.0, 0.25, lambda vd: 0.0, 0.0, 0.0), 0.0)
+
+
+def run_model(tmp_path, args, samples=64, cycles=31):
+    binary = str(tmp_path / "model.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "model", "th_model.sv"),
+                    os.path.join(ROOT, "model", "th_record_tb.sv")], check=True)
+    output = str(tmp_path / "record.txt")
+    subprocess.run(["vvp", "-n", binary, f"+samples={samples}", f"+cycles={cycles}", f"+out={output}"] + args,
+                   check=True, capture_output=True)
+    return np.loadtxt(output)
+
+
+def test_model_track_is_first_order(tmp_path):
+    # 5 kohm in 2 pF: the held amplitude is that of a first-order low-pass at 31/64 fs
+    args = ["+cs=2e-12", "+vin_0=0.3", "+vin_1=0.9", "+ron_p_0=4800", "+ron_p_1=4800",
+            "+ron_n_0=4800", "+ron_n_1=4800"]
+    held = run_model(tmp_path, args)
+    tau = 5000 * 2e-12
+    omega = 2 * math.pi * 31 / 64 * 5e6
+    assert spectrum.amplitude(held, 31) == pytest.approx(0.5 / math.sqrt(1 + (omega * tau) ** 2), rel=2e-3)
+
+
+def test_model_gain_and_offset(tmp_path):
+    # a gain of 100 at feedback 0.5 takes 2% off the sample; the offset adds to every sample
+    args = ["+vout_0=-1", "+vout_1=1", "+gain_0=100", "+gain_1=100", "+feedback=0.5", "+offset=0.01"]
+    held = run_model(tmp_path, args)
+    assert held.mean() == pytest.approx(0.01, abs=1e-4)
+    assert spectrum.amplitude(held, 31) == pytest.approx(0.5 / 1.02, rel=1e-3)
