@@ -19,6 +19,9 @@ binn vinn 0 v = v(inn_src) * v(vdd) / {vdd}
 * mid code 32
 xb vinp vinn clk_in pd_in cal_en_in 0 0 0 0 0 hi outp outn cmp vdd 0 vref_src th_bench
 
+* reltol 1e-3 gives the sfdr of 1e-4 within 0.1 dB at tt and ss_cold in a third of the time
+.option klu reltol=1e-3
+
 .control
 save v(outp) v(outn)
 tran 0.1n 15.2u 0 2n uic

@@ -62,6 +62,18 @@ def on_resistance(values, source="ron"):
     return vin_p, ron_p, [r for _, r in n_sorted]
 
 
+def top_plate(values, vin, source="bottom"):
+    """Junction and wiring capacitance on each top plate, on the input axis of the switches."""
+    levels = series(values, "top_v", RON_POINTS, source)
+    top = series(values, "top_f", RON_POINTS, source)
+    if any(abs(a - b) > 1e-3 for a, b in zip(levels, vin)):
+        raise BlockError(f"{source}: top-plate levels are not the input levels")
+    for value in top:
+        if not 0 <= value < 1e-12:
+            raise BlockError(f"{source}: top-plate capacitance {value:.4g} F out of range")
+    return [value * 1e15 for value in top]
+
+
 STATIC_POINTS = 7
 ZERO = 3
 
@@ -135,6 +147,7 @@ def plusargs(params):
     ]
     tables = [
         ("vin", params["vin_v"], 1), ("ron_p", params["ron_p_ohm"], 1), ("ron_n", params["ron_n_ohm"], 1),
+        ("top", params["top_ff"], 1e-15),
         ("vd", params["vd_v"], 1), ("inject", params["inject_mv"], 1e-3),
         ("vout", params["vout_v"], 1), ("gain", params["gain_vv"], 1),
     ]

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // a measured curve y(x) from plusargs +X_0=.. +Y_0=.., linear between points and flat past
-// either end; left out whole, it reads zero
+// either end; with no +Y_0 it reads zero
 module th_table #(
     parameter X = "x",
     parameter Y = "y"
@@ -14,15 +14,21 @@ module th_table #(
   int  points = 0;
 
   initial begin
-    for (int i = 0; i < MAX; i++) begin
+    bit more;
+    more = 1'b1;
+    for (int i = 0; i < MAX && more; i++) begin
       real xi, yi;
-      if (!$value$plusargs($sformatf("%s_%0d=%%f", X, i), xi)) break;
-      if (!$value$plusargs($sformatf("%s_%0d=%%f", Y, i), yi)) $fatal(1, "th_table: no +%s_%0d", Y, i);
-      if (i > 0 && xi <= x[i - 1]) $fatal(1, "th_table: +%s_%0d does not rise", X, i);
-      x[i] = xi;
-      y[i] = yi;
-      points++;
+      more = $value$plusargs($sformatf("%s_%0d=%%f", X, i), xi) && $value$plusargs($sformatf("%s_%0d=%%f", Y, i), yi);
+      if (more && i > 0 && xi <= x[i - 1]) $fatal(1, "th_table: +%s_%0d does not rise", X, i);
+      if (more) begin
+        x[i] = xi;
+        y[i] = yi;
+        points++;
+      end
     end
+    if (points > 0 && $test$plusargs($sformatf("%s_%0d=", Y, points)))
+      $fatal(1, "th_table: +%s_%0d has no +%s_%0d", Y, points, X, points);
+    if ($test$plusargs($sformatf("%s_%0d=", Y, 0)) && points == 0) $fatal(1, "th_table: +%s_0 has no +%s_0", Y, X);
     if (points == 1) $fatal(1, "th_table: %s has one point", X);
   end
 
@@ -46,10 +52,11 @@ module th_hold (
     output real  vout
 );
 
-  // on-resistance over the input, charge injection over the differential input, and the
-  // amplifier's gain over its differential output
+  // on-resistance and top-plate junction capacitance over the input, charge injection over
+  // the differential input, and the amplifier's gain over its differential output
   th_table #(.X("vin"), .Y("ron_p")) ron_p ();
   th_table #(.X("vin"), .Y("ron_n")) ron_n ();
+  th_table #(.X("vin"), .Y("top")) top ();
   th_table #(.X("vd"), .Y("inject")) inject ();
   th_table #(.X("vout"), .Y("gain")) gain ();
 
@@ -73,8 +80,9 @@ module th_hold (
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
   end
 
-  // track: each capacitor charges through the source, its switch and the bottom plate,
-  // integrated exactly over each input step as a ramp at constant tau
+  // track: each capacitor charges through the source, its switch and the bottom plate, with
+  // the top-plate junctions on the switch side, integrated exactly over each input step as a
+  // ramp at constant tau
   real vcp = 0.0, vcn = 0.0;
   real last_p = 0.0, last_n = 0.0;
   realtime last_t = 0;
@@ -85,12 +93,16 @@ module th_hold (
     return v1 - tau * slope + (vc - v0 + tau * slope) * $exp(-h / tau);
   endfunction
 
+  function automatic real tau(input real ron, input real top_f);
+    return (source_ohm + ron) * (cs_f + top_f) + bottom_ohm * cs_f;
+  endfunction
+
   always @(vinp or vinn) begin
     real h, tau_p, tau_n;
     h = ($realtime - last_t) * 1.0e-9;
     if (clk && !cal_en && h > 0.0) begin
-      tau_p = (source_ohm + ron_p.at(0.5 * (last_p + vinp)) + bottom_ohm) * cs_f;
-      tau_n = (source_ohm + ron_n.at(0.5 * (last_n + vinn)) + bottom_ohm) * cs_f;
+      tau_p = tau(ron_p.at(0.5 * (last_p + vinp)), top.at(0.5 * (last_p + vinp)));
+      tau_n = tau(ron_n.at(0.5 * (last_n + vinn)), top.at(0.5 * (last_n + vinn)));
       vcp = track(vcp, last_p, vinp, h, tau_p);
       vcn = track(vcn, last_n, vinn, h, tau_n);
     end

@@ -129,3 +129,15 @@ def test_model_gain_and_offset(tmp_path):
     held = run_model(tmp_path, args)
     assert held.mean() == pytest.approx(0.01, abs=1e-4)
     assert spectrum.amplitude(held, 31) == pytest.approx(0.5 / 1.02, rel=1e-3)
+
+
+def test_top_plate_known_capacitance():
+    values = {}
+    for k in range(11):
+        values[f"top_v_{k}"] = 0.35 + 0.05 * k
+        values[f"top_f_{k}"] = 140e-15 + 10e-15 * k
+    top = model_params.top_plate(values, [0.35 + 0.05 * k for k in range(11)])
+    assert top[0] == pytest.approx(140.0) and top[-1] == pytest.approx(240.0)
+    values["top_f_5"] = 2e-12
+    with pytest.raises(model_params.BlockError):
+        model_params.top_plate(values, [0.35 + 0.05 * k for k in range(11)])
