@@ -47,9 +47,9 @@ build/cal_sar.spice: rtl/cal_sar.sv rtl/synth.ys
 	TMPDIR=/tmp yosys -q -l build/cal_sar.synth.log -s rtl/synth.ys
 	@test -s $@
 
-logic: rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
+logic: rtl/cal_sar.sv model/th_model.sv tests/logic/cal_sar_tb.sv
 	@mkdir -p build
-	iverilog -g2012 -o build/cal_sar_tb.vvp rtl/cal_sar.sv tests/logic/cal_sar_tb.sv
+	iverilog -g2012 -s cal_sar_tb -o build/cal_sar_tb.vvp rtl/cal_sar.sv model/th_model.sv tests/logic/cal_sar_tb.sv
 	vvp -n build/cal_sar_tb.vvp $(LOGIC_FLAGS)
 
 # what CI runs

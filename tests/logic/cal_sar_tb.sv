@@ -3,19 +3,29 @@
 module cal_sar_tb;
 
   localparam real PERIOD = 200.0;
-  localparam real LSB_MV = 0.5;
-  localparam real DAC_STEP = 10.0;
   localparam int DONE_CYCLE = 24;
+  localparam int FIRST_STROBE = 12;
+  localparam int LAST_STROBE = 23;
+
+  // trim steps in mV at tt and at the corners
+  localparam real STEP_TT = 0.494;
+  localparam real STEP_LOW = 0.45;
+  localparam real STEP_HIGH = 0.55;
+
+  // the model's hold takes the trim 10 ns into hold
+  localparam real DAC_STEP = 10.0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       pd = 1'b0;
-  logic       comp = 1'b0;
+  logic       comp;
   logic [5:0] code;
   logic       swap;
   logic       half;
   logic       cal_en;
   logic       cal_done;
+  real        vin = 0.0;
+  real        vout;
 
   cal_sar dut (
       .clk(clk),
@@ -29,38 +39,32 @@ module cal_sar_tb;
       .cal_done(cal_done)
   );
 
+  th_model dut_model (
+      .clk(clk),
+      .cal_en(cal_en),
+      .vinp(vin),
+      .vinn(vin),
+      .code(code),
+      .half(half),
+      .swap(swap),
+      .vout(vout),
+      .comp(comp)
+  );
+
   always #(PERIOD / 2) clk = ~clk;
 
-  // held output and comparator
-  real offset_mv = 0.0;
-  real comp_offset_mv = 0.0;
-  logic comp_stuck = 1'b0;
-  logic comp_stuck_value = 1'b0;
+  // plant figures in mV
+  task automatic plant(input real step, input real offset, input real comp_offset, input real comp_noise);
+    dut_model.trim.step_v = step * 1.0e-3;
+    dut_model.hold.offset_v = offset * 1.0e-3;
+    dut_model.comparator.offset_v = comp_offset * 1.0e-3;
+    dut_model.comparator.noise_v = comp_noise * 1.0e-3;
+  endtask
 
-  // the trim dac adds half a step against the code while half is high
-  function automatic real held_mv(input logic [5:0] c, input logic h);
-    held_mv = offset_mv - (real'(c) - 32.0 - (h ? 0.5 : 0.0)) * LSB_MV;
+  // true zero crossing of the held output, in codes
+  function automatic real crossing();
+    return 32.0 + dut_model.hold.offset_v / dut_model.trim.step_v;
   endfunction
-
-  // the dac takes the code it finds shortly after clk falls, and the hold keeps that
-  // charge until the strobe
-  logic [5:0] dac_code = 6'd32;
-  logic dac_half = 1'b0;
-
-  always @(negedge clk) begin
-    #(DAC_STEP);
-    dac_code = code;
-    dac_half = half;
-  end
-
-  // the latch resolves 1 ns after clk rises and holds until the next strobe
-  always @(posedge clk)
-    if (cal_en) begin
-      real seen;
-      seen = swap ? -held_mv(dac_code, dac_half) : held_mv(dac_code, dac_half);
-      #1;
-      comp = comp_stuck ? comp_stuck_value : (seen + comp_offset_mv > 0.0);
-    end
 
   // bookkeeping
   int passed = 0;
@@ -82,19 +86,47 @@ module cal_sar_tb;
   int code_on_rise = 0;
   int code_late_in_hold = 0;
   realtime last_fall = 0;
-  int swap_in_decision = 0;
   int cycle = 0;
   int done_cycle = -1;
   int en_drop_cycle = -1;
   bit counting = 1'b0;
 
+  // comparator draws, replayed from a copy of its seed while clk is low; the comparator
+  // draws only at clk rising, so the copy gives exactly the draw of the next strobe
+  real next_draw = 0.0;
+  real largest_draw = 0.0;
+  int decisions = 0;
+  int flipped = 0;
+  int replay_misses = 0;
+
+  always @(negedge clk) begin
+    int seed_copy;
+    seed_copy = dut_model.comparator.seed;
+    next_draw = dut_model.comparator.noise_v * $dist_normal(seed_copy, 0, 1000000) / 1.0e6;
+  end
+
   always @(posedge clk) begin
     if (watch && (^{code, swap, half, cal_en, cal_done}) === 1'bx) unknown_seen++;
     if (counting) begin
+      bit strobed;
+      bit expected;
       cycle++;
+      strobed = cycle >= FIRST_STROBE && cycle <= LAST_STROBE;
+      if (strobed) begin
+        real seen;
+        real size;
+        seen = (swap ? -vout : vout) + dut_model.comparator.offset_v;
+        size = next_draw < 0.0 ? -next_draw : next_draw;
+        if (size > largest_draw) largest_draw = size;
+        if ((seen > 0.0) != (seen + next_draw > 0.0)) flipped++;
+        expected = seen + next_draw > 0.0;
+        decisions++;
+      end
       #0.5;
       if (cal_done && done_cycle < 0) done_cycle = cycle;
       if (!cal_en && en_drop_cycle < 0 && cycle > 3) en_drop_cycle = cycle;
+      #1;
+      if (strobed && comp !== expected) replay_misses++;
     end
   end
 
@@ -119,6 +151,7 @@ module cal_sar_tb;
     cycle = 0;
     done_cycle = -1;
     en_drop_cycle = -1;
+    largest_draw = 0.0;
     counting = 1'b1;
   endtask
 
@@ -146,37 +179,35 @@ module cal_sar_tb;
     check(name, done_cycle == DONE_CYCLE, $sformatf("cycle %0d", done_cycle));
   endtask
 
-  function automatic int ideal_floor(input real x);
-    if (x < 0.0) return 0;
-    if (x >= 63.0) return 63;
-    return $floor(x);
-  endfunction
-
   // one calibration, final code against the true zero crossing
-  task automatic run_case(input string name, input real offset, input real comp_offset);
-    int expected_low;
-    int expected_high;
+  task automatic run_case(input string name, input real step, input real offset, input real comp_offset,
+                          input real comp_noise);
     real x_true;
-    real x_direct;
-    real x_swapped;
     real err;
+    real margin;
     string detail;
-    offset_mv = offset;
-    comp_offset_mv = comp_offset;
+    plant(step, offset, comp_offset, comp_noise);
     reset_hold();
     release_both();
     wait (cal_done === 1'b1);
     @(negedge clk);
     #1;
-    x_true = 32.0 + offset / LSB_MV;
-    x_direct = 32.0 + (offset + comp_offset) / LSB_MV;
-    x_swapped = 32.0 + (offset - comp_offset) / LSB_MV;
+    x_true = crossing();
     err = real'(code) - x_true;
-    detail = $sformatf("code %0d, true %0.2f, passes near %0.2f and %0.2f", code, x_true, x_direct, x_swapped);
+    margin = largest_draw / dut_model.trim.step_v;
+    detail = $sformatf("code %0d, true %0.2f, passes near %0.2f and %0.2f, step %0.3f mV", code, x_true,
+                       x_true + comp_offset / step, x_true - comp_offset / step, step);
     if (x_true > 63.0)
       check({name, " final code at the top rail"}, code == 6'd63, detail);
     else if (x_true < 0.0)
       check({name, " final code at the bottom rail"}, code == 6'd0, detail);
+    else if (comp_noise > 0.0)
+      // A draw of n can only move a decision whose input lies within n of its threshold.
+      // Each pass then ends within half a step plus the largest draw N of the crossing,
+      // and the rounded mean within -0.5 - N to 1 + N steps, whatever the draws were.
+      check({name, " final code within the bound of its largest draw"},
+            err >= -0.5 - margin && err <= 1.0 + margin,
+            $sformatf("%s, largest draw %0.2f steps", detail, margin));
     else if (comp_offset == 0.0)
       check({name, " final code the nearest"}, err >= -0.5 && err <= 0.5, detail);
     else
@@ -184,8 +215,18 @@ module cal_sar_tb;
     check({name, " cal_done at cycle 24"}, done_cycle == DONE_CYCLE, $sformatf("cycle %0d", done_cycle));
   endtask
 
+  // a pass that returns its floor misses these by more than half a step
+  task automatic nearest_cases(input real step);
+    string at;
+    at = $sformatf(", %0.3f mV step,", step);
+    run_case({"zero offset", at}, step, 0.0, 0.0, 0.0);
+    run_case({"offset 0.8 step above a code", at}, step, 0.8 * step, 0.0, 0.0);
+    run_case({"offset 0.3 step below zero", at}, step, -0.3 * step, 0.0, 0.0);
+    run_case({"offset 0.7 step above a code", at}, step, 10.7 * step, 0.0, 0.0);
+    run_case({"offset 0.6 step above a negative code", at}, step, -8.4 * step, 0.0, 0.0);
+  endtask
+
   initial begin
-    string detail;
     int seen_code;
     #5;
     rst_n = 1'b0;
@@ -196,20 +237,34 @@ module cal_sar_tb;
     check("reset values", code == 6'd32 && !swap && !cal_en && !cal_done,
           $sformatf("code %0d swap %b cal_en %b cal_done %b", code, swap, cal_en, cal_done));
 
-    run_case("positive offset", 4.3, 0.0);
-    run_case("negative offset", -6.1, 0.0);
-    run_case("comparator offset cancelled", 2.2, 3.0);
-    run_case("negative comparator offset cancelled", -1.3, -4.6);
-    run_case("offset beyond the span", 25.0, 0.0);
+    run_case("positive offset", STEP_TT, 4.3, 0.0, 0.0);
+    run_case("negative offset", STEP_TT, -6.1, 0.0, 0.0);
+    run_case("comparator offset cancelled", STEP_TT, 2.2, 3.0, 0.0);
+    run_case("negative comparator offset cancelled", STEP_TT, -1.3, -4.6, 0.0);
+    run_case("offset beyond the span", STEP_TT, 25.0, 0.0, 0.0);
+    run_case("negative offset beyond the span", STEP_TT, -25.0, 0.0, 0.0);
 
-    // a pass that returns its floor misses these by more than half a step
-    run_case("zero offset", 0.0, 0.0);
-    run_case("offset 0.8 step above a code", 0.4, 0.0);
-    run_case("offset 0.3 step below zero", -0.15, 0.0);
-    run_case("offset 0.7 step above a code", 5.35, 0.0);
+    nearest_cases(STEP_TT);
 
     // cal_en falls with cal_done
     check("cal_en falls at cycle 24", en_drop_cycle == DONE_CYCLE, $sformatf("cycle %0d", en_drop_cycle));
+
+    // corner trim steps
+    nearest_cases(STEP_LOW);
+    nearest_cases(STEP_HIGH);
+    run_case("comparator offset cancelled, 0.450 mV step,", STEP_LOW, 2.2, 3.0, 0.0);
+    run_case("comparator offset cancelled, 0.550 mV step,", STEP_HIGH, -1.3, -4.6, 0.0);
+
+    // noisy comparator, fixed seed
+    dut_model.comparator.seed = 7;
+    decisions = 0;
+    flipped = 0;
+    for (int i = 0; i < 8; i++)
+      run_case($sformatf("comparator noise 0.3 mV, offset %0.2f mV,", -6.9 + 1.93 * i), STEP_TT,
+               -6.9 + 1.93 * i, 0.0, 0.3);
+    $display("note: comparator noise moved %0d of %0d decisions", flipped, decisions);
+    check("replayed draws agree with every comparator decision", replay_misses == 0 && decisions == 96,
+          $sformatf("%0d misses in %0d decisions", replay_misses, decisions));
 
     // swap high for the comparator strobes of the first pass only
     begin
@@ -217,8 +272,7 @@ module cal_sar_tb;
       int low_count;
       high_count = 0;
       low_count = 0;
-      offset_mv = 1.0;
-      comp_offset_mv = 0.0;
+      plant(STEP_TT, 1.0, 0.0, 0.0);
       reset_hold();
       release_both();
       while (cycle < DONE_CYCLE) begin
@@ -231,23 +285,20 @@ module cal_sar_tb;
             $sformatf("%0d and %0d of 6", high_count, low_count));
     end
 
-    // every strobe of both passes sees a trial of its own
+    // every strobe of both passes sees a held output of its own
     begin
       int trials;
-      logic [6:0] previous;
-      logic [6:0] strobed;
+      real previous;
       trials = 0;
-      previous = 7'd0;
-      offset_mv = 2.7;
-      comp_offset_mv = 0.0;
+      previous = 0.0;
+      plant(STEP_TT, 2.7, 0.0, 0.0);
       reset_hold();
       release_both();
       while (cycle < DONE_CYCLE) begin
         @(posedge clk);
         #0.1;
-        strobed = {dac_code, dac_half};
-        if (cycle >= 12 && cycle <= 23 && strobed != previous) trials++;
-        previous = strobed;
+        if (cycle >= FIRST_STROBE && cycle <= LAST_STROBE && vout != previous) trials++;
+        previous = vout;
       end
       check("a new trial at each of the 12 strobes of the passes", trials == 12, $sformatf("%0d of 12", trials));
     end
@@ -258,15 +309,14 @@ module cal_sar_tb;
       int wait_or_after_with_half;
       strobes_with_half = 0;
       wait_or_after_with_half = 0;
-      offset_mv = -2.0;
-      comp_offset_mv = 0.0;
+      plant(STEP_TT, -2.0, 0.0, 0.0);
       reset_hold();
       release_both();
       while (cycle < DONE_CYCLE + 8) begin
         @(posedge clk);
         #0.1;
-        if (cycle >= 12 && cycle <= 23 && half) strobes_with_half++;
-        if ((cycle <= 11 || cycle >= DONE_CYCLE) && half) wait_or_after_with_half++;
+        if (cycle >= FIRST_STROBE && cycle <= LAST_STROBE && half) strobes_with_half++;
+        if ((cycle < FIRST_STROBE || cycle >= DONE_CYCLE) && half) wait_or_after_with_half++;
       end
       check("half high at the 12 strobes of the passes", strobes_with_half == 12,
             $sformatf("%0d of 12", strobes_with_half));
@@ -275,22 +325,22 @@ module cal_sar_tb;
     end
 
     // pd mid-calibration: back to reset, then a full calibration from pd release
-    offset_mv = -3.4;
-    comp_offset_mv = 1.0;
+    plant(STEP_TT, -3.4, 1.0, 0.0);
     reset_hold();
     release_both();
     repeat (14) @(posedge clk);
     #20;
     pd = 1'b1;
-    comp_stuck = 1'b1;
-    comp_stuck_value = 1'b0;
+
+    // an offset of -1 V holds comp low through pd
+    dut_model.comparator.offset_v = -1.0;
     repeat (2) @(posedge clk);
     #1;
     check("pd mid-calibration returns to reset", code == 6'd32 && !cal_en && !cal_done && !swap,
           $sformatf("code %0d cal_en %b cal_done %b swap %b", code, cal_en, cal_done, swap));
     repeat (5) @(posedge clk);
     check("cal_done low during pd", cal_done == 1'b0, "");
-    comp_stuck = 1'b0;
+    dut_model.comparator.offset_v = 1.0e-3;
     @(negedge clk);
     #10;
     pd = 1'b0;
@@ -302,9 +352,9 @@ module cal_sar_tb;
     #1;
     begin
       real err;
-      err = real'(code) - (32.0 + offset_mv / LSB_MV);
+      err = real'(code) - crossing();
       check("restart after pd: final code", err >= -0.5 && err <= 1.0,
-            $sformatf("code %0d, true %0.2f", code, 32.0 + offset_mv / LSB_MV));
+            $sformatf("code %0d, true %0.2f", code, crossing()));
       check("restart after pd: cal_done at cycle 24 from pd release", done_cycle == DONE_CYCLE,
             $sformatf("cycle %0d", done_cycle));
     end
