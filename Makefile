@@ -52,6 +52,18 @@ logic: rtl/cal_sar.sv model/th_model.sv tests/logic/cal_sar_tb.sv
 	iverilog -g2012 -s cal_sar_tb -o build/cal_sar_tb.vvp rtl/cal_sar.sv model/th_model.sv tests/logic/cal_sar_tb.sv
 	vvp -n build/cal_sar_tb.vvp $(LOGIC_FLAGS)
 
+# calibration over 10,000 draws on the model, outside CI: hold-path offset sigma of the 16
+# mismatch samples of top, comparator offset sigma of its 16-seed mismatch run, the noise
+# estimates of the noise and comparator_noise benches and the trim step of trim_dac, all at tt;
+# the 2% spread of each trim step is assumed, as no mismatch run of the trim DAC exists
+DRAW_FIGURES := +offset_sigma=1.31e-3 +comp_offset_sigma=1.56e-3 +comp_noise_sigma=0.306e-3 \
+	+noise=107.9e-6 +step=0.494e-3 +step_sigma=0.02
+.PHONY: calibration
+calibration: rtl/cal_sar.sv model/th_model.sv model/th_calibration_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -s th_calibration_tb -o build/model/calibration.vvp $^
+	cd build/model && vvp -n calibration.vvp +draws=10000 $(DRAW_FIGURES) +out=calibration.txt
+
 # what CI runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
