@@ -63,13 +63,14 @@ test: all
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# datasheet plots from sign-off runs: the spectrum at the worst corner, settling at tt (matplotlib)
-RUNS := build/signoff/bistane.sim
+# datasheet plots and result tables from the sign-off run of make test (make plots SPEC=DIR RUN="..." for another)
+SPEC := build/signoff/bistane/spec
+SWITCH_CORE_SPEC := $(SPEC)/../../switch_core/spec
+RUN := sign-off run in $(SPEC)
 .PHONY: plots
 plots:
-	signoff sim signoff/bistane.toml sfdr --corner ss_cold
-	signoff sim signoff/bistane.toml settle --corner tt
-	python3 -m meas.plots --sfdr $(RUNS).sfdr/spec/sfdr/ss_cold --settle $(RUNS).settle/spec/settle/tt
+	python3 -m meas.plots --spec $(SPEC)
+	python3 -m meas.datasheet --spec $(SPEC) --switch-core $(SWITCH_CORE_SPEC) --run "$(RUN)" --out doc/results.rst
 	$(or $(PYTHON_EXE),python3) meas/layout_plot.py build/layout/switch_core.gds doc/switch_core_layout.png --width 720 --height 560
 
 # each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings)

@@ -12,34 +12,30 @@ Each sampling switch is boosted to vin + k·VDD by a two-branch, cross-clocked c
 keeps every device within the supply (doc/bootstrap.rst). The branches serve alternate samples, so
 each boost capacitor recharges over a whole period while the other serves.
 
-Operating conditions
---------------------
+Block diagram
+-------------
 
-.. list-table::
-   :header-rows: 1
+::
 
-   * - Parameter
-     - Value
-   * - Supply vdd
-     - 1.08 to 1.32 V
-   * - Temperature
-     - −40 to 85 C
-   * - Sample rate
-     - 5 MS/s (clk 5 MHz, 50% duty)
-   * - Input
-     - 1.0 Vppd differential at 0.6 V common mode, 0.35 to 0.85 V per side
-   * - Reference vref
-     - 0.6 V, decoupled on chip
-   * - Bias ibias
-     - 10 µA sunk into the IP
-   * - Input and bias pins
-     - between vss and vdd at all times, also while vdd ramps up or down
+               vref ─► ref_div ─► vcmi, vcmo, dac_lo, dac_hi
+              ibias ─► bias_gen ─► amplifier and comparator biases
+    clk, pd, cal_en ─► clock_gen ─► phases
+
+    inp ─► switch_core ─xp─┤Cs├─sp─┬─► ota_fc ──┬─► outp ─┬─ 2 pF
+    inn ─►  (2 switches) ─xn─┤Cs├─sn─┤   +sc_cmfb  ├─► outn ─┴─ 2 pF
+           th_core: Cs, bottom-plate, flip, output-short and calibration switches
+           trim_dac ─► sp, sn          comparator ◄─ outp, outn
+           cal_sar (kit standard cells) ◄─► comparator, trim_dac, clock_gen ─► cal_done
+
+The switch core is drawn and every bench simulates its extracted layout. The other blocks are
+simulated from their schematics. cal_sar is SystemVerilog, synthesized to kit standard cells.
 
 Ports
 -----
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 12 74
 
    * - Port
      - Direction
@@ -52,12 +48,10 @@ Ports
      - differential input, 0.6 V common mode, tracked while clk is high
    * - outp, outn
      - output
-     - held differential value at 0.55 V common mode. The converter's 2 pF per side must be
-       connected from the start of hold, and its sampling switch must open between 80 ns into
-       hold and clk↑.
+     - held differential value at 0.55 V common mode
    * - clk
      - input
-     - 5 MHz, high = track, the falling edge samples
+     - 5 MHz, 50% duty, high = track, the falling edge samples
    * - rst_n
      - input
      - active low, asynchronous. Calibration starts when it is released.
@@ -75,11 +69,53 @@ Ports
      - output
      - high once calibration has finished, until the next reset or pd
 
-No input, ibias included, may be driven above vdd, also while the supply ramps up or down.
-Each input reaches PMOS diffusions in wells on vdd, which would otherwise be forward-biased.
-Before vdd is removed, pd must be high for one falling edge of clk, so that no boost capacitor is
-left charged. The n-well to substrate diode of each boosted well reaches vin + k·VDD. It is no
-device terminal pair and is not counted by the device voltage scan.
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Value
+   * - Supply vdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - −40 to 85 C
+   * - Sample rate
+     - 5 MS/s (clk 5 MHz, 50% duty)
+   * - Input
+     - 1.0 Vppd differential at 0.6 V common mode, 0.35 to 0.85 V per side, from 200 Ω per side
+   * - Reference vref
+     - 0.6 V, decoupled on chip
+   * - Bias ibias
+     - 10 µA sunk into the IP
+   * - Load
+     - 2 pF per side to vss, connected from the start of hold
+   * - Input, reference and bias pins
+     - between vss and vdd at all times, also while vdd ramps up or down
+
+Usage rules
+-----------
+
+The IP is powered up and down in this order:
+
+1. vdd ramps up with pd high. inp, inn, vref and ibias follow the supply and never exceed vdd.
+2. clk runs. pd and rst_n can be released on the same edge. pd acts only at a hold boundary, and
+   the bias, common mode and boost nodes settle within 10 cycles of its release.
+3. Calibration runs from the later of the rst_n and pd releases, and cal_done rises 24 cycles after
+   it. The offset is trimmed from then on.
+4. Before vdd is removed, pd must be high over at least one falling edge of clk, so that no boost
+   capacitor is left charged. vdd then ramps down with the inputs following it.
+
+Every input, ibias included, reaches PMOS diffusions in wells on vdd, which would be forward-biased
+if the input led the supply. The n-well to substrate diode of each boosted well reaches
+vin + k·VDD. It is no device terminal pair and is not counted by the device voltage scan.
+
+The converter must connect its 2 pF per side from the start of hold, and its sampling switch must
+open between 80 ns into hold and the next rising edge of clk. A load connected only at 80 ns pulls
+the output back and leaves too little time to settle again. Every bench keeps the 2 pF connected
+through the whole hold.
 
 Operation
 ---------
@@ -90,6 +126,54 @@ falling edge the bottom-plate switches open first, which fixes the sampled charg
 of the input. The input switches then open, the flip switches connect each capacitor's top plate to
 the amplifier output of its side, and the trim DAC steps once. The output is valid 80 ns after the
 falling edge until the next rising edge.
+
+clock_gen derives every phase from clk through one tapped delay line, so each step follows the one
+before it by one stage. A stage, and so each dead time, is 0.81 to 1.10 ns at tt, 1.27 to 1.85 ns
+at ss_cold and 0.59 to 0.76 ns at ff_cold (clock_gen bench, schematic, signoff sim). The phases of
+the switch core and their node voltages are in doc/bootstrap.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - Edge
+     - Delay
+     - Action
+   * - clk↑
+     - 1 stage
+     - trim DAC step ends
+   * -
+     - 2 stages
+     - flip switches open, at least 1.5 ns after clk↑ (2.47 ns at tt, 4.22 ns at ss_cold, clock_gen
+       bench, schematic), after the comparator has decided in calibration
+   * -
+     - 3 stages
+     - bottom-plate, output-short and calibration switches close
+   * -
+     - 4 to 6 stages
+     - release gate kicked up, serving branch connects its boost capacitor to the gate, middle
+       node of the release to vdd
+   * -
+     - 7 to 8 stages
+     - serving branch bottom plate to vin, so the gate reaches vin + k·VDD and the input is tracked
+   * - clk↓
+     - 0
+     - bottom-plate switches open (sampling instant)
+   * -
+     - 1 to 3 stages
+     - bottom plate released from vin, output and calibration shorts open, transfer off
+   * -
+     - 4 to 5 stages
+     - gate returns to vdd and is released, input switches open
+   * -
+     - 6 stages
+     - flip switches close, hold starts
+   * -
+     - 7 stages
+     - trim DAC steps, branch select and modes latched
+   * -
+     - 80 ns
+     - output settled, the converter may open its sampling switch from here until clk↑
 
 Calibration
 -----------
@@ -102,189 +186,146 @@ The comparator fires at the rising edge on the hold set up by the trial code of 
 before, and the next trial code is registered at the following falling edge.
 During both searches the trim DAC holds the trim half a step low (cal_sar's half output), so each
 search returns the nearest code rather than its floor.
-cal_done rises 24 cycles after the release.
+cal_done rises 24 cycles after the release. The held output of the wait cycles is the offset
+before calibration given in the results.
 
-Results
--------
+.. include:: results.rst
 
-All figures come from the sign-off run of CI on a clean clone of commit 6a579a1, on the benches
-named in the last column, in ngspice. The switch core is simulated from its extracted layout
-(capacitance only) and every other block from its schematic (xschem leaves with estimated wire
-loads and junction areas, hand-written SPICE above them). No figure comes from the real-number
-model, which is not built yet. Noise is an estimate from .noise in track and in hold, combined,
-because ngspice has no periodic noise analysis. The ideal phases and loads of the switch_ron
-bench stand in for clock_gen and the sampling capacitors.
+Open rows
+---------
+
+The comparator's input-referred noise, which devices silent in transient do not show, is
+estimated at 306 µV rms at tt from .noise (comparator_noise bench, schematic, signoff sim) against
+its 0.3 mV budget, and it is not in the offset figures above.
+
+The device voltage scan is not met in the clean-clone CI run of commit 6a579a1 (stress bench,
+extracted core). The kit flip-flop that makes cal_en reaches 1.41 V inside at tt and 1.55 V at
+ff_cold by its own construction. The IP's own worst pair is 1.384 V at tt, on the hold NOR of
+sc_cmfb, whose keepers couple the full swing of their nodes into the weak phase drives
+(doc/notes/sc_cmfb-stack-keepers.md). The largest forward bias, 0.530 V at ss_cold, is a J clamp
+of the switch core during the supply ramp with the boost capacitors empty. All three are listed as
+open items in signoff/pending.
+
+The model rows (model_agreement and the stretch row sndr_model) have no figure, because the model
+and its bench are not built yet. They are open items in signoff/pending as well.
+
+Spectrum and settling
+---------------------
+
+The spectrum below is that of the held samples at ss_cold, the worst SFDR corner, and the settling
+plot shows both full steps at tt. Both come from the clean-clone CI run of commit 6a579a1 with the
+extracted switch core (``make plots``).
+
+.. image:: sfdr_spectrum.png
+
+.. image:: settling.png
+
+Power
+-----
+
+The top bench measures the whole IP at tt, 1.2 V and 5 MS/s, from vdd and vref over four cycles
+after calibration. It gives 0.458 mW against the 1.0 mW limit in the clean-clone CI run of commit
+6a579a1 (extracted core). No bench measures power by block in the whole circuit. The block figures
+below are estimates from each block's own bench at tt, run alone on its schematic with signoff sim,
+and they are not a breakdown of the measured figure.
 
 .. list-table::
    :header-rows: 1
+   :widths: 20 20 20 40
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
+   * - Block
+     - Current
+     - Power (estimate)
+     - Source
+   * - ota_fc with its gain boosters
+     - 322 µA from vdd
+     - 0.39 mW
+     - ota_ac bench, ideal common-mode servo in place of sc_cmfb
+   * - bias_gen
+     - 29.4 µA, ibias included
+     - 0.035 mW
+     - ota_ac bench
+   * - ref_div
+     - 8.06 µA from vref
+     - 0.005 mW
+     - ref_div bench
+   * - clock_gen and the switch core's pumps
+     - 20 µA from vdd
+     - 0.025 mW
+     - scratch run at tt without the th_core gate loads
+
+The comparator is clocked only during calibration, and the calibration logic is idle after
+cal_done. Neither has a power estimate of its own.
+
+Model
+-----
+
+A real-number SystemVerilog model of the hold path (model/th_model.sv) is being written, and no
+figure in this datasheet comes from it yet. It models the track phase as a first-order network
+whose on-resistance depends on the input level, bottom-plate sampling at the falling edge of clk,
+and the charge injected by the switches as a function of the input. It adds kT/C noise to each
+sample, and in hold it applies the flip-around gain with the amplifier's finite gain over the
+output swing, the offset and the settling error left 80 ns into hold. The trim DAC and the
+comparator are modelled as far as calibration needs them: the trim step per code and the
+comparator's offset and noise. Its parameters per corner come from the model bench (see the model
+parameters in the results), and the specification compares its SFDR with the transistors' at each
+corner.
+
+Blocks against their budgets
+----------------------------
+
+Each block was run alone at tt and the corners named, with ``signoff sim signoff/bistane.toml BENCH
+--corner CORNER`` on its schematic, outside the sign-off run. The switch core row comes from the
+extracted core in the sign-off run of its own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 42 18
+
+   * - Block
+     - Budget
+     - Figure
      - Bench
-   * - SFDR, 31/64 fs, 1.0 Vppd, 64 held samples, extracted switch core
-     - ≥ 64 dB
-     - 85.0
-     - 84.0
-     - 78.0
-     - 88.6
-     - sfdr
-   * - SFDR at the slow corners (stretch)
-     - ≥ 70 dB
-     -
-     - 84.0
-     - 78.0
-     -
-     - sfdr
-   * - settling error 80 ns after a 1.0 V step
-     - ≤ 0.25 mV
-     - 0.012
-     - 0.075
-     - 0.0095
-     - 0.0024
-     - settle
-   * - noise, 1 kHz to 1 GHz, track and hold (estimate from .noise)
-     - ≤ 130 µV
-     - 107.9
-     - 119.0
-     -
-     -
-     - noise
-   * - differential loop phase margin in hold
-     - ≥ 60°
-     - 81.8
-     - 81.3
-     - 72.9
-     - 81.2
-     - stability
-   * - common-mode loop phase margin in hold
-     - ≥ 45°
-     - 90.5
-     - 90.2
-     - 90.1
-     - 90.7
-     - stability
-   * - cycles from pd release until ready
-     - ≤ 10
-     - 6
-     - 6
-     - 8
-     - 6
-     - startup
-   * - largest device voltage, kit cells included (unmet)
-     - ≤ 1.32 V
-     - 1.409
-     - 1.269
-     - 1.302
-     - 1.553
-     - stress
-   * - largest device voltage of the IP's own devices (project row, unmet at tt)
-     - ≤ 1.32 V
-     - 1.384
-     - 1.260
-     - 1.291
-     -
-     - stress
-   * - own devices above the supply (printed)
-     -
-     -
-     -
-     -
-     - 0.191
-     - stress
-   * - largest junction forward bias (project row, unmet at ss_cold)
-     - ≤ 0.4 V
-     - 0.369
-     - 0.377
-     - 0.530
-     - 0.380
-     - stress
-   * - input-referred offset after calibration
-     - ≤ 1.0 mV
-     - 0.024
-     - 0.036
-     - 0.035
-     - 0.0035
-     - top
-   * - offset after calibration, largest of 16 mismatch samples at tt
-     - ≤ 1.0 mV
-     - 0.414 (sample 15)
-     -
-     -
-     -
-     - top
-   * - offset before calibration, σ of the 16 samples (printed)
-     -
-     - 1.31
-     -
-     -
-     -
-     - top
-   * - clock cycles from reset release to cal_done
-     - ≤ 40
-     - 24
-     - 24
-     - 24
-     - 24
-     - top
-   * - held output against a ±0.45 V DC input after calibration
-     - ≤ 2.0 mV
-     - 0.149
-     - 0.122
-     - 0.123
-     - 0.090
-     - top
-   * - power from vdd and vref at 5 MS/s
-     - ≤ 1.0 mW
-     - 0.458
-     -
-     -
-     -
-     - top
-   * - calibration logic: failed checks, unknown outputs after reset
-     - 0, 0
-     - 0, 0
-     -
-     -
-     -
+   * - switch_core
+     - Ron ≤ 60 Ω, ΔRon ≤ 5 Ω over 0.35 to 0.85 V
+     - 19.92 Ω and 4.71 Ω at ss_cold, 14.68 Ω and 2.38 Ω at tt, extracted core with ideal phases (largest gate 2.052 V at ff_cold)
+     - switch_ron (switch_core.toml, clean-clone CI run of commit 6a579a1)
+   * - clock_gen
+     - dead times 0.5 to 2 ns
+     - 0.81 to 1.10 ns at tt, 1.27 to 1.85 ns at ss_cold, 0.59 to 0.76 ns at ff_cold
+     - clock_gen
+   * - th_core
+     - flip switch ≤ 2.5 kΩ at 0.55 V and ss_cold, calibration short ≤ 7 kΩ
+     - 1.76 kΩ and 2.8 kΩ at ss_cold (scratch deck of the two transmission gates), sp to sn short in track 0.32 kΩ at ss_cold
+     - none
+   * - ota_fc
+     - gm ≥ 0.6 mS, A ≥ 66 dB at the centre and ≥ 60 dB at ±0.25 V per side at the slow corners, ≤ 340 µA
+     - 1.49 mS, 71.8 and 65.5 dB at ss_hot, 78.2 and 76.4 dB at ss_cold, 322 µA at tt (ideal common-mode servo in the bench)
+     - ota_ac
+   * - sc_cmfb
+     - CM error ≤ 10 mV
+     - 0.19 mV at tt, 80 ns into hold (ideal servo beside it in the bench)
+     - ota_cmfb
+   * - bias_gen
+     - ≤ 50 µA with ibias
+     - 29.4 µA
+     - ota_ac
+   * - ref_div
+     - ≤ 10 µA
+     - 8.06 µA (vcmi 0.300 V, vcmo 0.549 V)
+     - ref_div
+   * - trim_dac
+     - LSB 0.5 mV, span ±16 mV, ≤ 0.25 pF a node
+     - 0.494 mV, half step −0.4996 LSB, 190.8 fF on sp and 192.2 fF on sn at tt
+     - trim_dac
+   * - comparator
+     - offset σ ≤ 2 mV, noise ≤ 0.3 mV rms
+     - −0.257 mV without mismatch, the same swapped, decision 0.67 ns at tt, noise 306 µV at tt and 313 µV at ss_hot (estimate from .noise, unmet)
+     - comparator, comparator_noise
+   * - cal_sar
+     - cal_done at cycle 24
+     - cycle 24
      - logic (Icarus)
-   * - logic flow: route violations, worst setup and hold slack (slow and fast, 5% derate)
-     - 0, ≥ 0, ≥ 0
-     - 0, 58.74 ns, 0.101 ns
-     -
-     -
-     -
-     - flow (OpenROAD)
-   * - switch on-resistance, either switch, 0.35 to 0.85 V, extracted core alone
-     - ≤ 60 Ω
-     - 14.68
-     - 21.80
-     - 19.92
-     - 11.11
-     - switch_ron (switch_core.toml)
-   * - its spread over the input range
-     - ≤ 5 Ω
-     - 2.38
-     - 4.33
-     - 4.71
-     - 1.46
-     - switch_ron (switch_core.toml)
-
-Over 16 mismatch samples at tt the offset before calibration spreads by 1.31 mV (σ, from −3.00 to
-+2.13 mV, every sample at least 0.05 mV away from the nominal 0.009 mV), and the offset after
-calibration stays at or below 0.414 mV. The comparator's input-referred noise, which devices
-silent in transient do not show, is estimated at 306 µV rms at tt from .noise (comparator_noise,
-schematic) and is not in these figures.
-
-The device voltage scan is not met. The kit flip-flop that makes cal_en reaches 1.41 V inside at tt
-and 1.55 V at ff_cold by its own construction. The IP's own worst pair is 1.384 V at tt, on the hold
-NOR of sc_cmfb, whose new keepers couple the full swing of their nodes into the weak phase drives
-(doc/notes/sc_cmfb-stack-keepers.md). The largest forward bias, 0.530 V at ss_cold, is a J clamp
-of the switch core during the supply ramp with the boost capacitors empty. All three are listed as
-open items.
 
 Crossings
 ---------
@@ -364,14 +405,6 @@ stability bench at the same two crossings gives 80.5° / 90.9° and 82.3° / 89.
 sim), so both loops are stable there. The trim step moves with the passive corner. With bcs passives
 the span narrows to about ±14 mV, which is at the 4σ range that the trim must cover and below the
 ±16 mV budget. Its cause has not been analysed yet. Both are listed in signoff/pending.
-
-The spectrum below is that of the held samples at ss_cold, the worst corner, and the settling plot
-shows both full steps at tt. Both come from the clean-clone CI run of commit 6a579a1 with the
-extracted switch core (``make plots`` draws them again from signoff sim runs).
-
-.. image:: sfdr_spectrum.png
-
-.. image:: settling.png
 
 Layout
 ------

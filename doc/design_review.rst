@@ -4,8 +4,14 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification and the plan.
 They worked concrete cases through it at the worst corner and reported faults that they could show.
 A second reading of the plan added cases S1 to S3. Every case below has its fix in the design or
-in the datasheet, or is listed as open in ``signoff/pending``. R8 and S1 are still open, and S2
-is mended for the release PMOS but its row is still missed elsewhere.
+in the datasheet, or is listed as open in ``signoff/pending``. R8 is still open, and S2 is mended
+for the release PMOS but its row is still missed elsewhere.
+
+The last column names the bench and the run that covers each case. The CI run is the sign-off run
+of CI on a clean clone of commit 6a579a1, which runs signoff/bistane.toml with the extracted switch
+core and every other block from its schematic, and signoff/switch_core.toml on the extracted core
+alone. A signoff sim run is a block bench run alone on its schematic outside CI. A case that no run
+or test covers says so.
 
 .. list-table::
    :header-rows: 1
@@ -22,46 +28,50 @@ is mended for the release PMOS but its row is still missed elsewhere.
      - blocker
      - The idle branch's transfer gate and n-well are pulled to max(T, G) by a cross-coupled
        selector pair.
-     - ``stress`` at ff_cold (input 0.85 V on the idle turn), ``switch_ron``
+     - ``stress`` at ff_cold with 0.85 V on the idle branch's turn, CI run. The worst pairs
+       printed there lie in the kit flip-flop and sc_cmfb, none in the switch core. ``switch_ron``
+       at every corner, CI run of switch_core.toml
    * - R2
      - A single PMOS releasing G to vss sees G = vin + k·VDD (2.05 V at ff_cold) while off.
      - blocker
      - G is released through a PMOS to a middle node M, held at VDD while G is boosted, then an
        NMOS to vss. The PMOS gate is tied to G while boosted and kicked below it to release.
-     - ``stress``, every corner
+     - ``stress`` at every corner, CI run
    * - R3
      - A kicked level-shifter output floats at the level it had when kicked, so the transfer gate
        sees 2.05 V and the recharge gate 1.44 V at 1.32 V.
      - blocker
      - The transfer gate rides on its own bottom plate. The recharge gate is reset to VDD and then
        kicked, so its on-level is 0 V.
-     - ``stress``, every corner
+     - ``stress`` at every corner, CI run
    * - R4
      - A 5/10 µm transmission gate measured 13.8 kΩ at 0.55 V, ss_cold and 1.08 V. In the hold
        loop this puts a pole near the crossover.
      - major
      - The flip switches are 40/80 µm transmission gates (1.76 kΩ at ss_cold, 88 Ω at tt). The
        calibration short is 12/24 µm (2.8 kΩ at ss_cold, under the 7 kΩ that settles 0.05 mV).
-     - ``stability`` and ``settle`` at ss_cold
+     - ``stability`` (72.9° at ss_cold) and ``settle`` at every corner, CI run
    * - R5
      - With pd and rst_n released on one edge, the swapped pass could decide its MSB before the
        circuit has started. pd asserted mid-calibration could run the codes to a rail.
      - major
      - cal_sar is held in reset while pd is high and waits 10 cycles from the later release.
-     - ``top`` (release on one edge), ``make logic`` (pd mid-calibration)
+     - ``top`` releases pd and rst_n on one edge at every corner, CI run. ``logic`` (Icarus) covers
+       pd mid-calibration and both release orders, CI run
    * - R6
      - cal_en changes inside the f1 window, so f2 can lift T under a released G (1.65 V on the
        transfer PMOS). rst_n or pd between f1 and f2 does the same.
      - major
      - pd and cal_en reach the switches only through clock_gen, retimed into hold, and gate f1,
        f2 and e1 together.
-     - ``stress`` with calibration entry, exit and a reset inside calibration
+     - ``stress`` with calibration entry, an rst_n abort in track, re-entry and exit, CI run. pd is
+       entered once, in the middle of track. pd entry at each of the other phases is not covered
    * - R7
      - Clock stopped high and VDD ramped to 0 leaves 2.05 V on the boost capacitor across the
        recharge PMOS.
      - minor
      - The datasheet requires pd high for one falling clock edge before vdd is removed.
-     - ``stress`` with a supply ramp-down after pd
+     - ``stress`` with a supply ramp-down after pd, at every corner, CI run
    * - R8
      - At 1.32 V every rail-to-rail device sits at the limit, and a fast edge lifts a kit cell's
        output or a node inside a kit flip-flop above VDD.
@@ -70,7 +80,8 @@ is mended for the release PMOS but its row is still missed elsewhere.
        filter, and prints the worst pair inside a kit flip-flop on its own. Still open: at tt the
        scan finds 1.41 V inside the kit flip-flop and up to 1.475 V in the CMFB switches at clock
        edges. The row is unmet and listed.
-     - ``stress`` (flop_vmax_v), ``signoff/pending``
+     - ``stress`` at every corner (flop_vmax_v printed), CI run. Open: the row is unmet and listed
+       in ``signoff/pending``
    * - R9
      - A top run with about 2,000 PSP devices may take 10 to 20 minutes, which puts CI past its
        aim.
@@ -78,50 +89,55 @@ is mended for the release PMOS but its row is still missed elsewhere.
      - The top bench is held to 44 cycles. The first top run did not finish in 30 CPU minutes, so
        the logic was trimmed from 1,560 to 1,196 devices, and the stress bench moved to the hold
        path with a kit flip-flop making cal_en (doc/notes/top-cpu-time.md).
-     - CPU time of ``top`` at tt, recorded in the README
+     - CPU time of ``top`` at each corner, signoff sim runs, recorded in the README. No check gates
+       it
    * - R10
      - β is about 0.80 and the load at ss about 3.0 pF, so τ is 6.3 ns. The SFDR contributions
        in phase give −68.9 dBc, not 70 dB.
      - minor
      - Budgets redone with β = 0.80, 3.0 pF and 85 C.
-     - ``settle``, ``noise`` and ``sfdr`` at the slow corners
+     - ``settle``, ``noise`` and ``sfdr`` at ss_hot and ss_cold, CI run
    * - R11
      - A plain folded cascode reaches only 49 to 52 dB at ss_hot.
      - major
      - Gain-boosted cascodes are the baseline. Gain is recorded at ss_hot and ss_cold.
-     - ``ota_ac`` at both slow corners, ``top`` function rows
+     - ``ota_ac`` at ss_hot and ss_cold, signoff sim, schematic (outside CI). ``top`` function rows
+       and ``sfdr`` at every corner, CI run
    * - R12
      - Events bundled in one step have no order and can strand G at 2.05 V, crowbar the boost
        capacitor or short the input to ground.
      - major
      - Each event is split into ordered steps with dead times (doc/bootstrap.rst).
-     - ``clock_gen`` dead times, ``stress``
+     - ``clock_gen`` dead times at tt, ss_cold and ff_cold, signoff sim, schematic (outside CI).
+       ``stress`` at every corner, CI run
    * - R13
      - The comparator strobe and the opening of the flip switches both happen at clk↑, so the
        comparator integrates a collapsing input.
      - medium
      - The flip switches open 2.47 ns after clk↑ at tt (4.22 ns at ss_cold), after the
        comparator's 0.63 ns decision (1.05 ns at ss_cold).
-     - ``clock_gen`` (flip_delay_ns), ``comparator`` (decide_ns), ``top`` offset
+     - ``clock_gen`` (flip_delay_ns) and ``comparator`` (decide_ns), signoff sim, schematic
+       (outside CI). ``top`` offset at every corner, CI run
    * - R14
      - The swapped pass runs to code 0 or 63 unless the FSM inverts its decisions.
      - medium
      - The swapped pass inverts each decision.
-     - ``make logic``, ``top`` offset
+     - ``logic`` (Icarus, both passes) and ``top`` offset at every corner, CI run
    * - R15
      - No device drives a branch's bottom plate to vin without shorting the input or passing too
        little at 0.85 V.
      - medium
      - Each branch has its own transmission gate to vin, sized for 0.85 V at ss_cold.
-     - ``sfdr`` and ``stress`` at ss_cold
+     - ``sfdr`` and ``stress`` at ss_cold, CI run
    * - S1
      - The sfdr row is defined on the extracted switch core, but the bench runs the schematic, so
        a layout that adds capacitance to G and T would pass unseen.
      - major
-     - Not built yet. The switch core is not drawn, so the sfdr figure is the schematic's. The
-       layout stays open in ``signoff/pending`` until the drawn switch core gets its layout key,
-       which makes the sign-off simulate its extracted netlist in the ``sfdr`` deck.
-     - ``switch_core-layout`` in ``signoff/pending``
+     - The switch core is drawn in Magic and has its layout key in signoff/bistane.toml, so every
+       bench simulates its extracted netlist (capacitance only) with the other blocks from their
+       schematics.
+     - every transistor bench of the CI run, whose netlists name the switch core as extracted by
+       Magic. ``sfdr`` at every corner, CI run
    * - S2
      - Node M rising when the release ends forward-biases the well of the G-release PMOS (p+ at
        1.32 V, well at 0.45 V) every cycle, and a voltage-only stress row passes it.
@@ -130,14 +146,16 @@ is mended for the release PMOS but its row is still missed elsewhere.
        G (C7), and the release PMOS stays at 0.29 V or less. The scan reports the largest forward
        bias of any source or drain junction, held to 0.4 V by the project's own row
        ``stress_forward``, which is still missed elsewhere (sc_cmfb, J clamps at power-up).
-     - ``stress``, row ``stress_forward``
+     - ``stress``, row ``stress_forward``, CI run. Open: unmet at ss_cold (0.530 V on a J clamp
+       during the supply ramp) and listed in ``signoff/pending``
    * - S3
      - A converter that connects its 2 pF only at 80 ns into hold pulls the output back and
        leaves 20 ns to settle again.
      - major
      - The datasheet requires the converter's capacitors to be connected from the start of hold
        and its sampling switch to open between 80 ns into hold and clk↑.
-     - every bench keeps the 2 pF load connected
+     - not covered by a bench. Every bench keeps the 2 pF load connected through the whole hold,
+       and none models a converter that connects late. The rule is in the datasheet
 
 Review of the first landing
 ---------------------------
@@ -166,14 +184,14 @@ recomputed from its records. Each case was reproduced with the shortest bench be
        band-limited by larger capacitors between the amplifier outputs (23 µm a side), and the
        sp to sn short of C2 lowered the track part. The estimate is 107.8 µV at tt and 119.0 µV
        at ss_hot.
-     - ``noise`` at tt and ss_hot
+     - ``noise`` at tt and ss_hot, CI run
    * - C2
      - SFDR at ss_cold was 68.5 dB, H3 at −68.5 dBc, because the 2 µm bottom-plate switches let
        sp − sn swing 27.8 mV in track.
      - major
      - An 8/0.13 µm NMOS ties sp to sn in track (0.32 kΩ at ss_cold), so sp − sn swings
        2.1 to 2.8 mV at the sampling instant instead of 24 to 28 mV.
-     - ``sfdr`` at ss_hot and ss_cold (row ``sfdr``, stretch row ``sfdr_slow_70``)
+     - ``sfdr`` at every corner and ``sfdr_slow_70`` at ss_hot and ss_cold, CI run
    * - C3
      - Each search pass returned the floor of the offset, and the rounded mean of two floors kept
        the bias, so the calibrated offset was one whole step (0.49 mV) with no mismatch.
@@ -181,7 +199,7 @@ recomputed from its records. Each case was reproduced with the shortest bench be
      - cal_sar drives a new output, half, high through both search passes, and the trim DAC
        then holds the trim half a step low, so each pass returns the nearest code. With no
        mismatch the calibrated offset fell from 0.49 mV to about 0.02 mV.
-     - ``make logic`` (nearest-code case), ``top`` offset at every corner
+     - ``logic`` (Icarus, nearest-code cases) and ``top`` offset at every corner, CI run
    * - C4
      - The offset margin was not shown: mismatch sample 8 gave no figure, the top bench read the
        offset at reltol 1e-3, the comparator noise was never estimated, and two samples carried
@@ -193,14 +211,16 @@ recomputed from its records. Each case was reproduced with the shortest bench be
        tightened after cal_done within one run. The comparator noise is estimated from .noise by
        the comparator_noise bench. In the clean-clone CI run every one of the 16 samples carries its
        mismatch (samples 1 and 3 give −0.64 and +0.58 mV before calibration in the run of commit 6a579a1).
-     - ``top`` with 16 samples, ``comparator_noise``
+     - ``top`` with 16 mismatch samples at tt, CI run. ``comparator_noise``, signoff sim, schematic
+       (outside CI), unmet against its budget and listed. The calibrated reads at reltol 1e-4 are
+       not covered, because the top bench runs at reltol 1e-3
    * - C5
      - The stress bench wired the kit flip-flop against its pin order and drove it from ideal
        edges, so the calibration re-entry and exit never happened.
      - major
      - The flip-flop is wired in the cell's pin order, and its data, clock and reset come
        through kit buffers. Calibration entry, abort, re-entry and exit now happen in the run.
-     - ``stress``, every corner
+     - ``stress`` at every corner, CI run
    * - C6
      - Series-stack nodes floated at a rail and were kicked past it: sc_cmfb (1.478 V), the trim
        DAC (−0.22 V inside, 1.423 V drain-source), the comparator's SR latch (1.398 V) and
@@ -210,7 +230,8 @@ recomputed from its records. Each case was reproduced with the shortest bench be
        stacks, and clock_gen's mode gates got keepers on their inner stack nodes. sc_cmfb's
        stacks are not mended: two stack orders were tried and both still overshoot
        (doc/notes/sc_cmfb-stack-overshoot.md).
-     - ``stress``, every corner
+     - ``stress`` at every corner, CI run. Open: sc_cmfb's stacks still overshoot, so
+       ``stress_own`` is unmet at tt and listed
    * - C7
      - At the start of track M rose before G had reached k·VDD, forward-biasing the release PMOS
        by 0.845 V at tt. At the end of track the transfer edge lifted the floating G to 1.39 V.
@@ -219,7 +240,8 @@ recomputed from its records. Each case was reproduced with the shortest bench be
        transfer↓, kick↓, release↑. The release PMOS's forward bias fell to 0.29 V at tt, but the
        Q-tie gate J is left above VDD after transfer↓, and at ff_cold the first track after a
        mode change is not boosted. Both are open (doc/bootstrap.rst).
-     - ``stress`` (row ``stress_forward``), ``switch_ron``
+     - ``stress`` (row ``stress_forward``), CI run, and ``switch_ron``, CI run of switch_core.toml.
+       Open: J above VDD after transfer↓
    * - C8
      - The bottom-plate transmission gate's PMOS was forward-biased about 0.8 V when the input
        was driven before the supply, and bias_gen's xmp1 at the end of the ramp-down.
@@ -228,7 +250,7 @@ recomputed from its records. Each case was reproduced with the shortest bench be
        while the supply ramps, and every bench ramps its inputs with the supply. The bench bias
        source has 0.1 V of compliance. A well on max(vdd, vin) was not chosen because it would
        float on a device that carries the signal.
-     - ``stress`` with supply ramp-up and ramp-down
+     - ``stress`` with supply ramp-up and ramp-down at every corner, CI run
    * - C9
      - At ff_cold VDD equals the 1.32 V limit, so any overshoot fails, and the kit flip-flop
        reaches 1.41 V inside at tt by its own construction.
@@ -236,7 +258,8 @@ recomputed from its records. Each case was reproduced with the shortest bench be
      - The project adds stress_own (the IP's own devices within 1.32 V at tt, ss_hot and
        ss_cold) and prints the largest excursion beyond the rails at ff_cold. The locked row
        stays unmet, with its attempts in doc/notes/stress-attempts.md.
-     - ``stress``, rows ``stress``, ``stress_own`` and ``stress_own_fast``
+     - ``stress`` at every corner, rows ``stress``, ``stress_own`` and ``stress_own_fast``, CI run.
+       Open: all three rows are unmet and listed
    * - C10
      - One clean-clone CI run took 63 minutes before the tighter offset reads, the extracted
        core, the model and the faults were added.
@@ -248,7 +271,8 @@ recomputed from its records. Each case was reproduced with the shortest bench be
        runs (about 46 CPU minutes each), which are listed first so that they start first. The
        clean-clone run took 95.6 minutes, over the 60 aimed at, and stays open in
        signoff/pending. The measured wall time is in the README.
-     - CI wall time in the README
+     - CI wall time of the CI run (95.6 minutes), recorded in the README. Open: over the 60 minutes
+       aimed at and listed. No check gates it
    * - C11
      - The schematics were written by a program and edited only through its tables.
      - medium
@@ -256,11 +280,19 @@ recomputed from its records. Each case was reproduced with the shortest bench be
        beside its device. switch_core.sch shows the two switches side by side, each branch
        grouped as boost capacitor, charge path, level shifters and gate transfer, in the order
        of the thesis's figures, and the clock drivers as one group.
-     - ``make netlist``, and LVS of the drawn switch core (signoff/switch_core.toml)
+     - ``make netlist``, and DRC, LVS and the planted layout fault of signoff/switch_core.toml, CI
+       run (SIGNOFF PASS)
    * - C12
      - ota_ac and ota_cmfb use an ideal common-mode servo, and the noise bench a VCVS for the
        boosted gate.
      - minor
      - Each of these benches says beside its figure which ideal element stands in, and the
        datasheet takes its figures from the system benches.
-     - ``ota_ac``, ``ota_cmfb``, ``noise``
+     - not covered by a check. Each of ``ota_ac``, ``ota_cmfb`` and ``noise`` says beside its
+       figure which ideal element stands in, and the datasheet's results come from the system
+       benches
+
+The review of the first landing also noted that a difference in k or timing between the branches A
+and B of one switch puts a spur at fs/2 − fin. Their boost capacitors share one centroid in the
+layout and their wiring to G is mirrored (doc/bootstrap.rst). The ``sfdr`` bench covers it on the
+extracted core at every corner in the CI run, and no bench measures the spur on its own.

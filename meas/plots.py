@@ -1,7 +1,9 @@
-"""Datasheet plots from the sign-off run folders: held-sample spectrum and settling."""
+"""Datasheet plots from a sign-off run: held-sample spectrum, settling and offset over the mismatch samples."""
 
 import argparse
+import glob
 import os
+import re
 import sys
 
 import matplotlib
@@ -10,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
-from meas import post, table  # noqa: E402
+from meas import datasheet, post, table  # noqa: E402
 
 
 def spectrum(folder, output, first):
@@ -50,14 +52,59 @@ def settling(folder, output, starts):
     figure.savefig(output)
 
 
+def offsets(folder, output):
+    runs = glob.glob(os.path.join(folder, "*_sample_*"))
+    if not runs:
+        raise datasheet.InputError(f"{folder}: no mismatch samples")
+    runs.sort(key=lambda path: int(re.search(r"_sample_(\d+)$", path).group(1)))
+    index = np.arange(1, len(runs) + 1)
+    figures = [datasheet.read_figures(os.path.join(run, "post.log"), ["offset_precal_mv", "offset_mv"]) for run in runs]
+    before = np.array([figure["offset_precal_mv"] for figure in figures])
+    after = np.array([figure["offset_mv"] for figure in figures])
+
+    figure, axes = plot.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(index, before, "o", label="before calibration (signed)")
+    axes.plot(index, after, "s", label="after calibration (magnitude)")
+    axes.axhline(1.0, color="gray", linestyle=":")
+    axes.axhline(0, color="gray", linewidth=0.5)
+    axes.set_xticks(index)
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("input-referred offset (mV)")
+    axes.legend(fontsize="small")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="meas.plots")
-    parser.add_argument("--sfdr", required=True, help="run folder of the sfdr bench")
-    parser.add_argument("--settle", required=True, help="run folder of the settle bench")
+    parser.add_argument("--spec", help="spec folder of a bistane.toml sign-off run")
+    parser.add_argument("--sfdr", help="run folder of the sfdr bench, SPEC/sfdr/ss_cold by default")
+    parser.add_argument("--settle", help="run folder of the settle bench, SPEC/settle/tt by default")
+    parser.add_argument("--plots", nargs="+", choices=["spectrum", "settling", "offsets"],
+                        default=["spectrum", "settling", "offsets"])
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
-    spectrum(args.sfdr, os.path.join(args.out, "sfdr_spectrum.png"), 100e-9)
-    settling(args.settle, os.path.join(args.out, "settling.png"), [2.9e-6, 3.5e-6])
+
+    folders = {
+        "spectrum": args.sfdr or (args.spec and os.path.join(args.spec, "sfdr", "ss_cold")),
+        "settling": args.settle or (args.spec and os.path.join(args.spec, "settle", "tt")),
+        "offsets": args.spec and os.path.join(args.spec, "top"),
+    }
+    for name in args.plots:
+        if not folders[name]:
+            parser.error(f"the {name} plot needs --spec or its own run folder")
+
+    try:
+        if "spectrum" in args.plots:
+            spectrum(folders["spectrum"], os.path.join(args.out, "sfdr_spectrum.png"), 100e-9)
+        if "settling" in args.plots:
+            settling(folders["settling"], os.path.join(args.out, "settling.png"), [2.9e-6, 3.5e-6])
+        if "offsets" in args.plots:
+            offsets(folders["offsets"], os.path.join(args.out, "offset_calibration.png"))
+    except (OSError, ValueError, datasheet.InputError) as error:
+        print(f"meas.plots: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
