@@ -17,12 +17,15 @@ EXTRACTED_MARK = "switch_core, extracted"
 VIN_LISTS = [
     ("ron_p_ohm", "Ron, p switch (Ω)"),
     ("ron_n_ohm", "Ron, n switch (Ω)"),
-    ("inject_p_mv", "injection, p side (mV)"),
-    ("inject_n_mv", "injection, n side (mV)"),
+    ("top_ff", "top-plate junctions and wiring (fF)"),
 ]
+VD_LISTS = [("inject_mv", "injection, differential (mV)")]
 VOUT_LISTS = [("gain_vv", "amplifier gain (V/V)")]
+AXES = (("vin_v", "vin per side (V)", VIN_LISTS), ("vd_v", "vd (V)", VD_LISTS), ("vout_v", "vout (V)", VOUT_LISTS))
 SCALARS = [
-    ("bottom_ohm", "bottom-plate switch resistance", "Ω"),
+    ("source_ohm", "source resistance", "Ω"),
+    ("bottom_ohm", "bottom-plate switch resistance, per side", "Ω"),
+    ("feedback", "feedback factor in hold", ""),
     ("cs_pf", "sampling capacitance", "pF"),
     ("offset_mv", "offset", "mV"),
     ("settle_frac", "fraction of the step left 80 ns into hold", ""),
@@ -109,11 +112,12 @@ def read_params(path):
         raise InputError(f"{path}: missing")
     except json.JSONDecodeError as error:
         raise InputError(f"{path}: {error}")
-    keys = ["vin_v", "vout_v"] + [key for key, _ in VIN_LISTS + VOUT_LISTS] + [key for key, _, _ in SCALARS]
+    keys = [key for axis, _, lists in AXES for key in [axis] + [name for name, _ in lists]]
+    keys += [key for key, _, _ in SCALARS]
     missing = [key for key in keys if key not in params]
     if missing:
         raise InputError(f"{path}: no {', '.join(missing)}")
-    for axis, lists in (("vin_v", VIN_LISTS), ("vout_v", VOUT_LISTS)):
+    for axis, _, lists in AXES:
         for key in [axis] + [key for key, _ in lists]:
             if not isinstance(params[key], list) or not params[key]:
                 raise InputError(f"{path}: {key} is not a list")
@@ -366,12 +370,10 @@ def write_results(args, run, groups, samples_row, samples, params):
         text += wrap(f"The model bench extracted these parameters at each corner in the {run}.")
         for corner, values in params:
             text += heading(corner, "^")
-            text += table(["vin (V)"] + [label for _, label in VIN_LISTS],
-                          [[fmt(level)] + [fmt(values[key][index]) for key, _ in VIN_LISTS]
-                           for index, level in enumerate(values["vin_v"])])
-            text += table(["vout (V)"] + [label for _, label in VOUT_LISTS],
-                          [[fmt(level)] + [fmt(values[key][index]) for key, _ in VOUT_LISTS]
-                           for index, level in enumerate(values["vout_v"])])
+            for axis, axis_label, lists in AXES:
+                text += table([axis_label] + [label for _, label in lists],
+                              [[fmt(level)] + [fmt(values[key][index]) for key, _ in lists]
+                               for index, level in enumerate(values[axis])])
             text += table(["Parameter", "Value"],
                           [[label, f"{fmt(values[key])} {unit}".strip()] for key, label, unit in SCALARS])
     with open(args.out + ".part", "w") as handle:
