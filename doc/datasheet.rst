@@ -260,16 +260,89 @@ cal_done. Neither has a power estimate of its own.
 Model
 -----
 
-A real-number SystemVerilog model of the hold path (model/th_model.sv) is being written, and no
-figure in this datasheet comes from it yet. It models the track phase as a first-order network
-whose on-resistance depends on the input level, bottom-plate sampling at the falling edge of clk,
-and the charge injected by the switches as a function of the input. It adds kT/C noise to each
-sample, and in hold it applies the flip-around gain with the amplifier's finite gain over the
-output swing, the offset and the settling error left 80 ns into hold. The trim DAC and the
-comparator are modelled as far as calibration needs them: the trim step per code and the
-comparator's offset and noise. Its parameters per corner come from the model bench (see the model
-parameters in the results), and the specification compares its SFDR with the transistors' at each
-corner.
+The real-number SystemVerilog model (model/th_model.sv) follows the hold path sample by sample.
+In track each sampling capacitor charges through the 200 Ω source, its switch and the bottom-plate
+switches, with the top-plate junctions on the switch side. The time constant is taken from the
+measured tables at the input of each moment and integrated exactly over each step of the input.
+At the falling edge of clk the bottom plates fix the charge, and the injection measured at that
+differential input and a seeded kT/C draw are added. In hold the flip-around gain is applied with
+the amplifier's gain at its own output and the feedback factor of the summing node, then the
+offset, the trim DAC's level for the code 10 ns into hold and the fraction of the step still left
+80 ns into hold. The trim DAC is a sum of unit steps about code 32, each with its own error, and
+half lowers it by half a step. The comparator adds its offset and a seeded noise draw at each
+rising edge and swaps its inputs while swap is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Parameter
+     - Block run (benches/model/, benches/)
+     - Content
+   * - on-resistance over the input
+     - ron.sp
+     - extracted switch core with ideal phases, 100 µA probe at eleven levels per side
+   * - bottom-plate resistance, Cs, top-plate junctions
+     - bottom.sp
+     - th_core in track, .op and .ac at eleven levels
+   * - offset, gain over the swing, injection, settling
+     - static.sp
+     - th_path at seven dc levels read 80 ns into hold, summing-node error, one hold stretched to 580 ns
+   * - feedback factor, sampled noise
+     - noise.sp
+     - the noise bench's cp/cs and its track and hold estimate
+   * - trim step
+     - blocks/trim_dac.sp
+     - the trim_dac block bench
+   * - comparator offset and noise
+     - blocks/comparator.sp, blocks/comparator_noise.sp
+     - offset at the corner, noise estimate from .noise
+
+The model bench (``model`` in signoff/bistane.toml) runs these decks through the sign-off header
+and netlist at each corner, writes params.json into its run folder, runs the model in Icarus on
+the 64-sample record of the sfdr bench without noise (the transistor transient is noiseless) and
+on a 4096-point record at 2039/4096 fs with noise, and runs the sfdr deck itself. It prints
+sfdr_model_db, sfdr_transistor_db, sfdr_delta_db and sndr_4096_db. A missing or garbled block
+result stops the bench with an error.
+
+At tt the model bench gave 89.79 dB on the model against 84.95 dB on transistors (signoff sim run
+build/work/model-tt), so model_agreement is missed by 1.8 dB there, and sndr_4096_db was 70.26 dB
+(model). The transistor record carries odd harmonics that the model lacks, as
+doc/notes/model-agreement.md explains. The figures at every corner are in the results above.
+
+The planted fault of the boost capacitors (each unit drawn 6 µm a side in schematic and layout)
+raises the on-resistance table of the extracted core at tt from 12.2 to 14.7 Ω to 40 to 1,244 Ω
+over the input, and the model's SFDR at tt from 89.8 to 47.6 dB with every other parameter of the
+tt run kept (scratch run of the ron deck on the faulted extracted core of the fault's own sign-off
+run, then the model). In the sign-off run the fault is caught by the ron row of
+signoff/switch_core.toml.
+
+Calibration over 10,000 draws
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make calibration`` runs cal_sar on the model 10,000 times outside CI, each part with its own
+draw of the hold-path offset (σ 1.31 mV, the 16 mismatch samples of the top bench), the comparator
+offset (σ 1.56 mV, its 16-seed mismatch run in doc/notes/comparator-mismatch-offset.md), a trim step
+of 0.494 mV (trim_dac, tt) with each unit step off by a drawn error of σ 2%, the comparator noise
+of 306 µV rms and the sampled noise of 107.9 µV rms (noise estimates at tt). The 2% step spread is
+assumed, because no mismatch run of the trim DAC exists. Every draw is written to
+build/model/calibration.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibrated offset over 10,000 draws (model)
+     - Value
+   * - mean
+     - −0.120 mV
+   * - σ
+     - 0.264 mV
+   * - largest magnitude
+     - 0.970 mV
+   * - draws beyond 1 mV
+     - 0
+
+The mean is about a quarter of a trim step below zero. Its cause has not been traced.
 
 Blocks against their budgets
 ----------------------------

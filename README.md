@@ -72,7 +72,8 @@ datasheet's plots and writes its result tables from there (`make plots SPEC=DIR 
 another run's spec folder).
 
 `make` builds everything and runs the whole circuit at typical. `make -j8 crossings` runs each
-block's bench at the crossings of the ranges, outside CI.
+block's bench at the crossings of the ranges, and `make calibration` runs 10,000 calibrations of
+the logic on the model, both outside CI.
 
 The project needs the `signoff` sign-off tool, ngspice, xschem, Magic, Yosys (with read_slang), Icarus
 Verilog and the IHP SG13G2 PDK under PDK_ROOT, and matplotlib for the plots. The last line of
@@ -106,7 +107,8 @@ doc/notes/, one note each with its cause and fix.
 | spice/ | th_path.spice (hold path) and bistane.spice (whole circuit) |
 | layout/ | switch_core.tcl, the Magic script of the drawn switch core |
 | rtl/ | cal_sar.sv and its synthesis script |
-| benches/ | system benches and block benches (ngspice), the stress bench driver |
+| model/ | th_model.sv, the real-number model of the hold path, trim DAC and comparator, with its record and calibration testbenches |
+| benches/ | system benches and block benches (ngspice), the stress and model bench drivers, the model's parameter decks |
 | meas/, tests/ | measurements in Python with their tests, logic test, test cases |
 | flow/ | OpenROAD flow of the calibration logic |
 | signoff/ | sign-off configurations (bistane.toml for the whole IP, switch_core.toml for the drawn core), locked limits, open items |
