@@ -198,7 +198,7 @@ The comparator's input-referred noise, which devices silent in transient do not 
 estimated at 306 µV rms at tt from .noise (comparator_noise bench, schematic, signoff sim) against
 its 0.3 mV budget, and it is not in the offset figures above.
 
-The device voltage scan is not met in the clean-clone CI run of commit 6a579a1 (stress bench,
+The device voltage scan is not met in the clean-clone CI run of commit 58ed7ca (stress bench,
 extracted core). The kit flip-flop that makes cal_en reaches 1.41 V inside at tt and 1.55 V at
 ff_cold by its own construction. The IP's own worst pair is 1.384 V at tt, on the hold NOR of
 sc_cmfb, whose keepers couple the full swing of their nodes into the weak phase drives
@@ -213,7 +213,7 @@ Spectrum and settling
 ---------------------
 
 The spectrum below is that of the held samples at ss_cold, the worst SFDR corner, and the settling
-plot shows both full steps at tt. Both come from the clean-clone CI run of commit 6a579a1 with the
+plot shows both full steps at tt. Both come from the clean-clone CI run of commit 58ed7ca with the
 extracted switch core (``make plots``).
 
 .. image:: sfdr_spectrum.png
@@ -225,7 +225,7 @@ Power
 
 The top bench measures the whole IP at tt, 1.2 V and 5 MS/s, from vdd and vref over four cycles
 after calibration. It gives 0.458 mW against the 1.0 mW limit in the clean-clone CI run of commit
-6a579a1 (extracted core). No bench measures power by block in the whole circuit. The block figures
+58ed7ca (extracted core). No bench measures power by block in the whole circuit. The block figures
 below are estimates from each block's own bench at tt, run alone on its schematic with signoff sim,
 and they are not a breakdown of the measured figure.
 
@@ -305,10 +305,12 @@ on a 4096-point record at 2039/4096 fs with noise, and runs the sfdr deck itself
 sfdr_model_db, sfdr_transistor_db, sfdr_delta_db and sndr_4096_db. A missing or garbled block
 result stops the bench with an error.
 
-At tt the model bench gave 89.79 dB on the model against 84.95 dB on transistors (signoff sim run
-build/work/model-tt), so model_agreement is missed by 1.8 dB there, and sndr_4096_db was 70.26 dB
-(model). The transistor record carries odd harmonics that the model lacks, as
-doc/notes/model-agreement.md explains. The figures at every corner are in the results above.
+In the clean-clone CI run of commit 58ed7ca the model bench gave, model against transistors:
+89.79 against 84.95 dB at tt, 85.68 against 83.82 dB at ss_hot, 94.57 against 77.99 dB at ss_cold
+and 96.11 against 88.54 dB at ff_cold. model_agreement is met at ss_hot only (1.86 dB) and missed
+by 4.84, 16.58 and 7.57 dB at the other corners. sndr_4096_db is 70.26, 69.27, 70.01 and 71.08 dB
+(model). The transistor records carry odd harmonics that the model lacks, as
+doc/notes/model-agreement.md explains.
 
 The planted fault of the boost capacitors (each unit drawn 6 µm a side in schematic and layout)
 raises the on-resistance table of the extracted core at tt from 12.2 to 14.7 Ω to 40 to 1,244 Ω

@@ -24,9 +24,9 @@ code. The datasheet is doc/datasheet.rst.
 ## Results
 
 Each row below gives its worst figure over the corners and samples it holds at, from the sign-off
-run of CI on a clean clone of commit 6a579a1. The switch core is simulated from its extracted layout
+run of CI on a clean clone of commit 58ed7ca. The switch core is simulated from its extracted layout
 (capacitance only) and every other block from its schematic. Logic and flow rows come from Icarus
-and OpenROAD, and no figure comes from the model, which is not built yet. Every corner, the margins
+and OpenROAD, and the model rows from the real-number model against the sfdr record on transistors. Every corner, the margins
 and the source of each figure are in the datasheet, whose tables are written by `make plots` with
 meas/datasheet.py (`--summary` prints this table). An unmet row stays in signoff/pending with its
 reason.
@@ -46,7 +46,7 @@ reason.
 | phase margin of the differential loop in hold, with the 2 pF load (`dm_stability`) | ≥ 60° | 72.95° | ss_cold | met |
 | phase margin of the common-mode feedback loop in hold (`cm_stability`) | ≥ 45° | 90.05° | ss_cold | met |
 | clock cycles from power-down release until bias, common mode and boost nodes have settled (`startup`) | ≤ 10 cycles | 8 cycles | ss_cold | met |
-| SFDR of the real-number model against the transistors, same corner, magnitude of the difference (`model_agreement`) | ≤ 3 dB | not measured | | |
+| SFDR of the real-number model against the transistors, same corner, magnitude of the difference (`model_agreement`) | ≤ 3 dB | 16.58 dB | ss_cold | unmet |
 | failed checks of the self-checking calibration-logic bench (`logic_bench`) | ≤ 0 | 0 | tt | met |
 | unknown output bits after reset (`logic_reset`) | ≤ 0 | 0 | tt | met |
 | routing, DRC and antenna violations of the calibration logic (`flow_violations`) | ≤ 0 | 0 | tt | met |
@@ -55,7 +55,7 @@ reason.
 | input-referred offset before calibration, signed (`offset_precal`) | none | 0.03597 mV | ss_cold | stretch, printed |
 | spread of the offset before calibration over 16 mismatch samples (`offset_precal_sigma`) | none | 1.313 mV | tt, sigma of 16 samples | stretch, printed |
 | SFDR at the slow corners, stretch (`sfdr_slow_70`) | ≥ 70 dB | 77.99 dB | ss_cold | stretch, met |
-| SNDR over a 4096-point record on the model, stretch (`sndr_model`) | ≥ 66 dB | not measured | | |
+| SNDR over a 4096-point record on the model, stretch (`sndr_model`) | ≥ 66 dB | 69.27 dB | ss_hot | stretch, met |
 | largest forward bias of any source or drain junction to its bulk, every time point (`stress_forward`) | ≤ 0.4 V | 0.5298 V | ss_cold | unmet |
 | largest terminal-pair voltage of the IP's own devices, kit standard cells left out, every time point (`stress_own`) | ≤ 1.32 V | 1.384 V | tt | unmet |
 | largest terminal-pair voltage of the IP's own devices above the supply, kit standard cells left out (`stress_own_fast`) | ≤ 0 V | 0.1906 V | ff_cold | stretch, unmet |
@@ -83,13 +83,14 @@ closes with SIGNOFF PASS and signoff/bistane.toml with SIGNOFF OPEN in the run a
 
 ## Run time
 
-The clean-clone CI run of commit 6a579a1 took 95.6 minutes on 8 cores, over the 60 minutes aimed at.
+The clean-clone CI run of commit 58ed7ca took 105.0 minutes on 8 cores, over the 60 minutes aimed at.
 
 | Record | Figure | Run |
 |---|---|---|
-| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 95.6 min (5,735 s), over the 60 minutes aimed at | clean-clone run of commit 6a579a1 |
+| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 105.0 min (6,300 s), over the 60 minutes aimed at | clean-clone run of commit 58ed7ca |
+| model bench, one corner | about 32 minutes at tt, about 15 of them the sfdr record | `signoff sim signoff/bistane.toml model --corner tt` |
 | top run, one ngspice thread, reltol 1e-3, one bit a cycle | 18.6 CPU minutes at tt, 17.7 at ss_hot, 20.6 at ss_cold, 20.5 at ff_cold (schematic switch core) | `signoff sim signoff/bistane.toml top --corner CORNER`, doc/notes/cal_sar-one-bit-a-cycle.md |
-| sfdr run on the extracted switch core | about 46 CPU minutes at tt, against about 25 on the schematic | `signoff sim signoff/bistane.toml sfdr --corner tt` |
+| sfdr run on the extracted switch core, reltol 1e-3 | about 14 CPU minutes at tt (about 46 at reltol 1e-4) | `signoff sim signoff/bistane.toml sfdr --corner tt` |
 | settle, startup and stress runs on the extracted switch core | about 5 to 16 CPU minutes each | clean-clone run of commit 6a579a1, process times seen during the run |
 | noise, stability, logic and flow benches | not timed one by one in this run | clean-clone run of commit 6a579a1 |
 | switch_core.toml, every check | about 3 minutes on 8 cores, switch_ron about 2.5 CPU minutes a corner | `signoff run signoff/switch_core.toml` |

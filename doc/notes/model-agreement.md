@@ -6,6 +6,8 @@ The model bench at tt (signoff sim, run build/work/model-tt, extracted switch co
 
 The two spectra differ in kind. The transistor record carries odd harmonics only, HD3 at −84.9 dBc, HD5 at −92.0 and HD7 at −92.8, with every even harmonic below −130 dBc. The model's largest spur is HD2 at −89.8 dBc, and its HD3 is at −108.9 dBc.
 
+The clean-clone CI run of commit 58ed7ca gave the same figures at tt, met the row at ss_hot (85.68 against 83.82 dB, 1.86 dB apart) and missed it at ss_cold (94.57 against 77.99 dB) and ff_cold (96.11 against 88.54 dB). The gap is widest where the transistors are worst, so the missing mechanism grows at the slow cold corner.
+
 ## Cause
 
 The model's HD2 comes from the gain table. The static deck's secant gain is 5,170 at +0.5 V and 10,815 at −0.5 V, and the difference is even in the output. Removing the gain table takes the model to 118.8 dB, and removing the injection table or flattening the on-resistance tables moves it by less than 0.4 dB (scratch runs of the model on the same parameters).
