@@ -26,9 +26,8 @@ module th_table #(
         points++;
       end
     end
-    if (points > 0 && $test$plusargs($sformatf("%s_%0d=", Y, points)))
+    if ($test$plusargs($sformatf("%s_%0d=", Y, points)))
       $fatal(1, "th_table: +%s_%0d has no +%s_%0d", Y, points, X, points);
-    if ($test$plusargs($sformatf("%s_%0d=", Y, 0)) && points == 0) $fatal(1, "th_table: +%s_0 has no +%s_0", Y, X);
     if (points == 1) $fatal(1, "th_table: %s has one point", X);
   end
 
