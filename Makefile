@@ -42,9 +42,16 @@ export STDCELL
 
 synth: build/cal_sar.spice
 
-build/cal_sar.spice: rtl/cal_sar.sv rtl/synth.ys
+build/cal_sar.spice build/cal_sar_gates.v &: rtl/cal_sar.sv rtl/synth.ys
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/cal_sar.synth.log -s rtl/synth.ys
+	@test -s build/cal_sar.spice && test -s build/cal_sar_gates.v
+
+# the same gates on the kit's Verilog cell models, for d_cosim in the whole-circuit benches; iverilog
+# says 'sorry' about the cells' ifnone timing paths, which a zero-delay run does not use
+synth: build/cal_sar_cosim.vvp
+build/cal_sar_cosim.vvp: benches/cal_sar_cosim.v build/cal_sar_gates.v
+	iverilog -g2012 -s cal_sar_cosim -o $@ $^ $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/cal_sar_cosim.log
 	@test -s $@
 
 logic: rtl/cal_sar.sv model/th_model.sv tests/logic/cal_sar_tb.sv

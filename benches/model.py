@@ -111,8 +111,7 @@ def model_record(folder, params, samples, cycles, noise, name):
 def transistor_record(folder):
     simulate(folder, "record", RECORD)
     waves = table.read(os.path.join(folder, "record", "sfdr.txt"), ["v(outp)", "v(outn)"])
-    instants = FIRST + post.READ_AT + post.PERIOD * np.arange(SKIP, SKIP + SAMPLES)
-    return post.held(waves, instants)
+    return post.record(waves, FIRST, SKIP, SAMPLES)
 
 
 def main():

@@ -1,6 +1,6 @@
-whole circuit: pd and rst_n released on one edge, calibration, offset, DC levels and power
+whole circuit: pd and rst_n released on one edge, calibration, offset, DC levels and power; analog blocks on transistors, logic gates in Icarus
 .include $ROOT/spice/th_path.spice
-.include $ROOT/build/cal_sar.spice
+.include $ROOT/benches/cal_sar_cosim.spice
 .include $ROOT/spice/bistane.spice
 .include $ROOT/benches/fixture.spice
 .option klu reltol=1e-3
@@ -21,8 +21,10 @@ vinn vinn 0 pwl(0 0 0.5u 0.6 5.805u 0.6 5.8051u 0.375 6.005u 0.375 6.0051u 0.825
 xb vinp vinn clk_in pd_in rst_n_in outp outn cal_done vdd 0 vref_src bistane_bench
 
 .control
-* 32 cycles of some 2,500 psp devices at four corners and 16 samples: reltol 1e-3 keeps each run near
-* 16 to 21 cpu minutes (doc/notes/top-cpu-time.md, doc/notes/cal_sar-one-bit-a-cycle.md)
+* 32 cycles at four corners and 16 samples: reltol 1e-3 and the logic's gates in Icarus keep each run
+* near 4 cpu minutes (doc/notes/top-cpu-time.md, doc/notes/top-logic-cosim.md)
+* the logic's d_cosim device would lower trtol from 7 to 1 for the whole circuit; keep the default
+set xtrtol=7
 save v(outp) v(outn) v(cal_done) v(xb.clk) i(vdd) i(vref)
 tran 0.1n 6.3u 0 2n uic
 let clk = v(xb.clk)

@@ -17,8 +17,7 @@ from meas import datasheet, post, table  # noqa: E402
 
 def spectrum(folder, output, first):
     waves = table.read(os.path.join(folder, "sfdr.txt"), ["v(outp)", "v(outn)"])
-    instants = first + post.READ_AT + post.PERIOD * np.arange(12, 76)
-    samples = post.held(waves, instants)
+    samples = post.record(waves, first, 12, 64)
     power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     level = 10 * np.log10(power / power.max() + 1e-30)
     figure, axes = plot.subplots(figsize=(6, 3.2), dpi=100)

@@ -29,6 +29,12 @@ def held(waves, instants):
     return waveform.at(waves["time"], difference, instants)
 
 
+def record(waves, first, skip, count):
+    """The held samples of a record: read READ_AT into each hold from the falling edge at first,
+    after skip cycles."""
+    return held(waves, first + READ_AT + PERIOD * np.arange(skip, skip + count))
+
+
 def rising_edges(time, value, threshold):
     above = value > threshold
     index = np.flatnonzero(~above[:-1] & above[1:])
@@ -37,8 +43,7 @@ def rising_edges(time, value, threshold):
 
 def sfdr(args):
     waves = table.read(run_file(args.file), ["v(outp)", "v(outn)"])
-    instants = args.first + READ_AT + PERIOD * np.arange(args.skip, args.skip + args.count)
-    samples = held(waves, instants)
+    samples = record(waves, args.first, args.skip, args.count)
     emit("sfdr_db", spectrum.sfdr_db(samples, args.cycles))
     emit("sndr_db", spectrum.sndr_db(samples, args.cycles))
     emit("amplitude_v", spectrum.amplitude(samples, args.cycles))

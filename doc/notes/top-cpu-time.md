@@ -22,3 +22,7 @@ The machine was shared with other simulations during these runs. The fast corner
 ## Input ahead of the supply
 
 The stalls with "timestep too small" at the input node (ff_cold at reltol 1e-3, mismatch sample 8, and ss_cold after the half-step search) all came during the supply ramp, while the bench drove the input at 0.6 V with vdd still below it. The input-side PMOS diffusions of the bottom-plate transmission gates were then forward-biased into their vdd wells. With the input ramped together with the supply, as the datasheet now requires, the top bench ran to the end at reltol 1e-3 at ss_cold (1,456 CPU seconds, offset 0.034 mV) and at ff_cold (1,448 CPU seconds, offset 0.0018 mV), on the schematic (top, signoff sim, no mismatch). The fast corner no longer needs reltol 1e-4, which had cost 51 CPU minutes a run.
+
+## Logic in Icarus
+
+The top bench now runs the logic's synthesised gates in Icarus through d_cosim, with every analog block on transistors, and a run at tt takes about 4 CPU minutes instead of 11 on the same machine (doc/notes/top-logic-cosim.md).
