@@ -18,6 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = {
     "ron": "benches/model/ron.sp",
     "bottom": "benches/model/bottom.sp",
+    "input": "benches/model/input.sp",
     "static": "benches/model/static.sp",
     "noise": "benches/noise.sp",
     "trim": "benches/blocks/trim_dac.sp",
@@ -82,6 +83,7 @@ def parameters(folder):
         "comp_offset_mv": model_params.need(values["comparator"], "offset_mv", "comparator"),
         "comp_noise_uv": model_params.need(values["comparator_noise"], "noise_uv", "comparator_noise"),
     }
+    params.update(model_params.input_capacitance(values["input"]))
     params.update(static)
     return params
 
@@ -137,6 +139,8 @@ def main():
     print(f"parameter ron_p_ohm {' '.join(f'{value:.4g}' for value in params['ron_p_ohm'])}")
     print(f"parameter ron_n_ohm {' '.join(f'{value:.4g}' for value in params['ron_n_ohm'])}")
     print(f"parameter top_ff {' '.join(f'{value:.4g}' for value in params['top_ff'])}")
+    for name in ("rise_v", "rise_ff", "fall_v", "fall_ff"):
+        print(f"parameter {name} {' '.join(f'{value:.4g}' for value in params[name])}")
     print(f"parameter inject_mv {' '.join(f'{value:.4g}' for value in params['inject_mv'])}")
     print(f"parameter gain_vv {' '.join(f'{value:.4g}' for value in params['gain_vv'])}")
     print(f"sfdr_model_db = {sfdr_model:.6g}")

@@ -264,6 +264,9 @@ The real-number SystemVerilog model (model/th_model.sv) follows the hold path sa
 In track each sampling capacitor charges through the 200 Ω source, its switch and the bottom-plate
 switches, with the top-plate junctions on the switch side. The time constant is taken from the
 measured tables at the input of each moment and integrated exactly over each step of the input.
+Each switch input also draws a current c·dv/dt beyond its sampling capacitor, with one measured
+capacitance while the input rises and another while it falls. Through the source that current
+moves the input that the top plate follows.
 At the falling edge of clk the bottom plates fix the charge, and the injection measured at that
 differential input and a seeded kT/C draw are added. In hold the flip-around gain is applied with
 the amplifier's gain at its own output and the feedback factor of the summing node, then the
@@ -285,6 +288,10 @@ rising edge and swaps its inputs while swap is high.
    * - bottom-plate resistance, Cs, top-plate junctions
      - bottom.sp
      - th_core in track, .op and .ac at eleven levels
+   * - input capacitance beyond Cs, rising and falling
+     - input.sp
+     - extracted switch core with ideal phases and ideal 2.03 pF loads, the sfdr bench's sine through
+       200 Ω, current and slope at each of 64 reads
    * - offset, gain over the swing, injection, settling
      - static.sp
      - th_path at seven dc levels read 80 ns into hold, summing-node error, one hold stretched to 580 ns

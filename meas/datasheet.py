@@ -21,7 +21,11 @@ VIN_LISTS = [
 ]
 VD_LISTS = [("inject_mv", "injection, differential (mV)")]
 VOUT_LISTS = [("gain_vv", "amplifier gain (V/V)")]
-AXES = (("vin_v", "vin per side (V)", VIN_LISTS), ("vd_v", "vd (V)", VD_LISTS), ("vout_v", "vout (V)", VOUT_LISTS))
+RISE_LISTS = [("rise_ff", "input capacitance beyond Cs, input rising (fF)")]
+FALL_LISTS = [("fall_ff", "input capacitance beyond Cs, input falling (fF)")]
+AXES = (("vin_v", "vin per side (V)", VIN_LISTS), ("rise_v", "vin per side, rising (V)", RISE_LISTS),
+        ("fall_v", "vin per side, falling (V)", FALL_LISTS), ("vd_v", "vd (V)", VD_LISTS),
+        ("vout_v", "vout (V)", VOUT_LISTS))
 SCALARS = [
     ("source_ohm", "source resistance", "Ω"),
     ("bottom_ohm", "bottom-plate switch resistance, per side", "Ω"),

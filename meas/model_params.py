@@ -74,6 +74,51 @@ def top_plate(values, vin, source="bottom"):
     return [value * 1e15 for value in top]
 
 
+# input current: the 64 reads of the sine deck, its ideal 2.03 pF loads, and the reads kept for
+# a capacitance, those whose slope is at least 0.3 of the largest (near the peaks the current is
+# too small to divide by the slope)
+INPUT_POINTS = 64
+INPUT_LOAD_F = 2.03e-12
+INPUT_MIN_SLOPE = 0.3
+INPUT_MERGE_V = 2e-3
+
+
+def input_capacitance(values, source="input"):
+    """Capacitance that each switch input draws beyond its sampling capacitor, c = i / (dv/dt) - Cs,
+    over the input level, one table while the input rises and one while it falls; p and n reads
+    of the same level and direction are averaged."""
+    reads = []
+    for side in ("p", "n"):
+        level = series(values, f"input_{side}", INPUT_POINTS, source)
+        current = series(values, f"current_{side}", INPUT_POINTS, source)
+        slope = series(values, f"slope_{side}", INPUT_POINTS, source)
+        reads += list(zip(level, current, slope))
+    steepest = max(abs(s) for _, _, s in reads)
+    if steepest == 0:
+        raise BlockError(f"{source}: the input never moves")
+    tables = {}
+    for direction, sign in (("rise", 1), ("fall", -1)):
+        kept = sorted((v, i / s - INPUT_LOAD_F) for v, i, s in reads
+                      if sign * s >= INPUT_MIN_SLOPE * steepest)
+        levels, caps = [], []
+        for v, c in kept:
+            if levels and v - levels[-1][-1] < INPUT_MERGE_V:
+                levels[-1].append(v)
+                caps[-1].append(c)
+            else:
+                levels.append([v])
+                caps.append([c])
+        if len(levels) < 2:
+            raise BlockError(f"{source}: fewer than two {direction} levels")
+        for group in caps:
+            value = sum(group) / len(group)
+            if not -1e-12 < value < 1e-12:
+                raise BlockError(f"{source}: {direction} capacitance {value:.4g} F out of range")
+        tables[f"{direction}_v"] = [sum(g) / len(g) for g in levels]
+        tables[f"{direction}_ff"] = [sum(g) / len(g) * 1e15 for g in caps]
+    return tables
+
+
 STATIC_POINTS = 7
 ZERO = 3
 
@@ -148,6 +193,8 @@ def plusargs(params):
     tables = [
         ("vin", params["vin_v"], 1), ("ron_p", params["ron_p_ohm"], 1), ("ron_n", params["ron_n_ohm"], 1),
         ("top", params["top_ff"], 1e-15),
+        ("rise_v", params["rise_v"], 1), ("rise", params["rise_ff"], 1e-15),
+        ("fall_v", params["fall_v"], 1), ("fall", params["fall_ff"], 1e-15),
         ("vd", params["vd_v"], 1), ("inject", params["inject_mv"], 1e-3),
         ("vout", params["vout_v"], 1), ("gain", params["gain_vv"], 1),
     ]

@@ -7,7 +7,7 @@ module th_table #(
     parameter Y = "y"
 );
 
-  localparam int MAX = 16;
+  localparam int MAX = 40;
 
   real x[MAX];
   real y[MAX];
@@ -56,6 +56,8 @@ module th_hold (
   th_table #(.X("vin"), .Y("ron_p")) ron_p ();
   th_table #(.X("vin"), .Y("ron_n")) ron_n ();
   th_table #(.X("vin"), .Y("top")) top ();
+  th_table #(.X("rise_v"), .Y("rise")) rise ();
+  th_table #(.X("fall_v"), .Y("fall")) fall ();
   th_table #(.X("vd"), .Y("inject")) inject ();
   th_table #(.X("vout"), .Y("gain")) gain ();
 
@@ -96,14 +98,27 @@ module th_hold (
     return (source_ohm + ron) * (cs_f + top_f) + bottom_ohm * cs_f;
   endfunction
 
+  // each switch input draws c * dv/dt beyond its sampling capacitor, with one capacitance while
+  // the input rises and another while it falls; what the top-plate junctions hold is already in
+  // tau, and the rest moves the input that the top plate follows through the source
+  function automatic real sag(input real v0, input real v1, input real h);
+    real slope, mid;
+    if (rise.points == 0 && fall.points == 0) return 0.0;
+    slope = (v1 - v0) / h;
+    mid = 0.5 * (v0 + v1);
+    return source_ohm * ((slope > 0.0 ? rise.at(mid) : fall.at(mid)) - top.at(mid)) * slope;
+  endfunction
+
   always @(vinp or vinn) begin
-    real h, tau_p, tau_n;
+    real h, tau_p, tau_n, sag_p, sag_n;
     h = ($realtime - last_t) * 1.0e-9;
     if (clk && !cal_en && h > 0.0) begin
       tau_p = tau(ron_p.at(0.5 * (last_p + vinp)), top.at(0.5 * (last_p + vinp)));
       tau_n = tau(ron_n.at(0.5 * (last_n + vinn)), top.at(0.5 * (last_n + vinn)));
-      vcp = track(vcp, last_p, vinp, h, tau_p);
-      vcn = track(vcn, last_n, vinn, h, tau_n);
+      sag_p = sag(last_p, vinp, h);
+      sag_n = sag(last_n, vinn, h);
+      vcp = track(vcp, last_p - sag_p, vinp - sag_p, h, tau_p);
+      vcn = track(vcn, last_n - sag_n, vinn - sag_n, h, tau_n);
     end
     last_p = vinp;
     last_n = vinn;

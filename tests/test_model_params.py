@@ -141,3 +141,57 @@ def test_top_plate_known_capacitance():
     values["top_f_5"] = 2e-12
     with pytest.raises(model_params.BlockError):
         model_params.top_plate(values, [0.35 + 0.05 * k for k in range(11)])
+
+
+def input_values(rise_f, fall_f):
+    # the 64 reads of the input deck: the sine's level and slope at each read, and the current
+    # that the ideal 2.03 pF load and the capacitance of the read's direction draw
+    values = {}
+    omega = 2 * math.pi * 2.421875e6
+    for k in range(64):
+        t = (k + 0.3) * 200e-9
+        for side, sign in (("p", 1), ("n", -1)):
+            level = 0.6 + sign * 0.25 * math.sin(omega * t)
+            slope = sign * 0.25 * omega * math.cos(omega * t)
+            cap = rise_f(level) if slope > 0 else fall_f(level)
+            values[f"input_{side}_{k}"] = level
+            values[f"slope_{side}_{k}"] = slope
+            values[f"current_{side}_{k}"] = (2.03e-12 + cap) * slope
+    return values
+
+
+def test_input_capacitance_known_values():
+    tables = model_params.input_capacitance(input_values(lambda v: 300e-15 + 100e-15 * (v - 0.6), lambda v: 250e-15))
+    assert tables["rise_v"] == sorted(tables["rise_v"]) and tables["fall_v"] == sorted(tables["fall_v"])
+    for level, cap in zip(tables["rise_v"], tables["rise_ff"]):
+        assert cap == pytest.approx(300 + 100 * (level - 0.6), abs=1e-6)
+    assert tables["fall_ff"] == pytest.approx([250.0] * len(tables["fall_ff"]))
+    # only reads at 0.3 of the steepest slope or more: none near the peaks
+    assert min(tables["rise_v"]) > 0.36 and max(tables["rise_v"]) < 0.84
+
+
+def test_input_capacitance_missing_or_garbled_fails():
+    values = input_values(lambda v: 300e-15, lambda v: 300e-15)
+    del values["current_n_17"]
+    with pytest.raises(model_params.BlockError):
+        model_params.input_capacitance(values)
+    values = input_values(lambda v: 300e-15, lambda v: 300e-15)
+    values["current_p_5"] = 1e-3
+    with pytest.raises(model_params.BlockError):
+        model_params.input_capacitance(values)
+
+
+def test_model_input_capacitance_lag(tmp_path):
+    # with the switch and its capacitor fast, the held sample is the input less 200 ohm times the
+    # current of the input capacitance: the same capacitance both ways lags the difference by r c,
+    # and one that draws only while the input rises lags it by r c / 2, as one side rises while
+    # the other falls
+    omega = 2 * math.pi * 31 / 64 * 5e6
+    fast = ["+cs=1e-15", "+vin_0=0.3", "+vin_1=0.9", "+ron_p_0=0", "+ron_p_1=0", "+ron_n_0=0", "+ron_n_1=0"]
+    both = [f"+{d}_v_{k}={v}" for d in ("rise", "fall") for k, v in enumerate((0.3, 0.9))]
+    both += [f"+{d}_{k}=100e-12" for d in ("rise", "fall") for k in range(2)]
+    held = run_model(tmp_path, fast + both)
+    assert spectrum.amplitude(held, 31) == pytest.approx(0.5 * math.sqrt(1 + (omega * 200 * 100e-12) ** 2), rel=2e-3)
+    rising = [f"+rise_v_{k}={v}" for k, v in enumerate((0.3, 0.9))] + [f"+rise_{k}=100e-12" for k in range(2)]
+    held = run_model(tmp_path, fast + rising)
+    assert spectrum.amplitude(held, 31) == pytest.approx(0.5 * math.sqrt(1 + (omega * 100 * 100e-12) ** 2), rel=2e-3)
