@@ -1,6 +1,7 @@
 """Model bench: block runs for the parameters, the model's records in Icarus, and the same
 64-sample record on transistors, at one corner."""
 
+import concurrent.futures
 import json
 import os
 import subprocess
@@ -119,14 +120,18 @@ def transistor_record(folder):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     try:
-        params = parameters(folder)
-        with open(os.path.join(folder, "params.json"), "w") as handle:
-            json.dump(params, handle, indent=1)
+        # the transistor record, the longest deck, runs beside the block decks, one ngspice
+        # thread each, so that the bench takes about the time of the longer of the two
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as record:
+            pending = record.submit(transistor_record, folder)
+            params = parameters(folder)
+            with open(os.path.join(folder, "params.json"), "w") as handle:
+                json.dump(params, handle, indent=1)
 
-        # the transistor record is noiseless, so the model's record is taken without its noise
-        model = model_record(folder, params, SAMPLES, CYCLES, False, "model_record")
-        long = model_record(folder, params, LONG_SAMPLES, LONG_CYCLES, True, "model_long")
-        transistors = transistor_record(folder)
+            # the transistor record is noiseless, so the model's record is taken without its noise
+            model = model_record(folder, params, SAMPLES, CYCLES, False, "model_record")
+            long = model_record(folder, params, LONG_SAMPLES, LONG_CYCLES, True, "model_long")
+            transistors = pending.result()
     except (model_params.BlockError, OSError, ValueError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

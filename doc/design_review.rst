@@ -88,7 +88,9 @@ or test covers says so.
      - major
      - The top bench is held to 44 cycles. The first top run did not finish in 30 CPU minutes, so
        the logic was trimmed from 1,560 to 1,196 devices, and the stress bench moved to the hold
-       path with a kit flip-flop making cal_en (doc/notes/top-cpu-time.md).
+       path with a kit flip-flop making cal_en (doc/notes/top-cpu-time.md). The top bench now runs
+       the logic's synthesised gates in Icarus through d_cosim, with every analog block on
+       transistors, at about 4 CPU minutes a run (doc/notes/top-logic-cosim.md).
      - CPU time of ``top`` at each corner, signoff sim runs, recorded in the README. No check gates
        it
    * - R10
