@@ -198,7 +198,7 @@ The comparator's input-referred noise, which devices silent in transient do not 
 estimated at 306 µV rms at tt from .noise (comparator_noise bench, schematic, signoff sim) against
 its 0.3 mV budget, and it is not in the offset figures above.
 
-The device voltage scan is not met in the clean-clone CI run of commit 58ed7ca (stress bench,
+The device voltage scan is not met in the clean-clone CI run of commit 3a2e8c6 (stress bench,
 extracted core). The kit flip-flop that makes cal_en reaches 1.41 V inside at tt and 1.55 V at
 ff_cold by its own construction. The IP's own worst pair is 1.384 V at tt, on the hold NOR of
 sc_cmfb, whose keepers couple the full swing of their nodes into the weak phase drives
@@ -206,14 +206,13 @@ sc_cmfb, whose keepers couple the full swing of their nodes into the weak phase 
 of the switch core during the supply ramp with the boost capacitors empty. All three are listed as
 open items in signoff/pending.
 
-The model rows (model_agreement and the stretch row sndr_model) have no figure, because the model
-and its bench are not built yet. They are open items in signoff/pending as well.
+The model rows are in the Model section below.
 
 Spectrum and settling
 ---------------------
 
 The spectrum below is that of the held samples at ss_cold, the worst SFDR corner, and the settling
-plot shows both full steps at tt. Both come from the clean-clone CI run of commit 58ed7ca with the
+plot shows both full steps at tt. Both come from the clean-clone CI run of commit 3a2e8c6 with the
 extracted switch core (``make plots``).
 
 .. image:: sfdr_spectrum.png
@@ -224,8 +223,12 @@ Power
 -----
 
 The top bench measures the whole IP at tt, 1.2 V and 5 MS/s, from vdd and vref over four cycles
-after calibration. It gives 0.458 mW against the 1.0 mW limit in the clean-clone CI run of commit
-58ed7ca (extracted core). No bench measures power by block in the whole circuit. The block figures
+after calibration. It gives 0.456 mW against the 1.0 mW limit in the clean-clone CI run of commit
+3a2e8c6 (extracted core). The top bench runs the logic's gates in Icarus, and only the buffers that
+carry its outputs draw from vdd, so the gates' own switching is not in that figure. A pair of top
+runs at tt, with the logic on transistors and in Icarus, differs by 2.6 µW (0.4583 against
+0.4557 mW, signoff sim, extracted core, doc/notes/top-logic-cosim.md). No bench measures power by
+block in the whole circuit. The block figures
 below are estimates from each block's own bench at tt, run alone on its schematic with signoff sim,
 and they are not a breakdown of the measured figure.
 
@@ -312,12 +315,12 @@ on a 4096-point record at 2039/4096 fs with noise, and runs the sfdr deck itself
 sfdr_model_db, sfdr_transistor_db, sfdr_delta_db and sndr_4096_db. A missing or garbled block
 result stops the bench with an error.
 
-In the clean-clone CI run of commit 58ed7ca the model bench gave, model against transistors:
-89.79 against 84.95 dB at tt, 85.68 against 83.82 dB at ss_hot, 94.57 against 77.99 dB at ss_cold
-and 96.11 against 88.54 dB at ff_cold. model_agreement is met at ss_hot only (1.86 dB) and missed
-by 4.84, 16.58 and 7.57 dB at the other corners. sndr_4096_db is 70.26, 69.27, 70.01 and 71.08 dB
-(model). The transistor records carry odd harmonics that the model lacks, as
-doc/notes/model-agreement.md explains.
+In the clean-clone CI run of commit 3a2e8c6 the model bench gave, model against transistors:
+89.74 against 84.95 dB at tt, 86.85 against 83.82 dB at ss_hot, 79.69 against 77.99 dB at ss_cold
+and 90.65 against 88.54 dB at ff_cold. model_agreement is met at ss_cold (1.70 dB) and ff_cold
+(2.11 dB) and missed at tt (4.80 dB) and ss_hot (3.03 dB). sndr_4096_db is 70.13, 69.20, 69.07 and
+70.96 dB (model). At tt the model's largest spur is an HD2 from the static table that the
+transistor record does not have, as doc/notes/model-agreement.md explains with its three attempts.
 
 The planted fault of the boost capacitors (each unit drawn 6 µm a side in schematic and layout)
 raises the on-resistance table of the extracted core at tt from 12.2 to 14.7 Ω to 40 to 1,244 Ω

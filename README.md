@@ -24,8 +24,9 @@ code. The datasheet is doc/datasheet.rst.
 ## Results
 
 Each row below gives its worst figure over the corners and samples it holds at, from the sign-off
-run of CI on a clean clone of commit 58ed7ca. The switch core is simulated from its extracted layout
-(capacitance only) and every other block from its schematic. Logic and flow rows come from Icarus
+run of CI on a clean clone of commit 3a2e8c6. The switch core is simulated from its extracted layout
+(capacitance only) and every other block from its schematic; the top bench runs the calibration
+logic's synthesised gates in Icarus inside ngspice. Logic and flow rows come from Icarus
 and OpenROAD, and the model rows from the real-number model against the sfdr record on transistors. Every corner, the margins
 and the source of each figure are in the datasheet, whose tables are written by `make plots` with
 meas/datasheet.py (`--summary` prints this table). An unmet row stays in signoff/pending with its
@@ -34,28 +35,28 @@ reason.
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
 | SFDR, fin = 31/64 fs, 1.0 Vppd, 64 held samples, extracted switch core (`sfdr`) | ≥ 64 dB | 77.99 dB | ss_cold | met |
-| input-referred offset after calibration, magnitude (`offset`) | ≤ 1 mV | 0.03593 mV | ss_hot | met |
-| input-referred offset after calibration, every one of 16 mismatch samples (`offset_mismatch`) | ≤ 1 mV | 0.4138 mV | tt sample 15 | met |
+| input-referred offset after calibration, magnitude (`offset`) | ≤ 1 mV | 0.03549 mV | ss_hot | met |
+| input-referred offset after calibration, every one of 16 mismatch samples (`offset_mismatch`) | ≤ 1 mV | 0.8066 mV | tt sample 11 | met |
 | hold output error 80 ns after a 1.0 V differential step (`settling`) | ≤ 0.25 mV | 0.07453 mV | ss_hot | met |
 | integrated differential output noise, 1 kHz to 1 GHz, track and hold combined (estimate) (`noise`) | ≤ 130 µV | 119 µV | ss_hot | met |
 | clock cycles from reset release to calibration done (`cal_cycles`) | ≤ 40 cycles | 24 cycles | tt | met |
-| power from every supply and reference, 5 MS/s (`power`) | ≤ 1 mW | 0.4583 mW | tt | met |
+| power from every supply and reference, 5 MS/s (`power`) | ≤ 1 mW | 0.4557 mW | tt | met |
 | largest gate-source, gate-drain, drain-source or junction-to-bulk voltage of any device (`stress`) | ≤ 1.32 V | 1.553 V | ff_cold | unmet |
-| held output against a DC differential input after calibration, whole circuit (`function_tt`) | ≤ 2 mV | 0.1494 mV | tt | met |
-| held output against a DC differential input after calibration, whole circuit (`function`) | ≤ 2 mV | 0.1494 mV | tt | met |
+| held output against a DC differential input after calibration, whole circuit (`function_tt`) | ≤ 2 mV | 0.1491 mV | tt | met |
+| held output against a DC differential input after calibration, whole circuit (`function`) | ≤ 2 mV | 0.1491 mV | tt | met |
 | phase margin of the differential loop in hold, with the 2 pF load (`dm_stability`) | ≥ 60° | 72.95° | ss_cold | met |
 | phase margin of the common-mode feedback loop in hold (`cm_stability`) | ≥ 45° | 90.05° | ss_cold | met |
 | clock cycles from power-down release until bias, common mode and boost nodes have settled (`startup`) | ≤ 10 cycles | 8 cycles | ss_cold | met |
-| SFDR of the real-number model against the transistors, same corner, magnitude of the difference (`model_agreement`) | ≤ 3 dB | 16.58 dB | ss_cold | unmet |
+| SFDR of the real-number model against the transistors, same corner, magnitude of the difference (`model_agreement`) | ≤ 3 dB | 4.796 dB | tt | unmet |
 | failed checks of the self-checking calibration-logic bench (`logic_bench`) | ≤ 0 | 0 | tt | met |
 | unknown output bits after reset (`logic_reset`) | ≤ 0 | 0 | tt | met |
 | routing, DRC and antenna violations of the calibration logic (`flow_violations`) | ≤ 0 | 0 | tt | met |
 | worst setup slack, slow and fast corners, 5% derate (`flow_setup`) | ≥ 0 ns | 58.74 ns | tt | met |
 | worst hold slack, slow and fast corners, 5% derate (`flow_hold`) | ≥ 0 ns | 0.1014 ns | tt | met |
-| input-referred offset before calibration, signed (`offset_precal`) | none | 0.03597 mV | ss_cold | stretch, printed |
+| input-referred offset before calibration, signed (`offset_precal`) | none | 0.03098 mV | ss_hot | stretch, printed |
 | spread of the offset before calibration over 16 mismatch samples (`offset_precal_sigma`) | none | 1.313 mV | tt, sigma of 16 samples | stretch, printed |
 | SFDR at the slow corners, stretch (`sfdr_slow_70`) | ≥ 70 dB | 77.99 dB | ss_cold | stretch, met |
-| SNDR over a 4096-point record on the model, stretch (`sndr_model`) | ≥ 66 dB | 69.27 dB | ss_hot | stretch, met |
+| SNDR over a 4096-point record on the model, stretch (`sndr_model`) | ≥ 66 dB | 69.07 dB | ss_cold | stretch, met |
 | largest forward bias of any source or drain junction to its bulk, every time point (`stress_forward`) | ≤ 0.4 V | 0.5298 V | ss_cold | unmet |
 | largest terminal-pair voltage of the IP's own devices, kit standard cells left out, every time point (`stress_own`) | ≤ 1.32 V | 1.384 V | tt | unmet |
 | largest terminal-pair voltage of the IP's own devices above the supply, kit standard cells left out (`stress_own_fast`) | ≤ 0 V | 0.1906 V | ff_cold | stretch, unmet |
@@ -83,18 +84,25 @@ closes with SIGNOFF PASS and signoff/bistane.toml with SIGNOFF OPEN in the run a
 
 ## Run time
 
-The clean-clone CI run of commit 58ed7ca took 105.0 minutes on 8 cores, over the 60 minutes aimed at.
+The clean-clone CI run of commit 3a2e8c6 took 52.8 minutes (3,168 s) on 8 cores with nothing else
+running, within the 60 minutes of the project's rule and over the 30 minutes that the specification
+aims at. The run before it, of commit e4fd270 with the model bench's record still after its block
+decks, took 58.9 minutes (3,532 s), and the one of commit 58ed7ca, with the logic on transistors in
+the top bench, 105.0 minutes.
 
 | Record | Figure | Run |
 |---|---|---|
-| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 105.0 min (6,300 s), over the 60 minutes aimed at | clean-clone run of commit 58ed7ca |
-| model bench, one corner | about 32 minutes at tt, about 15 of them the sfdr record | `signoff sim signoff/bistane.toml model --corner tt` |
-| top run, one ngspice thread, reltol 1e-3, one bit a cycle | 18.6 CPU minutes at tt, 17.7 at ss_hot, 20.6 at ss_cold, 20.5 at ff_cold (schematic switch core) | `signoff sim signoff/bistane.toml top --corner CORNER`, doc/notes/cal_sar-one-bit-a-cycle.md |
-| sfdr run on the extracted switch core, reltol 1e-3 | about 14 CPU minutes at tt (about 46 at reltol 1e-4) | `signoff sim signoff/bistane.toml sfdr --corner tt` |
-| settle, startup and stress runs on the extracted switch core | about 5 to 16 CPU minutes each | clean-clone run of commit 6a579a1, process times seen during the run |
-| noise, stability, logic and flow benches | not timed one by one in this run | clean-clone run of commit 6a579a1 |
-| switch_core.toml, every check | about 3 minutes on 8 cores, switch_ron about 2.5 CPU minutes a corner | `signoff run signoff/switch_core.toml` |
+| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 52.8 min (3,168 s); bistane.toml spec 2,947 s, switch_core.toml about 3 min | clean-clone run of commit 3a2e8c6 |
+| top run, one ngspice thread, reltol 1e-3, logic gates in Icarus | 3.7 CPU minutes at tt, 3.6 at ss_hot, 3.9 at ss_cold, 3.9 at ff_cold (11.3 at tt with the logic on transistors) | `signoff sim signoff/bistane.toml top --corner CORNER`, doc/notes/top-logic-cosim.md |
+| model bench, one corner | 20.2 minutes at tt, before the input deck was added and the record ran beside the block decks; the sfdr record is about 10 of them | `signoff sim signoff/bistane.toml model --corner tt` |
+| sfdr run on the extracted switch core, reltol 1e-3 | 9.7 CPU minutes at tt | `signoff sim signoff/bistane.toml sfdr --corner tt` |
+| settle, startup and stress runs at tt | 5.0, 7.7 and 9.5 CPU minutes | `signoff sim signoff/bistane.toml BENCH --corner tt`, seven runs at once |
+| noise, stability, logic and flow benches | not timed one by one | |
 | largest terminal-pair voltage inside the kit flip-flop | 1.41 V at tt, 1.55 V at ff_cold | stress |
+
+In the last stretch of the run only the four model benches are left, which the scheduler starts
+after the deck benches. On a machine with fewer cores the run takes longer: the benches add up to
+about five CPU hours, an estimate from the single-run times above.
 
 ## Folders
 
