@@ -110,12 +110,12 @@ def input_capacitance(values, source="input"):
                 caps.append([c])
         if len(levels) < 2:
             raise BlockError(f"{source}: fewer than two {direction} levels")
-        for group in caps:
-            value = sum(group) / len(group)
+        means = [sum(group) / len(group) for group in caps]
+        for value in means:
             if not -1e-12 < value < 1e-12:
                 raise BlockError(f"{source}: {direction} capacitance {value:.4g} F out of range")
-        tables[f"{direction}_v"] = [sum(g) / len(g) for g in levels]
-        tables[f"{direction}_ff"] = [sum(g) / len(g) * 1e15 for g in caps]
+        tables[f"{direction}_v"] = [sum(group) / len(group) for group in levels]
+        tables[f"{direction}_ff"] = [value * 1e15 for value in means]
     return tables
 
 
