@@ -93,10 +93,10 @@ the top bench, 105.0 minutes.
 | Record | Figure | Run |
 |---|---|---|
 | CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 52.8 min (3,168 s); bistane.toml spec 2,947 s, switch_core.toml about 3 min | clean-clone run of commit 3a2e8c6 |
-| top run, one ngspice thread, reltol 1e-3, logic gates in Icarus | 3.7 CPU minutes at tt, 3.6 at ss_hot, 3.9 at ss_cold, 3.9 at ff_cold (11.3 at tt with the logic on transistors) | `signoff sim signoff/bistane.toml top --corner CORNER`, doc/notes/top-logic-cosim.md |
-| model bench, one corner | 20.2 minutes at tt, before the input deck was added and the record ran beside the block decks; the sfdr record is about 10 of them | `signoff sim signoff/bistane.toml model --corner tt` |
+| top run, one ngspice thread, reltol 1e-3, logic gates in Icarus | 3.7 CPU minutes at tt, 3.6 at ss_hot, 3.9 at ss_cold, 3.9 at ff_cold (11.3 at tt with the logic on transistors), extracted core | `signoff sim signoff/bistane.toml top --corner CORNER`, doc/notes/top-logic-cosim.md |
+| model bench, one corner, extracted core | 20.2 minutes at tt, before the input deck was added and the record ran beside the block decks; the sfdr record is about 10 of them | `signoff sim signoff/bistane.toml model --corner tt` |
 | sfdr run on the extracted switch core, reltol 1e-3 | 9.7 CPU minutes at tt | `signoff sim signoff/bistane.toml sfdr --corner tt` |
-| settle, startup and stress runs at tt | 5.0, 7.7 and 9.5 CPU minutes | `signoff sim signoff/bistane.toml BENCH --corner tt`, seven runs at once |
+| settle, startup and stress runs at tt, extracted core | 5.0, 7.7 and 9.5 CPU minutes | `signoff sim signoff/bistane.toml BENCH --corner tt`, seven runs at once |
 | noise, stability, logic and flow benches | not timed one by one | |
 | largest terminal-pair voltage inside the kit flip-flop | 1.41 V at tt, 1.55 V at ff_cold | stress |
 
