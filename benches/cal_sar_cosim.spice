@@ -7,10 +7,13 @@
 * inputs read at half the supply of the corner; the logic is held in reset through the supply ramp
 ain [clk rst_n pd comp] [dclk drst_n dpd dcomp] sar_in
 .model sar_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
-alogic [dclk drst_n dpd dcomp] [d0 d1 d2 d3 d4 d5 dswap dhalf dcal_en dcal_done] sar_logic
+alogic [dclk drst_n dpd dcomp] [dunknown d0 d1 d2 d3 d4 d5 dswap dhalf dcal_en dcal_done] sar_logic
 * about the clock-to-output delay of the kit flip-flop at tt
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar_cosim.vvp"] delay=150p
 aout [d0 d1 d2 d3 d4 d5 dswap dhalf dcal_en dcal_done] [u0 u1 u2 u3 u4 u5 uswap uhalf ucal_en ucal_done] sar_out
+* the unknown flag is read by the post, not by the circuit
+aflag [dunknown] [unknown] flag_out
+.model flag_out dac_bridge(out_low=0 out_high=1 out_undef=1)
 * 0.5 ns edges, sharpened by the buffers; 50 ps edges stopped mismatch sample 2 at tt in the supply
 * ramp with 'timestep too small' (doc/notes/top-logic-cosim.md)
 .model sar_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=500p t_fall=500p)

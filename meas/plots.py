@@ -78,7 +78,7 @@ def offsets(folder, output):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="meas.plots")
     parser.add_argument("--spec", help="spec folder of a bistane.toml sign-off run")
-    parser.add_argument("--sfdr", help="run folder of the sfdr bench, SPEC/sfdr/ss_cold by default")
+    parser.add_argument("--sfdr", help="folder of a 64-sample transistor record, SPEC/model/ss_cold/record by default")
     parser.add_argument("--settle", help="run folder of the settle bench, SPEC/settle/tt by default")
     parser.add_argument("--plots", nargs="+", choices=["spectrum", "settling", "offsets"],
                         default=["spectrum", "settling", "offsets"])
@@ -86,9 +86,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folders = {
-        "spectrum": args.sfdr or (args.spec and os.path.join(args.spec, "sfdr", "ss_cold")),
+        "spectrum": args.sfdr or (args.spec and os.path.join(args.spec, "model", "ss_cold", "record")),
         "settling": args.settle or (args.spec and os.path.join(args.spec, "settle", "tt")),
-        "offsets": args.spec and os.path.join(args.spec, "top"),
+        "offsets": args.spec and os.path.join(args.spec, "top_mc"),
     }
     for name in args.plots:
         if not folders[name]:

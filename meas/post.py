@@ -63,12 +63,18 @@ def settle(args):
 
 
 def top(args):
-    columns = ["v(outp)", "v(outn)", "v(cal_done)", "clk", "i(vdd)", "i(vref)"]
+    columns = ["v(outp)", "v(outn)", "v(cal_done)", "clk", "i(vdd)", "i(vref)"] + (["unknown"] if args.unknown else [])
     if not math.isfinite(args.vdd):
         raise ValueError("no supply voltage given (SIGNOFF_VDD)")
     waves = table.read(run_file(args.file), columns)
     time = waves["time"]
     threshold = args.vdd / 2
+
+    # the flag is a 0/1 V bridge output, high while any logic output is unknown
+    if args.unknown:
+        high = np.flatnonzero(waves["unknown"] > 0.5)
+        if high.size:
+            raise ValueError(f"the logic drives an unknown output at {time[high[0]] * 1e9:.2f} ns")
 
     edges = rising_edges(time, waves["clk"], threshold)
     done = rising_edges(time, waves["v(cal_done)"], threshold)
@@ -154,6 +160,7 @@ def main(argv=None):
     one.add_argument("--plus", type=float, nargs="+", required=True, help="hold starts at +level, s")
     one.add_argument("--minus", type=float, nargs="+", required=True, help="hold starts at -level, s")
     one.add_argument("--power", type=float, nargs=2, required=True, help="power window, s")
+    one.add_argument("--unknown", action="store_true", help="the file holds the logic's unknown-output flag")
     one.set_defaults(run=top)
 
     one = commands.add_parser("startup")

@@ -56,15 +56,19 @@ def test_settle_takes_the_worse_sign(monkeypatch, tmp_path, capsys):
     assert figures["settle_err_mv"] == pytest.approx(0.5 * np.exp(-80 / 12) * 1e3, rel=1e-2)
 
 
-def top_case(tmp_path, offset=0.4e-3, gain=1.0, done_at=7.45e-6):
+def top_case(tmp_path, offset=0.4e-3, gain=1.0, done_at=7.45e-6, unknown_at=None):
     time = np.linspace(0, 9.4e-6, 94001)
     clock = np.where((time % PERIOD) < PERIOD / 2, 1.2, 0.0)
     level = np.where(time < 8.2e-6, 0.0, np.where(time < 8.8e-6, 0.45, -0.45))
     difference = np.where(time < 2e-6, 3e-3, gain * level + offset)
+    unknown = np.zeros(time.size)
+    if unknown_at is not None:
+        unknown[(time >= unknown_at) & (time < unknown_at + 2e-9)] = 1.0
     write(tmp_path / "top.txt", {
         "time": time, "v(outp)": 0.55 + difference / 2, "v(outn)": 0.55 - difference / 2,
         "v(cal_done)": np.where(time > done_at, 1.2, 0.0), "clk": clock,
-        "i(vdd)": np.full(time.size, -0.5e-3), "i(vref)": np.full(time.size, -1e-6)})
+        "i(vdd)": np.full(time.size, -0.5e-3), "i(vref)": np.full(time.size, -1e-6),
+        "unknown": unknown})
 
 
 TOP = ["top", "--vdd", "1.2", "--release", "150e-9", "--zero", "7.7e-6", "7.9e-6",
@@ -96,6 +100,31 @@ def test_top_fails_when_calibration_ends_late(monkeypatch, tmp_path, capsys):
     assert code != 0
     assert "offset_mv" not in figures
     assert "before cal_done" in err
+
+
+def test_top_unknown_flag_low_passes(monkeypatch, tmp_path, capsys):
+    top_case(tmp_path)
+    code, figures, _ = run(monkeypatch, tmp_path, TOP + ["--unknown"], capsys)
+    assert code == 0
+    assert figures["offset_mv"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_top_fails_on_a_short_unknown_output(monkeypatch, tmp_path, capsys):
+    top_case(tmp_path, unknown_at=3.1e-6)
+    code, figures, err = run(monkeypatch, tmp_path, TOP + ["--unknown"], capsys)
+    assert code != 0
+    assert not figures
+    assert "unknown output at 3100.00 ns" in err
+
+
+def test_top_without_the_flag_column_fails(monkeypatch, tmp_path, capsys):
+    top_case(tmp_path)
+    text = (tmp_path / "top.txt").read_text().splitlines()
+    columns = text[0].split()
+    keep = [i for i, name in enumerate(columns) if name != "unknown"]
+    (tmp_path / "top.txt").write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in text) + "\n")
+    code, figures, _ = run(monkeypatch, tmp_path, TOP + ["--unknown"], capsys)
+    assert code != 0 and not figures
 
 
 def test_missing_file_fails(monkeypatch, tmp_path, capsys):
