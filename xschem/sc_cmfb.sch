@@ -148,9 +148,9 @@ C {lab_pin.sym} -220 -1950 0 0 {name=l94 lab=rdy}
 C {lab_pin.sym} -180 -1920 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} -180 -1950 0 1 {name=l96 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -1600 0 0 {name=MP15a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {series stack, 4x} -770 -1665 0 0 0.2 0.2 {}
+T {series stack, 4x, the last input to fall (trk) at the rail so no inner node rises under a high gate, no rdy_n input since trk is high whenever rdy_n is} -770 -1665 0 0 0.2 0.2 {}
 C {lab_pin.sym} -780 -1630 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} -820 -1600 0 0 {name=l98 lab=phi}
+C {lab_pin.sym} -820 -1600 0 0 {name=l98 lab=trk}
 C {lab_pin.sym} -780 -1570 0 1 {name=l99 lab=n15a}
 C {lab_pin.sym} -780 -1600 0 1 {name=l100 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -650 0 0 {name=MN15a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -171,24 +171,14 @@ C {lab_pin.sym} -580 -620 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} -580 -650 0 1 {name=l112 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -1200 0 0 {name=MP15c l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -1230 0 1 {name=l113 lab=n15b}
-C {lab_pin.sym} -820 -1200 0 0 {name=l114 lab=trk}
-C {lab_pin.sym} -780 -1170 0 1 {name=l115 lab=n15c}
+C {lab_pin.sym} -820 -1200 0 0 {name=l114 lab=phi}
+C {lab_pin.sym} -780 -1170 0 1 {name=l115 lab=hld}
 C {lab_pin.sym} -780 -1200 0 1 {name=l116 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -650 0 0 {name=MN15c l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -680 0 1 {name=l117 lab=hld}
 C {lab_pin.sym} -420 -650 0 0 {name=l118 lab=trk}
 C {lab_pin.sym} -380 -620 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} -380 -650 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -1000 0 0 {name=MP15d l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 -1030 0 1 {name=l121 lab=n15c}
-C {lab_pin.sym} -820 -1000 0 0 {name=l122 lab=rdy_n}
-C {lab_pin.sym} -780 -970 0 1 {name=l123 lab=hld}
-C {lab_pin.sym} -780 -1000 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -650 0 0 {name=MN15d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -680 0 1 {name=l125 lab=hld}
-C {lab_pin.sym} -220 -650 0 0 {name=l126 lab=rdy_n}
-C {lab_pin.sym} -180 -620 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} -180 -650 0 1 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1300 0 0 {name=MP16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum logic} 230 -1365 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -1330 0 1 {name=l129 lab=vdd}
@@ -229,13 +219,13 @@ C {lab_pin.sym} 1720 -2400 0 1 {name=l216 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -2000 0 0 {name=MN15ka l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {minimum keeper, MP15a off} 830 -2065 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -2030 0 1 {name=l217 lab=n15a}
-C {lab_pin.sym} 780 -2000 0 0 {name=l218 lab=phi}
+C {lab_pin.sym} 780 -2000 0 0 {name=l218 lab=trk}
 C {lab_pin.sym} 820 -1970 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 820 -2000 0 1 {name=l220 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -2000 0 0 {name=MN15ba l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {minimum keeper, MP15a off} 1130 -2065 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -2030 0 1 {name=l221 lab=n15b}
-C {lab_pin.sym} 1080 -2000 0 0 {name=l222 lab=phi}
+C {lab_pin.sym} 1080 -2000 0 0 {name=l222 lab=trk}
 C {lab_pin.sym} 1120 -1970 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 1120 -2000 0 1 {name=l224 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -2000 0 0 {name=MN15bb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -244,24 +234,22 @@ C {lab_pin.sym} 1420 -2030 0 1 {name=l225 lab=n15b}
 C {lab_pin.sym} 1380 -2000 0 0 {name=l226 lab=phi_bn}
 C {lab_pin.sym} 1420 -1970 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 1420 -2000 0 1 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1700 0 0 {name=MN15ca l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum keeper, MP15a off} 830 -1765 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -1730 0 1 {name=l229 lab=n15c}
-C {lab_pin.sym} 780 -1700 0 0 {name=l230 lab=phi}
-C {lab_pin.sym} 820 -1670 0 1 {name=l231 lab=vss}
-C {lab_pin.sym} 820 -1700 0 1 {name=l232 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -1700 0 0 {name=MN15cb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum keeper, MP15b off} 1130 -1765 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1120 -1730 0 1 {name=l233 lab=n15c}
-C {lab_pin.sym} 1080 -1700 0 0 {name=l234 lab=phi_bn}
-C {lab_pin.sym} 1120 -1670 0 1 {name=l235 lab=vss}
-C {lab_pin.sym} 1120 -1700 0 1 {name=l236 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1700 0 0 {name=MN15cc l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum keeper, MP15c off} 1430 -1765 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 -1730 0 1 {name=l237 lab=n15c}
-C {lab_pin.sym} 1380 -1700 0 0 {name=l238 lab=trk}
-C {lab_pin.sym} 1420 -1670 0 1 {name=l239 lab=vss}
-C {lab_pin.sym} 1420 -1700 0 1 {name=l240 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -2400 0 0 {name=MN12cap l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 x 1 um gate load on n12, absorbs the turn-off charge of MP12a and MP12b, which rise together} 2030 -2465 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -2430 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 1980 -2400 0 0 {name=l242 lab=n12}
+C {lab_pin.sym} 2020 -2370 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 2020 -2400 0 1 {name=l244 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2300 -2400 0 0 {name=C12 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+T {3 x 3 um on trk0, slows its edges so that they kick n13, n19 and trk_n less} 2330 -2465 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2300 -2430 0 1 {name=l245 lab=trk0}
+C {lab_pin.sym} 2300 -2370 0 1 {name=l246 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -2400 0 0 {name=MN15bcap l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 x 1 um gate load on n15b, which floats high for one inverter delay between the turn-off of MP15c and MP15b} 2630 -2465 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 -2430 0 1 {name=l247 lab=vss}
+C {lab_pin.sym} 2580 -2400 0 0 {name=l248 lab=n15b}
+C {lab_pin.sym} 2620 -2370 0 1 {name=l249 lab=vss}
+C {lab_pin.sym} 2620 -2400 0 1 {name=l250 lab=vss}
 T {op side} -600 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1p model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 T {sense cap, hold load} 630 -65 0 0 0.2 0.2 {}
