@@ -36,6 +36,8 @@ Stress bench, schematic netlists with the extracted switch core, signoff sim, on
 
 The intermediate runs are in doc/notes/stress-attempts.md (attempts 6, 8 and 9).
 
+The hold loop and the refresh are unchanged. The stability bench, whose track network is the fixture's schematic NMOS with an ideal gate source instead of the switch core, gives dm_pm_deg 81.79° at tt and 72.95° at ss_cold and cm_pm_deg 90.46° and 90.05° (runs build/work/stability_tt_a9 and build/work/stability_ss_cold_a9). On the schematic netlists with the extracted switch core, settle_err_mv is 0.0123 mV at tt (build/work/settle_tt_a9), and startup takes 6 cycles at tt and 8 at ss_cold (build/work/startup_tt_a9, build/work/startup_ss_cold_a9). All are signoff sim runs.
+
 ## What remains
 
 A pd entry during hold raises trk while phi_bn is low, and n15a and n15b then fall under a low phi_bn. The stress bench enters pd in track, so this case is not simulated.

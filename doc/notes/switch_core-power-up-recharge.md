@@ -16,6 +16,8 @@ clock_gen clears select_a and select_b while pd is high, each through a 1 µm NM
 
 Stress bench at ss_cold, same netlists (run build/work/stress_ss_cold_a7): select now resolves at 485 ns, R is kicked down at 500 ns and T starts to charge, and the worst J clamp falls from 0.530 V to 0.450 V (x91, 527.9 ns). The row is still missed.
 
+At tt the worst J clamp falls from 0.369 V to 0.321 V (x52, 385.6 ns, run build/work/stress_tt_a9). The phases of clock_gen are unchanged (clock_gen bench at tt, schematic, build/work/clock_gen_tt_a9: dead_min_ns 0.813, dead_max_ns 1.095, flip_delay_ns 2.467), and startup still takes 6 cycles at tt and 8 at ss_cold (startup, schematic netlists with the extracted switch core, build/work/startup_tt_a9 and build/work/startup_ss_cold_a9).
+
 ## What remains
 
 At ss_cold the recharge PMOS (2 µm, Vsg about 0.5 V) charges the 2.4 pF Cb at about 2 V/µs, and it only starts after the K drivers have lifted J. The n-well W of each branch lags vdd in the same ramp, and the vdd diffusion of the recharge PMOS is forward-biased into it by 0.428 V (x10 and x58, 491.6 ns), also above the limit and unchanged by this fix. Both need T and W to follow vdd from the start of the ramp, which is a change inside the drawn core: for example a K driver that waits for the recharge, a J clamp in the W well instead of the T well it shares with the R tie, or a recharge device that conducts at lower vdd. None has been simulated.
