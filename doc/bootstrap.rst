@@ -283,9 +283,12 @@ The scan still found these pairs above VDD or forward-biased junctions in the sw
   is kicked down.
 * The K drivers and the K-side devices of the serving branch reach 1.267 V at tt and
   1.406 V at ff_cold (drain to bulk) a few nanoseconds after the start of track.
-* On the supply ramp with Cb empty, the J clamps are forward-biased 0.389 V at tt and
-  0.403 V at ff_cold. On the extracted core the clean-clone CI run of commit 6a579a1 gives
-  0.530 V at ss_cold, the largest forward bias of the whole IP.
+* On the supply ramp with Cb empty, the J clamps are forward-biased. On the extracted core
+  the clean-clone CI run of commit 6a579a1 gave 0.530 V at ss_cold. With select cleared while
+  pd is high (below) the stress bench gives 0.450 V there (signoff sim, schematic netlists with
+  the extracted core), still the largest forward bias of the whole IP. At the same corner the
+  recharge PMOS's vdd diffusion stands 0.428 V above its lagging W well
+  (doc/notes/switch_core-power-up-recharge.md).
 
 These are open faults, listed with their runs in doc/notes/stress-attempts.md. Every
 track after a mode change is now boosted at ff_cold, because the devices gated by G are
@@ -342,6 +345,12 @@ output and the slower cal_en at the rail for the same reason. pd and cal_en ther
 release, and f1, f2 and e1 always belong to the same decision. While calibrating or
 powered down, G stays released, both Cb stay charged to VDD, and cal and cmp follow the
 latched mode.
+
+While pd is high, select_a and select_b are also pulled low, each through a 1 µm NMOS and a
+33 kΩ rppd resistor. Their driving gates are undefined below about 0.6 V of supply, so without
+the pull both recharge PMOS could stay off while K and J already follow vdd. With it, the recharge
+of both Cb starts as soon as pd is defined during the supply ramp. The pull draws at most 40 µA,
+and only while pd is high.
 
 The mode flip-flops carry a small capacitor to vdd on their slave node so that they
 power up with en and the calibration mode low. pd must be high while vdd ramps up, and
