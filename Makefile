@@ -54,10 +54,15 @@ build/cal_sar_cosim.vvp: benches/cal_sar_cosim.v build/cal_sar_gates.v
 	iverilog -g2012 -s cal_sar_cosim -o $@ $^ $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/cal_sar_cosim.log
 	@test -s $@
 
-logic: rtl/cal_sar.sv model/th_model.sv tests/logic/cal_sar_tb.sv
+# the model's parameters at tt, one plusarg a line; of two equal plusargs the first counts, so
+# figures given ahead of these take their place
+MODEL_ARGS := $(shell sed '/^\#/d' tests/cases/model_tt.args)
+
+# the logic bench sets its own offsets and comparator noise, and samples without kT/C noise
+logic: rtl/cal_sar.sv model/th_model.sv tests/logic/cal_sar_tb.sv tests/cases/model_tt.args
 	@mkdir -p build
 	iverilog -g2012 -s cal_sar_tb -o build/cal_sar_tb.vvp rtl/cal_sar.sv model/th_model.sv tests/logic/cal_sar_tb.sv
-	vvp -n build/cal_sar_tb.vvp $(LOGIC_FLAGS)
+	vvp -n build/cal_sar_tb.vvp $(LOGIC_FLAGS) +noise=0 $(MODEL_ARGS)
 
 # calibration over 10,000 draws on the model, outside CI: hold-path offset sigma of the 16
 # mismatch samples of top, comparator offset sigma of its 16-seed mismatch run, the noise
@@ -69,7 +74,7 @@ DRAW_FIGURES := +offset_sigma=1.31e-3 +comp_offset_sigma=1.56e-3 +comp_noise_sig
 calibration: rtl/cal_sar.sv model/th_model.sv model/th_calibration_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -s th_calibration_tb -o build/model/calibration.vvp $^
-	cd build/model && vvp -n calibration.vvp +draws=10000 $(DRAW_FIGURES) +out=calibration.txt
+	cd build/model && vvp -n calibration.vvp +draws=10000 $(DRAW_FIGURES) +out=calibration.txt $(MODEL_ARGS)
 
 # what CI runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -3,6 +3,8 @@
 import math
 import re
 
+import numpy as np
+
 ECHO = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -74,32 +76,28 @@ def top_plate(values, vin, source="bottom"):
     return [value * 1e15 for value in top]
 
 
-# input current: the 64 reads of the sine deck, its ideal 2.03 pF loads, and the reads kept for
-# a capacitance, those whose slope is at least 0.3 of the largest (near the peaks the current is
-# too small to divide by the slope)
-INPUT_POINTS = 64
-INPUT_LOAD_F = 2.03e-12
-INPUT_MIN_SLOPE = 0.3
+# input current: eighteen reads a side, each 34 ns into a ramp of fixed slope, nine levels rising
+# and nine falling
+INPUT_READS = 18
 INPUT_MERGE_V = 2e-3
 
 
 def input_capacitance(values, source="input"):
-    """Capacitance that each switch input draws beyond its sampling capacitor, c = i / (dv/dt) - Cs,
-    over the input level, one table while the input rises and one while it falls; p and n reads
-    of the same level and direction are averaged."""
+    """Capacitance that each switch input draws beyond its sampling capacitor, the current it keeps
+    over the slope of the ramp, over the input level, one table while the input rises and one while
+    it falls; p and n reads of the same level and direction are averaged."""
     reads = []
     for side in ("p", "n"):
-        level = series(values, f"input_{side}", INPUT_POINTS, source)
-        current = series(values, f"current_{side}", INPUT_POINTS, source)
-        slope = series(values, f"slope_{side}", INPUT_POINTS, source)
-        reads += list(zip(level, current, slope))
+        level = series(values, f"input_{side}", INPUT_READS, source)
+        kept = series(values, f"kept_{side}", INPUT_READS, source)
+        slope = series(values, f"slope_{side}", INPUT_READS, source)
+        reads += list(zip(level, kept, slope))
     steepest = max(abs(s) for _, _, s in reads)
-    if steepest == 0:
-        raise BlockError(f"{source}: the input never moves")
+    if steepest == 0 or any(abs(s) < 0.5 * steepest for _, _, s in reads):
+        raise BlockError(f"{source}: a read is not on a ramp")
     tables = {}
     for direction, sign in (("rise", 1), ("fall", -1)):
-        kept = sorted((v, i / s - INPUT_LOAD_F) for v, i, s in reads
-                      if sign * s >= INPUT_MIN_SLOPE * steepest)
+        kept = sorted((v, i / s) for v, i, s in reads if sign * s > 0)
         levels, caps = [], []
         for v, c in kept:
             if levels and v - levels[-1][-1] < INPUT_MERGE_V:
@@ -119,60 +117,74 @@ def input_capacitance(values, source="input"):
     return tables
 
 
-STATIC_POINTS = 7
-ZERO = 3
+# static transfer: thirteen reads, six levels each between two zero reads
+STATIC_READS = 13
+ZERO_V = 1e-3
+
+
+def gain_fit(output, error):
+    """Summing-node error over the output as a cubic through the origin, fitted over every level;
+    the secant gain at each output."""
+    output = np.asarray(output, dtype=float)
+    error = np.asarray(error, dtype=float)
+    basis = np.column_stack([output, output ** 2, output ** 3])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, error, rcond=None)
+    if rank < 3:
+        raise BlockError("static: too few distinct levels for the gain fit")
+    slope = coefficients[0] + coefficients[1] * output + coefficients[2] * output ** 2
+    if np.any(slope == 0):
+        raise BlockError("static: no summing-node error for the gain fit")
+    return np.abs(1 / slope)
 
 
 def static_transfer(values, cp_ratio, source="static"):
     """Offset, the amplifier's gain over its output, the injection over the input and the
-    settling left at 80 ns, from held outputs at seven dc inputs."""
-    vd = series(values, "vd", STATIC_POINTS, source)
-    vout = series(values, "vout", STATIC_POINTS, source)
-    vsum = series(values, "vsum", STATIC_POINTS, source)
-    if abs(vd[ZERO]) > 1e-3:
-        raise BlockError(f"{source}: level {ZERO} is {vd[ZERO]:.4g} V, not zero")
+    settling left at 80 ns, from held outputs at dc levels read between zero reads."""
+    vd = np.array(series(values, "vd", STATIC_READS, source))
+    vout = vd + np.array(series(values, "verr", STATIC_READS, source))
+    vsum = np.array(series(values, "vsum", STATIC_READS, source))
     if not 0 < cp_ratio < 1:
         raise BlockError(f"{source}: summing-node ratio {cp_ratio:.4g} out of range")
     feedback = 1 / (1 + cp_ratio)
-    offset = vout[ZERO]
 
-    # secant gain about the zero level
-    gain = []
-    for k in range(STATIC_POINTS):
-        if k == ZERO:
-            gain.append(None)
-            continue
-        error = vsum[k] - vsum[ZERO]
-        if error == 0:
-            raise BlockError(f"{source}: no summing-node error at level {k}")
-        gain.append(abs((vout[k] - vout[ZERO]) / error))
-    gain[ZERO] = 0.5 * (gain[ZERO - 1] + gain[ZERO + 1])
-    for k, value in enumerate(gain):
-        if not 10 < value < 1e7:
-            raise BlockError(f"{source}: amplifier gain {value:.4g} at level {k} out of range")
+    zero = np.abs(vd) < ZERO_V
+    if zero.sum() < 2:
+        raise BlockError(f"{source}: {zero.sum()} zero reads, two or more needed")
+    if not np.all(zero[::2]) or np.any(zero[1::2]):
+        raise BlockError(f"{source}: the levels do not alternate with zero reads")
+    levels = np.flatnonzero(~zero)
+    if len(set(np.round(vd[levels], 4))) != len(levels):
+        raise BlockError(f"{source}: a level is read twice")
+    offset = float(vout[zero].mean())
+    spread = float(vout[zero].max() - vout[zero].min())
+
+    # one table point per level and one for zero, on the input axis
+    vd_table = np.concatenate([[0.0], vd[levels]])
+    vout_table = np.concatenate([[offset], vout[levels]]) - offset
+    error = np.concatenate([[0.0], vsum[levels] - vsum[zero].mean()])
+    gain = gain_fit(vout_table, error)
+    if np.any(gain <= 10) or np.any(gain >= 1e7):
+        raise BlockError(f"{source}: amplifier gain {gain.min():.4g} to {gain.max():.4g} out of range")
 
     # what the gain and the offset leave is the charge injected over the input
-    inject = []
-    for k in range(STATIC_POINTS):
-        closed = vd[k] / (1 + 1 / (gain[k] * feedback))
-        inject.append(vout[k] - offset - closed)
+    inject = vout_table - vd_table / (1 + 1 / (gain * feedback))
 
-    early = need(values, "settle_early", source)
     late = need(values, "settle_late", source)
     if abs(late) < 0.1:
         raise BlockError(f"{source}: stretched hold at {late:.4g} V, not a full level")
-    settle = (late - early) / late
+    settle = need(values, "settle_drift", source) / late
 
-    order = sorted(range(STATIC_POINTS), key=lambda k: vd[k])
-    by_output = sorted(range(STATIC_POINTS), key=lambda k: vout[k])
+    order = np.argsort(vd_table)
+    by_output = np.argsort(vout_table)
     return {
-        "vd_v": [vd[k] for k in order],
-        "inject_mv": [inject[k] * 1e3 for k in order],
-        "vout_v": [vout[k] for k in by_output],
-        "gain_vv": [gain[k] for k in by_output],
+        "vd_v": [float(v) for v in vd_table[order]],
+        "inject_mv": [float(v) * 1e3 for v in inject[order]],
+        "vout_v": [float(v) + offset for v in vout_table[by_output]],
+        "gain_vv": [float(v) for v in gain[by_output]],
         "feedback": feedback,
         "offset_mv": offset * 1e3,
         "settle_frac": settle,
+        "static_error_uv": spread * 1e6,
     }
 
 

@@ -12,6 +12,9 @@ from meas import spectrum, table, waveform
 PERIOD = 200e-9
 READ_AT = 80e-9
 
+# a held tone more than 5% off the input's amplitude means a broken path, whatever its spectrum
+AMPLITUDE_TOLERANCE = 0.05
+
 
 def run_file(name):
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -35,6 +38,15 @@ def record(waves, first, skip, count):
     return held(waves, first + READ_AT + PERIOD * np.arange(skip, skip + count))
 
 
+def tone(samples, cycles, amplitude):
+    """SFDR and SNDR in dB and the held amplitude of a coherent record of a tone of the given
+    differential amplitude."""
+    held_amplitude = spectrum.amplitude(samples, cycles)
+    if abs(held_amplitude / amplitude - 1) > AMPLITUDE_TOLERANCE:
+        raise ValueError(f"held amplitude {held_amplitude:.4g} V against {amplitude:.4g} V at the input")
+    return spectrum.sfdr_db(samples, cycles), spectrum.sndr_db(samples, cycles), held_amplitude
+
+
 def rising_edges(time, value, threshold):
     above = value > threshold
     index = np.flatnonzero(~above[:-1] & above[1:])
@@ -44,9 +56,10 @@ def rising_edges(time, value, threshold):
 def sfdr(args):
     waves = table.read(run_file(args.file), ["v(outp)", "v(outn)"])
     samples = record(waves, args.first, args.skip, args.count)
-    emit("sfdr_db", spectrum.sfdr_db(samples, args.cycles))
-    emit("sndr_db", spectrum.sndr_db(samples, args.cycles))
-    emit("amplitude_v", spectrum.amplitude(samples, args.cycles))
+    sfdr_db, sndr_db, amplitude = tone(samples, args.cycles, args.amplitude)
+    emit("sfdr_db", sfdr_db)
+    emit("sndr_db", sndr_db)
+    emit("amplitude_v", amplitude)
 
 
 def settle(args):
@@ -135,6 +148,7 @@ def main(argv=None):
     one.add_argument("--skip", type=int, default=4)
     one.add_argument("--count", type=int, default=64)
     one.add_argument("--cycles", type=int, default=31)
+    one.add_argument("--amplitude", type=float, default=0.5, help="differential input amplitude, V")
     one.set_defaults(run=sfdr)
 
     one = commands.add_parser("settle")

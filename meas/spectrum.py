@@ -32,6 +32,9 @@ def tone(samples, cycles):
     signal = power[cycles]
     if signal <= 0:
         raise SpectrumError("no signal in the signal bin")
+    largest = int(np.argmax(power[1:])) + 1
+    if largest != cycles:
+        raise SpectrumError(f"the largest bin is {largest}, not the signal bin {cycles}")
     others = np.delete(power[1:], cycles - 1)
     return signal, others
 

@@ -1,7 +1,18 @@
 `timescale 1ns / 1ps
 
+// every parameter comes from a block run, so a missing one stops the run
+package th_parameter;
+
+  function automatic real need(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "th_model: no +%s", name);
+    return value;
+  endfunction
+
+endpackage
+
 // a measured curve y(x) from plusargs +X_0=.. +Y_0=.., linear between points and flat past
-// either end; with no +Y_0 it reads zero
+// either end
 module th_table #(
     parameter X = "x",
     parameter Y = "y"
@@ -28,11 +39,10 @@ module th_table #(
     end
     if ($test$plusargs($sformatf("%s_%0d=", Y, points)))
       $fatal(1, "th_table: +%s_%0d has no +%s_%0d", Y, points, X, points);
-    if (points == 1) $fatal(1, "th_table: %s has one point", X);
+    if (points < 2) $fatal(1, "th_table: +%s_0.. holds %0d points, two or more needed", Y, points);
   end
 
   function automatic real at(input real value);
-    if (points == 0) return 0.0;
     if (value <= x[0]) return y[0];
     for (int i = 1; i < points; i++)
       if (value <= x[i]) return y[i - 1] + (y[i] - y[i - 1]) * (value - x[i - 1]) / (x[i] - x[i - 1]);
@@ -71,13 +81,13 @@ module th_hold (
   int  seed;
 
   initial begin
-    if (!$value$plusargs("source_ohm=%f", source_ohm)) source_ohm = 200.0;
-    if (!$value$plusargs("bottom_ohm=%f", bottom_ohm)) bottom_ohm = 0.0;
-    if (!$value$plusargs("cs=%f", cs_f)) cs_f = 2.0e-12;
-    if (!$value$plusargs("noise=%f", noise_v)) noise_v = 0.0;
-    if (!$value$plusargs("feedback=%f", feedback)) feedback = 1.0;
-    if (!$value$plusargs("offset=%f", offset_v)) offset_v = 0.0;
-    if (!$value$plusargs("settle_frac=%f", settle_frac)) settle_frac = 0.0;
+    source_ohm = th_parameter::need("source_ohm");
+    bottom_ohm = th_parameter::need("bottom_ohm");
+    cs_f = th_parameter::need("cs");
+    noise_v = th_parameter::need("noise");
+    feedback = th_parameter::need("feedback");
+    offset_v = th_parameter::need("offset");
+    settle_frac = th_parameter::need("settle_frac");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
   end
 
@@ -98,15 +108,14 @@ module th_hold (
     return (source_ohm + ron) * (cs_f + top_f) + bottom_ohm * cs_f;
   endfunction
 
-  // each switch input draws c * dv/dt beyond its sampling capacitor, with one capacitance while
-  // the input rises and another while it falls; what the top-plate junctions hold is already in
-  // tau, and the rest moves the input that the top plate follows through the source
+  // the switch core draws c * dv/dt at its input beyond the sampling capacitor, with one
+  // capacitance while the input rises and another while it falls, and that current moves the
+  // input that the top plate follows through the source
   function automatic real sag(input real v0, input real v1, input real h);
     real slope, mid;
-    if (rise.points == 0 && fall.points == 0) return 0.0;
     slope = (v1 - v0) / h;
     mid = 0.5 * (v0 + v1);
-    return source_ohm * ((slope > 0.0 ? rise.at(mid) : fall.at(mid)) - top.at(mid)) * slope;
+    return source_ohm * (slope > 0.0 ? rise.at(mid) : fall.at(mid)) * slope;
   endfunction
 
   always @(vinp or vinn) begin
@@ -135,7 +144,6 @@ module th_hold (
   function automatic real closed_loop(input real vs);
     real v;
     v = vs;
-    if (gain.points == 0) return v;
     repeat (4) v = vs / (1.0 + 1.0 / (gain.at(v) * feedback));
     return v;
   endfunction
@@ -168,7 +176,7 @@ module th_trim (
   real step_error[64];
 
   initial begin
-    if (!$value$plusargs("trim_step=%f", step_v)) step_v = 0.45e-3;
+    step_v = th_parameter::need("trim_step");
     foreach (step_error[i]) step_error[i] = 0.0;
   end
 
@@ -198,8 +206,8 @@ module th_comparator (
   int  seed;
 
   initial begin
-    if (!$value$plusargs("comp_offset=%f", offset_v)) offset_v = 0.0;
-    if (!$value$plusargs("comp_noise=%f", noise_v)) noise_v = 0.0;
+    offset_v = th_parameter::need("comp_offset");
+    noise_v = th_parameter::need("comp_noise");
     if (!$value$plusargs("comp_seed=%d", seed)) seed = 2;
     comp = 1'b0;
   end

@@ -44,6 +44,29 @@ def test_sfdr_reads_the_held_samples(monkeypatch, tmp_path, capsys):
     assert figures["amplitude_v"] == pytest.approx(0.5, rel=1e-3)
 
 
+def sfdr_case(tmp_path, samples):
+    time = np.linspace(0, 68 * PERIOD + 100e-9, 40001)
+    difference = held_record(time, np.concatenate([np.zeros(4), samples]), 100e-9)
+    write(tmp_path / "sfdr.txt", {"time": time, "v(outp)": 0.55 + difference / 2, "v(outn)": 0.55 - difference / 2})
+
+
+def test_sfdr_held_amplitude_off_the_input_fails(monkeypatch, tmp_path, capsys):
+    # half the input's amplitude is a broken path, though its spectrum is clean
+    phase = 2 * np.pi * 31 * np.arange(64) / 64
+    sfdr_case(tmp_path, 0.25 * np.sin(phase))
+    code, _, err = run(monkeypatch, tmp_path, ["sfdr", "--first", "100e-9"], capsys)
+    assert code == 1 and "amplitude" in err
+    code, figures, _ = run(monkeypatch, tmp_path, ["sfdr", "--first", "100e-9", "--amplitude", "0.25"], capsys)
+    assert code == 0 and figures["amplitude_v"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_sfdr_spur_above_the_signal_fails(monkeypatch, tmp_path, capsys):
+    phase = 2 * np.pi * 31 * np.arange(64) / 64
+    sfdr_case(tmp_path, 0.5 * np.sin(phase) + 0.6 * np.sin(3 * phase))
+    code, _, err = run(monkeypatch, tmp_path, ["sfdr", "--first", "100e-9"], capsys)
+    assert code == 1 and "largest bin" in err
+
+
 def test_settle_takes_the_worse_sign(monkeypatch, tmp_path, capsys):
     time = np.linspace(0, 1200e-9, 24001)
     difference = np.where(time < 600e-9,

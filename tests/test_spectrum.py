@@ -59,3 +59,11 @@ def test_garbled_record_fails(bad):
 def test_non_coherent_bin_fails():
     with pytest.raises(spectrum.SpectrumError):
         spectrum.sfdr_db(record(-70.0), 32)
+
+
+def test_spur_above_the_signal_fails():
+    # a third harmonic 6 dB above the tone: the record is not a tone at the signal bin
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.sfdr_db(record(6.0), CYCLES)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.sndr_db(record(6.0), CYCLES)

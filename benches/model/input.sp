@@ -1,43 +1,70 @@
-model parameters: current that the switch core's input draws over the input and its direction, the sfdr bench's sine, switch_core alone with ideal phases
+model parameters: current that the switch core's input draws beyond its sampling capacitor while the input ramps, rising and falling, switch_core driven by clock_gen
+.include $ROOT/benches/fixture.spice
 
-* supply from 0, clock_gen's phases as ideal sources, and the switch core
-.include $ROOT/benches/switch_core_phases.spice
+* supply up from 0 with pd high, pd released at 0.55 us
+vdd vdd 0 pwl(0 0 0.5u {vdd})
+vclk clk_in 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
+vpd pd_in 0 pwl(0 {vdd} 0.55u {vdd} 0.5501u 0)
+vcal cal_en 0 0
+vcmp cmp 0 0
+xbuf clk_in clk vdd 0 drive_clock
+xpd pd_in pd vdd 0 drive_logic
+xclk vdd 0 clk pd cal_en bp bp_b flip flip_b ors ors_b cal cal_b dacs cmp
++ release kick transfer_a transfer_b down_a down_b up_a up_b select_a select_b clock_gen
+xsw vdd 0 inp inn xp xn release kick transfer_a transfer_b down_a down_b up_a up_b select_a select_b switch_core
 
-* the sfdr bench's sine through the 200 ohm sources, after four cycles that fill the boost
-* capacitors; 64 tracks, each read 100 ns after clk rises, 2 ns before the bottom plates open
-vsp sp 0 sin(0.6 0.25 2.421875e6 0.8u)
-vsn sn 0 sin(0.6 -0.25 2.421875e6 0.8u)
+* sampling capacitors to ground through ammeters, so that what the switch core keeps is the
+* source current less the capacitor current
+xcp xp cpl cap_cmim w=36.5e-6 l=36.5e-6 m=1
+xcn xn cnl cap_cmim w=36.5e-6 l=36.5e-6 m=1
+vcp cpl 0 0
+vcn cnl 0 0
+
+* tracks of cycles 6 to 14: inp ramps up at 4 mV/ns from 65 to 105 ns into track and reaches
+* 0.40 to 0.80 V 99 ns into track, before the bottom plates open; cycles 15 to 23 ramp down to
+* the same levels; inn mirrors inp about 0.6 V; each start level is set in the hold before
+vsp sp 0 pwl(0 0 500n 0.6 1150n 0.6 1150.1n 0.264 1265n 0.264 1305n 0.424 1350n 0.424 1350.1n 0.314
++ 1465n 0.314 1505n 0.474 1550n 0.474 1550.1n 0.364 1665n 0.364 1705n 0.524 1750n 0.524
++ 1750.1n 0.414 1865n 0.414 1905n 0.574 1950n 0.574 1950.1n 0.464 2065n 0.464 2105n 0.624
++ 2150n 0.624 2150.1n 0.514 2265n 0.514 2305n 0.674 2350n 0.674 2350.1n 0.564 2465n 0.564
++ 2505n 0.724 2550n 0.724 2550.1n 0.614 2665n 0.614 2705n 0.774 2750n 0.774 2750.1n 0.664
++ 2865n 0.664 2905n 0.824 2950n 0.824 2950.1n 0.536 3065n 0.536 3105n 0.376 3150n 0.376
++ 3150.1n 0.586 3265n 0.586 3305n 0.426 3350n 0.426 3350.1n 0.636 3465n 0.636 3505n 0.476
++ 3550n 0.476 3550.1n 0.686 3665n 0.686 3705n 0.526 3750n 0.526 3750.1n 0.736 3865n 0.736
++ 3905n 0.576 3950n 0.576 3950.1n 0.786 4065n 0.786 4105n 0.626 4150n 0.626 4150.1n 0.836
++ 4265n 0.836 4305n 0.676 4350n 0.676 4350.1n 0.886 4465n 0.886 4505n 0.726 4550n 0.726
++ 4550.1n 0.936 4665n 0.936 4705n 0.776)
+bsn sn 0 v = time < 500n ? v(sp) : 1.2 - v(sp)
 rsp sp inp 200
 rsn sn inn 200
-* ideal 2.03 pF loads stand in for the 36.5 um sampling capacitors
-cp xp vss 2.03p
-cn xn vss 2.03p
 
-.save v(inp) v(inn) v(sp) v(sn)
+.save v(sp) v(sn) v(inp) v(inn) i(vcp) i(vcn)
 
 .control
-tran 0.1n 13.7u 0 1n uic
+tran 0.1n 4800n 0 1n uic
 let k = 0
-while k < 64
-  let t = 10n + (k + 4) * 200n + 100n
+while k < 18
+  let t = (6 + k) * 200n + 99n
   let ta = t - 1n
   let tb = t + 1n
   meas tran lp find v(inp) at=t
   meas tran sp0 find v(sp) at=t
+  meas tran cp0 find i(vcp) at=t
   meas tran spa find v(sp) at=ta
   meas tran spb find v(sp) at=tb
   meas tran ln find v(inn) at=t
   meas tran sn0 find v(sn) at=t
+  meas tran cn0 find i(vcn) at=t
   meas tran sna find v(sn) at=ta
   meas tran snb find v(sn) at=tb
-  let ip = (sp0 - lp) / 200
-  let in = (sn0 - ln) / 200
+  let kp = (sp0 - lp) / 200 - cp0
+  let kn = (sn0 - ln) / 200 - cn0
   let dp = (spb - spa) / 2n
   let dn = (snb - sna) / 2n
   echo "input_p_$&k = $&lp"
   echo "input_n_$&k = $&ln"
-  echo "current_p_$&k = $&ip"
-  echo "current_n_$&k = $&in"
+  echo "kept_p_$&k = $&kp"
+  echo "kept_n_$&k = $&kn"
   echo "slope_p_$&k = $&dp"
   echo "slope_n_$&k = $&dn"
   let k = k + 1

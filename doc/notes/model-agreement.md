@@ -10,7 +10,7 @@ The clean-clone CI run of commit 58ed7ca gave the same figures at tt, met the ro
 
 ## Cause
 
-The model's HD2 comes from the gain table. The static deck's secant gain is 5,170 at +0.5 V and 10,815 at −0.5 V, and the difference is even in the output. Removing the gain table takes the model to 118.8 dB, and removing the injection table or flattening the on-resistance tables moves it by less than 0.4 dB (scratch runs of the model on the same parameters).
+The model's HD2 comes from the gain table. The static deck's secant gain is 5,170 at +0.5 V and 10,815 at −0.5 V, and the difference is even in the output. Removing the gain table takes the model to 118.8 dB, and removing the injection table or flattening the on-resistance tables moves it by less than 0.4 dB (scratch runs of the model on the same parameters). The even part was later traced to the static deck itself, whose reads carried the hold feedthrough of the next level (note "Model: static deck read the next step's feedthrough"), and is gone in the fourth attempt.
 
 The transistors' odd harmonics are not in any table. The static transfer at seven dc levels, read 80 ns into hold like the record, has a third-order part near −109 dBc, so the hold side as measured at dc does not make them. The on-resistance of both switches rises almost linearly from 12.2 Ω at 0.35 V to 14.7 Ω at 0.85 V, and the p and n tables agree within 0.05 Ω, so the linear part cancels in the difference and the curvature is too small for −85 dBc. The missing mechanism is therefore dynamic: it depends on the input moving during track or on the previous sample, which near Nyquist has the opposite sign.
 
@@ -40,9 +40,61 @@ The tables take the model to the transistors' odd harmonics at the cold corners,
 
 The reads kept for a capacitance are those whose slope is at least 0.3 of the steepest. Offline runs of the model on the block logs of the same CI run with 0.1 and 0.05 in its place gave 4.30 and 3.95 dB at tt, 3.84 dB at ss_hot with both, and took the cold corners further off (2.16 and 2.36 dB at ss_cold, 2.68 and 2.38 dB at ff_cold), so 0.3 stays.
 
+## The fourth attempt
+
+Three changes, each made before any agreement figure was read:
+
+1. The static deck sets each level 5 ns into its own track and holds it through its read, with a zero read between levels. The gain is a cubic fit of the summing-node error over the output through all levels, and the offset is the mean of the zero reads, whose spread is the table's stated error (note "Model: static deck read the next step's feedthrough").
+2. The input deck (benches/model/input.sp) no longer uses a sine or ideal phases. The switch core is driven by clock_gen, both from the netlist, with its sampling capacitors to ground through ammeters. In each track the input ramps at 4 mV/ns from 65 ns on, and the current that the switch core keeps (the source current less the capacitor current) is read 99 ns into the track, 34 ns into the ramp and before the bottom plates open. Nine levels from 0.40 to 0.80 V are reached rising and nine falling, on both sides, and the p and n reads of a level and direction are averaged. Every read is on a ramp of the same slope, so no read is cut. The slope is that of a full-scale input near Nyquist, rounded.
+3. The model took the top-plate junctions of th_core off the input capacitance before computing the current that moves the input. The input deck holds no th_core, so nothing was there to take off, and the model now uses the measured capacitance whole.
+
+### Static table in both orders
+
+The same sweep was run once more with the levels in the opposite order (scratch deck, not in CI, ngspice at tt with the header and extracted netlist of the model bench run below). Held output less input, µV:
+
+| Level, V | Forward | Opposite order |
+|---|---|---|
+| +0.5 | −131.9 | −131.8 |
+| +0.333 | −63.5 | −63.5 |
+| +0.167 | −31.7 | −31.7 |
+| −0.167 | +54.5 | +54.5 |
+| −0.333 | +86.7 | +86.7 |
+| −0.5 | +154.8 | +154.7 |
+| zero reads | +11.18 to +11.46 | +11.22 to +11.43 |
+
+The stated error is 0.28 µV forward and 0.21 µV in the opposite order, and the levels are resolved to 0.1 µV. The tables agree within it: the injection entries differ by 0.09 µV at most and the gain entries by 0.03% (5,217 to 6,301 V/V forward). Even and odd parts no longer mix: the held outputs at ±0.5 V differ in magnitude by 0.2 µV, offset removed, against 62 µV before. A third scratch run with each level set 10 ns before its own track, after the read of the one before, moved no entry by more than 0.5 µV.
+
+### Input tables
+
+At tt the input draws more while it rises through 0.45 to 0.55 V than while it falls there (model bench at tt below, extracted switch core). Capacitance beyond the sampling capacitor, fF:
+
+| Level, V | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 |
+|---|---|---|---|---|---|---|---|---|---|
+| rising | 274 | 315 | 385 | 347 | 303 | 302 | 302 | 301 | 300 |
+| falling | 280 | 288 | 295 | 299 | 300 | 300 | 299 | 299 | 299 |
+
+The p and n sides agree within 3 fF at every level and direction. The current left at the end of a track after a step is below 1 nA at tt (scratch step deck, same switch core and clock_gen), so what the input draws at the start of track does not reach the sample. The difference between rising and falling is drawn while the input moves, and the model carries it as these two tables.
+
+### Results
+
+Model bench, `signoff sim signoff/bistane.toml model --corner CORNER`, schematic netlists with the extracted switch core, transistor record at reltol 1e-3:
+
+| Corner | Model, dB | Transistors, dB | sfdr_delta_db |
+|---|---|---|---|
+| tt | 86.27 | 84.95 | 1.32, met |
+| ss_hot | 89.85 | 83.82 | 6.03, missed |
+| ss_cold | 83.68 | 77.99 | 5.70, missed |
+| ff_cold | 89.57 | 88.54 | 1.02, met |
+
+The row is met at tt and ff_cold and missed at the slow corners. At tt the model's HD2 is now −128 dBc, and its HD3 is −86.3 against −84.9 dBc on transistors. At ss_hot and ss_cold the model's HD3 is 5.7 to 6.0 dB below the transistors' (−89.8 against −83.8 and −83.7 against −78.0 dBc).
+
+The validation record at tt, 13/64 fs and 0.5 Vppd, from which no parameter is taken, gives 104.55 dB on the model against 111.93 dB on transistors, 7.38 dB apart. The model's HD3 there is −104.5 dBc and its HD5 −108.7, against −111.9 and −144.7 dBc.
+
 ## What is left
 
-- The static deck's held outputs at ±0.5 V have an even part of −31 µV (0.499856 against 0.499918 V, offset removed), which the model turns into HD2 at −89.8 dBc. The transistor records have no even harmonic above −130 dBc. The stretched hold at +0.5 V reads 0.499868 V, so the first read is not left over from start-up. Its cause was not found.
-- Part of the transistors' HD3 at tt comes from elsewhere in the path: the switch core alone gives −88.1 dBc and the whole path −84.9, and the model with the input tables −90.9.
+- The rising charge moves with the slope. A scratch input deck at 1 mV/ns, ramping from 15 ns into the track (tt, otherwise as above), puts the peak of the rising table at 0.45 V and 432 fF, against 0.50 V and 385 fF at 4 mV/ns, while the falling table stays within 5 fF. A shift of 50 mV for 3 mV/ns is what a node that follows the input about 15 ns late would give, so a table read at one slope puts the charge at the wrong level for any other. The judged record passes the region at up to 3.8 mV/ns, the validation record at up to 0.8 mV/ns. A model of that node, with its time constant and the rising charge over its own level from ramps at two slopes, is the next attempt.
+- At ss_hot and ss_cold the ramp deck puts the rising excess at 0.55 V (445 fF) and at 0.60 to 0.65 V (545 fF). The sine crosses those levels near its steepest, at about the ramp's slope, so the lag alone does not account for the 6 dB missing there. The other candidate is the state of that node at the start of each track, which the ramp deck sets from a constant level and the sine near Nyquist from the opposite sample.
+- At the validation tone the model's static tables alone give more HD3 than the transistors. Scratch runs of the model on the tt parameters give 111.35 dB with the gain table alone (transistors 111.93), 101.6 dB with the injection table added, and 104.5 dB with the input tables as well. The injection table does not follow a cubic (residuals of up to 7 µV at ±0.167 V), and the static reads that give it repeat within 0.5 µV in all three orders and timings above.
+- At ss_cold the zero reads depend on the level read before them, from 21.8 µV after +0.5 V to 37.8 µV after −0.5 V. Adding that as a term in the previous sample moves the model at ss_cold by 0.2 dB (scratch, same parameters), so it is not the missing part there.
 
-The row stays in signoff/pending with its figures and these three recorded attempts.
+The row stays in signoff/pending with these four recorded attempts.
