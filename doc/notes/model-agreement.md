@@ -64,6 +64,8 @@ The same sweep was run once more with the levels in the opposite order (scratch 
 
 The stated error is 0.28 µV forward and 0.21 µV in the opposite order, and the levels are resolved to 0.1 µV. The tables agree within it: the injection entries differ by 0.09 µV at most and the gain entries by 0.03% (5,217 to 6,301 V/V forward). Even and odd parts no longer mix: the held outputs at ±0.5 V differ in magnitude by 0.2 µV, offset removed, against 62 µV before. A third scratch run with each level set 10 ns before its own track, after the read of the one before, moved no entry by more than 0.5 µV.
 
+At ss_cold the same pair (the opposite order as a scratch run with the header and netlist of the ss_cold run below) gives every level read within 0.2 µV and the injection entries within 0.24 µV. The zero reads there spread over 16 µV, the stated error at that corner, but each follows the level read before it in both orders (21.8 and 21.7 µV after +0.5 V, 37.8 µV after −0.5 V in both), so the spread is memory of the previous sample and not drift.
+
 ### Input tables
 
 At tt the input draws more while it rises through 0.45 to 0.55 V than while it falls there (model bench at tt below, extracted switch core). Capacitance beyond the sampling capacitor, fF:
@@ -92,7 +94,7 @@ The validation record at tt, 13/64 fs and 0.5 Vppd, from which no parameter is t
 
 ## What is left
 
-- The rising charge moves with the slope. A scratch input deck at 1 mV/ns, ramping from 15 ns into the track (tt, otherwise as above), puts the peak of the rising table at 0.45 V and 432 fF, against 0.50 V and 385 fF at 4 mV/ns, while the falling table stays within 5 fF. A shift of 50 mV for 3 mV/ns is what a node that follows the input about 15 ns late would give, so a table read at one slope puts the charge at the wrong level for any other. The judged record passes the region at up to 3.8 mV/ns, the validation record at up to 0.8 mV/ns. A model of that node, with its time constant and the rising charge over its own level from ramps at two slopes, is the next attempt.
+- The rising charge moves with the slope. A scratch input deck at 1 mV/ns, ramping from 15 ns into the track (tt, otherwise as above), puts the peak of the rising table at 0.45 V and 432 fF, against 0.50 V and 385 fF at 4 mV/ns, while the falling table stays within 5 fF. A shift of 50 mV for 3 mV/ns is what a node that follows the input about 15 ns late would give, so a table read at one slope puts the charge at the wrong level for any other. The slow corners show the same shift at 1 mV/ns (scratch, header and netlist of each corner's run): the peak moves from 0.55 to 0.50 V at ss_hot (445 to 499 fF) and from 0.65 to 0.60 V at ss_cold (545 to 626 fF). The judged record passes the region at up to 3.8 mV/ns, the validation record at up to 0.8 mV/ns. A model of that node, with its time constant and the rising charge over its own level from ramps at two slopes, is the next attempt.
 - At ss_hot and ss_cold the ramp deck puts the rising excess at 0.55 V (445 fF) and at 0.60 to 0.65 V (545 fF). The sine crosses those levels near its steepest, at about the ramp's slope, so the lag alone does not account for the 6 dB missing there. The other candidate is the state of that node at the start of each track, which the ramp deck sets from a constant level and the sine near Nyquist from the opposite sample.
 - At the validation tone the model's static tables alone give more HD3 than the transistors. Scratch runs of the model on the tt parameters give 111.35 dB with the gain table alone (transistors 111.93), 101.6 dB with the injection table added, and 104.5 dB with the input tables as well. The injection table does not follow a cubic (residuals of up to 7 µV at ±0.167 V), and the static reads that give it repeat within 0.5 µV in all three orders and timings above.
 - At ss_cold the zero reads depend on the level read before them, from 21.8 µV after +0.5 V to 37.8 µV after −0.5 V. Adding that as a term in the previous sample moves the model at ss_cold by 0.2 dB (scratch, same parameters), so it is not the missing part there.
