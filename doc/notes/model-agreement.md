@@ -19,7 +19,9 @@ The transistors' odd harmonics are not in any table. The static transfer at seve
 1. The model as first built: on-resistance over the input on the extracted core, bottom-plate resistance and sampling capacitance, static transfer with the amplifier's gain over its output and the injection over the input, settling at 80 ns. 89.79 dB against 84.95 dB.
 2. The top-plate junctions and wiring of th_core, measured in the bottom deck at eleven levels (140.5 to 144.4 fF), added to the track network. 89.79 dB, unchanged, because their 3% variation is nearly linear and cancels in the difference.
 
-3. The switch core's input capacitance beyond Cs, one table while the input rises and one while it falls, from a new block run (benches/model/input.sp: the extracted switch core alone with ideal phases and ideal 2.03 pF loads, driven by the sfdr bench's sine through 200 Ω, current and slope at each of 64 reads). In the model that current moves the input that each top plate follows through the source. The results are below.
+3. The switch core's input capacitance beyond Cs, one table while the input rises and one while it falls, from a new block run (benches/model/input.sp in its first form: the extracted switch core alone with ideal phases and ideal 2.03 pF loads, driven by the sfdr bench's sine through 200 Ω, current and slope at each of 64 reads). In the model that current moves the input that each top plate follows through the source. The results are below.
+
+4. The static deck with its levels between zero reads, the input tables from ramps with clock_gen's phases, and the measured input capacitance used whole. The results are in the section on the fourth attempt.
 
 ## The third attempt
 
