@@ -50,8 +50,10 @@ module cal_sar (
   assign keep = late ? comp : ~comp;
   assign kept = keep ? code : code & ~bit_mask;
 
-  // rounded mean of both passes
+  // mean of both passes, to half a step: an odd sum leaves code rounded up and odd set, and
+  // half then takes the trim back down by half a step
   logic [6:0] sum;
+  logic       odd;
   assign sum = {1'b0, first_code} + {1'b0, code} + 7'd1;
 
   // the strobe at clk rising reads the hold set up by the code of the falling edge
@@ -63,6 +65,7 @@ module cal_sar (
       late       <= 1'b0;
       code       <= 6'd32;
       first_code <= '0;
+      odd        <= 1'b0;
     end else if (decide) begin
       if (pass_end && late) count <= 4'd12;
       late  <= late | pass_end;
@@ -75,6 +78,7 @@ module cal_sar (
     end else if (last) begin
       count <= count + 4'd1;
       code  <= sum[6:1];
+      odd   <= ~sum[0];
     end else if (!done) begin
       count <= count + 4'd1;
     end
@@ -88,8 +92,9 @@ module cal_sar (
   assign swap   = run_n & ~late;
 
   // the trim sits half a step low while both passes search, so each pass returns the
-  // nearest code rather than its floor. Of the two decoded bits only count[1] moves at
-  // either end, so half does not glitch.
-  assign half = count[3] & count[1];
+  // nearest code rather than its floor, and again after calibration when the mean ends in a
+  // half step. Of the two search bits only count[1] moves at either end of the search, and
+  // odd rises only with done from low, so half does not glitch.
+  assign half = count[3] & count[1] | done & odd;
 
 endmodule

@@ -66,6 +66,13 @@ module cal_sar_tb;
     return 32.0 + dut_model.hold.offset_v / dut_model.trim.step_v;
   endfunction
 
+  // where the trim sits, in codes; half takes it down by half a step
+  function automatic real trim_position();
+    return real'(code) - (half ? 0.5 : 0.0);
+  endfunction
+
+  real last_error = 0.0;
+
   // bookkeeping
   int passed = 0;
   int failed = 0;
@@ -193,25 +200,26 @@ module cal_sar_tb;
     @(negedge clk);
     #1;
     x_true = crossing();
-    err = real'(code) - x_true;
+    err = trim_position() - x_true;
+    last_error = err;
     margin = largest_draw / dut_model.trim.step_v;
-    detail = $sformatf("code %0d, true %0.2f, passes near %0.2f and %0.2f, step %0.3f mV", code, x_true,
-                       x_true + comp_offset / step, x_true - comp_offset / step, step);
+    detail = $sformatf("code %0d, half %b, true %0.2f, passes near %0.2f and %0.2f, step %0.3f mV", code, half,
+                       x_true, x_true + comp_offset / step, x_true - comp_offset / step, step);
     if (x_true > 63.0)
-      check({name, " final code at the top rail"}, code == 6'd63, detail);
+      check({name, " final code at the top rail"}, code == 6'd63 && !half, detail);
     else if (x_true < 0.0)
-      check({name, " final code at the bottom rail"}, code == 6'd0, detail);
+      check({name, " final code at the bottom rail"}, code == 6'd0 && !half, detail);
     else if (comp_noise > 0.0)
       // A draw of n can only move a decision whose input lies within n of its threshold.
       // Each pass then ends within half a step plus the largest draw N of the crossing,
-      // and the rounded mean within -0.5 - N to 1 + N steps, whatever the draws were.
-      check({name, " final code within the bound of its largest draw"},
-            err >= -0.5 - margin && err <= 1.0 + margin,
+      // and so does the mean of both, whatever the draws were.
+      check({name, " final trim within the bound of its largest draw"},
+            err >= -0.5 - margin && err <= 0.5 + margin,
             $sformatf("%s, largest draw %0.2f steps", detail, margin));
     else if (comp_offset == 0.0)
       check({name, " final code the nearest"}, err >= -0.5 && err <= 0.5, detail);
     else
-      check({name, " final code within -0.5 to +1 LSB"}, err >= -0.5 && err <= 1.0, detail);
+      check({name, " final trim within half a step"}, err >= -0.5 && err <= 0.5, detail);
     check({name, " cal_done at cycle 24"}, done_cycle == DONE_CYCLE, $sformatf("cycle %0d", done_cycle));
   endtask
 
@@ -224,6 +232,33 @@ module cal_sar_tb;
     run_case({"offset 0.3 step below zero", at}, step, -0.3 * step, 0.0, 0.0);
     run_case({"offset 0.7 step above a code", at}, step, 10.7 * step, 0.0, 0.0);
     run_case({"offset 0.6 step above a negative code", at}, step, -8.4 * step, 0.0, 0.0);
+  endtask
+
+  // comparator offsets that put the two passes on codes of odd sum, where the mean ends in a
+  // half step; rounding it to a whole code misses these by 0.7 steps
+  task automatic odd_sum_cases(input real step);
+    string at;
+    at = $sformatf(", %0.3f mV step,", step);
+    run_case({"passes 3 codes apart, offset 0.3 step", at}, step, 0.3 * step, 1.5 * step, 0.0);
+    check({"half after calibration on an odd sum", at}, half === 1'b1, $sformatf("code %0d half %b", code, half));
+    run_case({"passes 3 codes apart, offset 7.7 steps below zero", at}, step, -7.7 * step, -1.5 * step, 0.0);
+    check({"half after calibration on a negative odd sum", at}, half === 1'b1,
+          $sformatf("code %0d half %b", code, half));
+  endtask
+
+  // a comparator offset of 1.3 steps and hold offsets over one whole step: the passes' codes
+  // differ by 2 or 3, and the mean trim error over the step is zero without noise, against
+  // +0.3 steps when the mean is rounded up to a code
+  task automatic mean_error_sweep(input real step);
+    real total;
+    total = 0.0;
+    for (int k = 0; k < 10; k++) begin
+      run_case($sformatf("sweep, offset %0.2f step, %0.3f mV step,", 0.05 + 0.1 * k, step), step,
+               (0.05 + 0.1 * k) * step, 1.3 * step, 0.0);
+      total += last_error;
+    end
+    check($sformatf("mean trim error over one step of offsets, %0.3f mV step", step), total / 10.0 >= -0.1
+          && total / 10.0 <= 0.1, $sformatf("mean %0.3f steps", total / 10.0));
   endtask
 
   initial begin
@@ -254,6 +289,12 @@ module cal_sar_tb;
     nearest_cases(STEP_HIGH);
     run_case("comparator offset cancelled, 0.450 mV step,", STEP_LOW, 2.2, 3.0, 0.0);
     run_case("comparator offset cancelled, 0.550 mV step,", STEP_HIGH, -1.3, -4.6, 0.0);
+
+    // mean of both passes to half a step
+    odd_sum_cases(STEP_TT);
+    odd_sum_cases(STEP_LOW);
+    odd_sum_cases(STEP_HIGH);
+    mean_error_sweep(STEP_TT);
 
     // noisy comparator, fixed seed
     dut_model.comparator.seed = 7;
@@ -320,7 +361,7 @@ module cal_sar_tb;
       end
       check("half high at the 12 strobes of the passes", strobes_with_half == 12,
             $sformatf("%0d of 12", strobes_with_half));
-      check("half low in the wait and after calibration", wait_or_after_with_half == 0,
+      check("half low in the wait, and after calibration with both passes on one code", wait_or_after_with_half == 0,
             $sformatf("%0d cycles", wait_or_after_with_half));
     end
 
@@ -352,9 +393,9 @@ module cal_sar_tb;
     #1;
     begin
       real err;
-      err = real'(code) - crossing();
-      check("restart after pd: final code", err >= -0.5 && err <= 1.0,
-            $sformatf("code %0d, true %0.2f", code, crossing()));
+      err = trim_position() - crossing();
+      check("restart after pd: final trim", err >= -0.5 && err <= 0.5,
+            $sformatf("code %0d, half %b, true %0.2f", code, half, crossing()));
       check("restart after pd: cal_done at cycle 24 from pd release", done_cycle == DONE_CYCLE,
             $sformatf("cycle %0d", done_cycle));
     end
