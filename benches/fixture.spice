@@ -64,6 +64,30 @@ rfixc fixc cmfb 1e9 noisy=0
 xpath ota_op ota_om outp outn xp xn sp sn vdd vss vref_src vss vdd vss vss vdd vdd vss vdd path_network
 .ends
 
+* hold with the switch core off on the top plates, its phases tied at their hold levels after
+* branch a served (kick, transfer and up low, release and down high, select_b high)
+* an operating point cannot hold the kicked charge either, so noiseless 1 gohm bench paths set
+* the hold levels of the node table: g at its released 0.4 v, q at 0.1 v, and the transfer
+* gates p and tie gates j at vdd
+.subckt switched_hold_network ota_op ota_om outp outn inp inn vdd vss vref_src
+xpath ota_op ota_om outp outn xp xn sp sn vdd vss vref_src vss vdd vss vss vdd vdd vss vdd path_network
+xsw vdd vss inp inn xp xn vdd vss vss vss vdd vdd vss vss vss vdd switch_core
+vreleased released 0 0.4
+vkicked kicked 0 0.1
+rgp released xsw.g_p 1e9 noisy=0
+rgn released xsw.g_n 1e9 noisy=0
+rqp kicked xsw.q_p 1e9 noisy=0
+rqn kicked xsw.q_n 1e9 noisy=0
+rpap vdd xsw.pa_p 1e9 noisy=0
+rpan vdd xsw.pa_n 1e9 noisy=0
+rpbp vdd xsw.pb_p 1e9 noisy=0
+rpbn vdd xsw.pb_n 1e9 noisy=0
+rjap vdd xsw.ja_p 1e9 noisy=0
+rjan vdd xsw.ja_n 1e9 noisy=0
+rjbp vdd xsw.jb_p 1e9 noisy=0
+rjbn vdd xsw.jb_n 1e9 noisy=0
+.ends
+
 * track: a dc operating point cannot hold the boost charge, so each input switch is its sampling
 * nmos (60/0.13 um, as in switch_core) with the gate held at vdd + k*vin by a bench source, k = 0.9
 .subckt track_network inp inn xp xn sp sn vdd vss vref_src

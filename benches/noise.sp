@@ -1,5 +1,10 @@
-noise estimate: .noise of the track network (sampled onto cs) and of the hold configuration, combined
+noise estimate: .noise of the track network (sampled onto cs) and of the hold configuration, combined, with stand-ins for the switch core
 .include $ROOT/benches/fixture.spice
+
+* stand-ins: in track each input switch is a schematic 60/0.13 um nmos with its gate at
+* vdd + 0.9*vin from a vcvs (track_network), because an operating point cannot hold the boost
+* charge of the switch core. In hold no switch core sits on the top plates, and vcvs-driven
+* 1 gohm bench paths set the floating nodes.
 
 vdd vdd 0 {vdd}
 vref vref_src 0 0.6 ac 0
@@ -43,8 +48,6 @@ echo "plot after track noise: $curplot"
 let track_uv = onoise_total * 1e6
 let hold_uv = {$hold_plot}.hold_uv
 let noise_uv = sqrt(track_uv^2 + hold_uv^2)
-* estimate from .noise: a vcvs stands in for the boosted gate of each sampling switch in track,
-* and vcvs-driven 1 gohm bench paths set the floating nodes
 echo "noise_hold_uv = $&hold_uv"
 echo "noise_track_uv = $&track_uv"
 echo "noise_uv = $&noise_uv"

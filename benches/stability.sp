@@ -1,9 +1,19 @@
-loop gain in hold, differential and common mode, by double injection at the amplifier outputs
+loop gain in hold, differential and common mode, by double injection at the amplifier outputs, extracted switch core off on the top plates
 .include $ROOT/benches/fixture.spice
 
 vdd vdd 0 {vdd}
 vref vref_src 0 0.6
-xhold ota_op ota_om outp outn vdd 0 vref_src hold_network
+
+* the extracted switch core sits off on xp and xn, with its inputs at 0.6 v through 200 ohm. Its
+* phases are tied to the rails at their hold levels in place of clock_gen, and 1 gohm bench paths
+* set the floating summing nodes and the core's kicked nodes for the operating point.
+* the core's boost nodes have no dc path but junction leakage, which at -40 c leaves the operating
+* point singular, so 1 tohm shunts on every node let gmin stepping converge
+.option rshunt=1e12
+vsrc src 0 0.6
+rsp src inp 200
+rsn src inn 200
+xhold ota_op ota_om outp outn inp inn vdd 0 vref_src switched_hold_network
 
 * probe: voltage in series from each amplifier output to its load, current into the load side
 vip outp ota_op dc 0 ac 0
@@ -47,5 +57,11 @@ foreach side -1 1
   echo "{$mode}_unity_mhz = $&unity_mhz"
   echo "{$mode}_loop_db = $&gain_low"
 end
+
+* the sampling switches must be off in the operating point
+op
+let gate_p = v(xhold.xsw.g_p)
+let gate_n = v(xhold.xsw.g_n)
+echo "switch gates in hold: $&gate_p $&gate_n v"
 .endc
 .end
