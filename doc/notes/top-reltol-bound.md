@@ -1,0 +1,14 @@
+# Top bench: numerical bound of the reads at reltol 1e-3
+
+The top bench runs at reltol 1e-3 to keep a run near 4 CPU minutes, and its reads (offset before and after calibration, hold error) are far below the tolerance applied to the node voltages. One pair of runs bounds their numerical error: the same deck at tt, no mismatch, once at reltol 1e-3 and once at 1e-4, with everything else equal (top, signoff sim at tt with a scratch copy of the deck that saves the comparator and trim nodes, extracted switch core, logic gates in Icarus, the calibration logic with the half-step mean and the comparator with 0.5 µm swap switches).
+
+| Figure | reltol 1e-3 | reltol 1e-4 | Difference |
+|---|---|---|---|
+| offset_precal_mv | 0.00884 | 0.00025 | 0.0086 |
+| offset_mv | 0.02401 | 0.01131 | 0.0127 |
+| hold_err_mv | 0.1476 | 0.1353 | 0.0124 |
+| power_mw | 0.45567 | 0.45577 | 0.0001 |
+| cal_cycles | 24 | 24 | 0 |
+| swapped and direct codes, trim | 32, 32, 32 | 32, 32, 32 | none |
+
+The held output at each of the twelve trials differs by at most 1.0 µV between the two runs, and both take the same decisions. In the wait the comparator is strobed too, with its decisions unused, and there the held output of the two runs differs by up to 9.9 µV while it is still settling near zero. The reads of the held output therefore carry a numerical error of about 0.013 mV at reltol 1e-3, which is 1.3% of the 1 mV offset limit and 5% of the 0.25 mV settling limit. The 1e-4 run took about 11 minutes and the 1e-3 run about 4 (one ngspice thread each on a shared machine).
