@@ -63,7 +63,7 @@ logic: rtl/cal_sar.sv model/th_model.sv tests/logic/cal_sar_tb.sv
 # mismatch samples of top, comparator offset sigma of its 16-seed mismatch run, the noise
 # estimates of the noise and comparator_noise benches and the trim step of trim_dac, all at tt;
 # the 2% spread of each trim step is assumed, as no mismatch run of the trim DAC exists
-DRAW_FIGURES := +offset_sigma=1.31e-3 +comp_offset_sigma=1.56e-3 +comp_noise_sigma=0.306e-3 \
+DRAW_FIGURES := +offset_sigma=1.31e-3 +comp_offset_sigma=1.56e-3 +comp_noise_sigma=0.304e-3 \
 	+noise=107.9e-6 +step=0.494e-3 +step_sigma=0.02
 .PHONY: calibration
 calibration: rtl/cal_sar.sv model/th_model.sv model/th_calibration_tb.sv

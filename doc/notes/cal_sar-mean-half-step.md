@@ -22,7 +22,8 @@ The calibration bench on the model, 10,000 draws with the figures of the Makefil
 |---|---|---|---|---|
 | rounded mean | 306 | −0.120 | 0.264 | 0.970 |
 | mean to half a step | 306 | +0.004 | 0.232 | 0.837 |
+| mean to half a step | 304 | +0.003 | 0.231 | 0.837 |
 | mean to half a step | 150 | +0.001 | 0.163 | 0.590 |
 | mean to half a step | 0 | +0.001 | 0.126 | 0.456 |
 
-The two lower rows are what-if runs of the model with a quieter comparator, which the circuit does not have. With 306 µV of comparator noise the largest draw stays at 0.84 mV, because a decision near a threshold can still go the wrong way at any bit.
+The row at 304 µV is `make calibration` as committed, with the comparator_noise estimate at tt for the comparator with 0.5 µm swap switches (doc/notes/comparator-swap-dependent-offset.md). The comparator offset σ is still that of the 16-seed run with the old switches. The model has no offset that differs between the swapped and direct states. The two lowest rows are what-if runs of the model with a quieter comparator, which the circuit does not have. With about 0.3 mV of comparator noise the largest draw stays at 0.84 mV, because a decision near a threshold can still go the wrong way at any bit.

@@ -32,6 +32,6 @@ The eight swap switches are now 0.5 µm long at the same widths. Their higher on
 | half the difference of the direct and swapped offsets, rms (mV) | 0.248 | 0.060 |
 | the same, largest (mV) | 0.48 | 0.12 |
 
-With the new switches the comparator bench at tt gives offsets of −0.257 mV direct and swapped, decide_ns = 0.671, swap_ok = 1, kick_diff_mv = 1.86 and kick_cm_mv = 14.3. In the top bench, sample 11 now calibrates to 0.069 mV.
+With the new switches the comparator bench at tt gives offsets of −0.257 mV direct and swapped, decide_ns = 0.671, swap_ok = 1, kick_diff_mv = 1.86 and kick_cm_mv = 14.3, and the comparator_noise estimate at tt is 304 µV rms (input pair 273 µV, input network 134 µV), against 306 µV before. In the top bench, sample 11 now calibrates to 0.069 mV.
 
 The mismatch figures come from the comparator bench at tt with two scratch mismatch rows on its offsets (signoff sim, schematic, ramp step 0.08 mV), and the nominal ones from the comparator bench at tt (signoff sim, schematic). Sample 11 of the top bench with the new switches and the mean kept to half a step gives passes at 34 and 31 and a trim of 32.5 (top, signoff sim deck of sample 11 rerun in a scratch folder at tt, extracted switch core, logic gates in Icarus).
