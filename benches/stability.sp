@@ -22,6 +22,17 @@ iip 0 outp dc 0 ac 0
 iin 0 outn dc 0 ac 0
 
 .control
+* the sampling switches must be off in the operating point
+op
+let gate_p = v(xhold.xsw.g_p)
+let gate_n = v(xhold.xsw.g_n)
+echo "switch gates in hold: $&gate_p $&gate_n v"
+if gate_p > 0.5 or gate_n > 0.5
+  echo "error: a sampling switch is on in the operating point, no stability figure"
+  quit 1
+end
+setplot const
+
 * tv = -v(driver)/v(load) under voltage injection, ti = i(driver)/i(load) under current injection,
 * t = (tv*ti - 1)/(tv + ti + 2); differential drives the two sides in opposite sign, common mode alike
 foreach side -1 1
@@ -58,10 +69,5 @@ foreach side -1 1
   echo "{$mode}_loop_db = $&gain_low"
 end
 
-* the sampling switches must be off in the operating point
-op
-let gate_p = v(xhold.xsw.g_p)
-let gate_n = v(xhold.xsw.g_n)
-echo "switch gates in hold: $&gate_p $&gate_n v"
 .endc
 .end

@@ -12,7 +12,7 @@ An operating point cannot hold the charge that the kicks leave on the core's flo
 
 ## Fix
 
-Noiseless 1 GΩ bench paths set the hold levels of the node table on every kicked node that reaches a gate: g at 0.4 V, q at 0.1 V, and p and j at vdd. The deck keeps the 1 TΩ shunts (`.option rshunt=1e12`), which let dynamic gmin stepping converge at every corner. The deck prints the switch gate voltages of its operating point, which read 0.22 to 0.34 V.
+Noiseless 1 GΩ bench paths set the hold levels of the node table on every kicked node that reaches a gate: g at 0.4 V, q at 0.1 V, and p and j at vdd. The deck keeps the 1 TΩ shunts (`.option rshunt=1e12`), which let dynamic gmin stepping converge at every corner. The deck prints the switch gate voltages of its operating point, which read 0.22 to 0.34 V, and stops with an error and no figure if either is above 0.5 V.
 
 | Corner | dm_pm_deg | cm_pm_deg | dm_loop_db | Switch gates (V) |
 |---|---|---|---|---|
@@ -22,3 +22,5 @@ Noiseless 1 GΩ bench paths set the hold levels of the node table on every kicke
 | ff_cold | 81.18 | 90.66 | 74.86 | 0.239 |
 
 Without the switch core the same bench gave 81.79° and 90.47° at tt and 72.95° and 90.05° at ss_cold, so the core's wiring and off devices cost at most 0.74° of differential phase margin. Every figure is from `signoff sim signoff/bistane.toml stability`, extracted switch core, other blocks from their schematics, with the phases tied at their hold levels in place of clock_gen.
+
+The planted fault of the folding cascodes (7 µm long) still fails the row with the new bench: dm_pm_deg = 53.35 at tt (stability, signoff sim at tt with the fault's patch applied to a working copy, extracted switch core).
