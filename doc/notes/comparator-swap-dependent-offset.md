@@ -6,7 +6,7 @@ Mismatch sample 11 of the top bench went from 0.165 mV before calibration to 0.8
 
 ## How it was traced
 
-All 16 samples were run again at tt with the comparator's decision, clock and latch nodes, the trim code, half and swap saved (top, signoff sim at tt, 16 samples, extracted switch core, logic gates in Icarus, a scratch copy of the deck with more saved nodes). No decision was slow and no held output was unsettled. In every search strobe of every sample the StrongARM nodes split by half the supply within 0.37 to 0.76 ns, and the held output 0.2 ns before a strobe at a given code differed from the one at the same code in the other pass by 6.5 µV at most.
+All 16 samples were run again at tt with the comparator's decision, clock and latch nodes, the trim code, half and swap saved (top, signoff sim at tt, 16 samples, extracted switch core, logic gates in Icarus, a scratch copy of the deck with more saved nodes). The rerun gave the calibrated offsets above for these four samples to within 0.001 mV. No decision was slow and no held output was unsettled. In every search strobe of every sample the StrongARM nodes split by half the supply within 0.37 to 0.76 ns, and the held output 0.2 ns before a strobe at a given code differed from the one at the same code in the other pass by 6.5 µV at most.
 
 Each pass keeps a trial code when the held output lies above a threshold of its own, so the trials bracket that threshold within one trim step. The swapped pass's threshold is the comparator offset seen through one pair of swap switches, and the direct pass's is the negative of the offset seen through the other pair. Their mean is what the calibration leaves, and it is zero only when the offset does not depend on the swap.
 
@@ -21,7 +21,7 @@ Sample 7 is the rounding of the mean (doc/notes/cal_sar-mean-half-step.md): its 
 
 ## Cause
 
-At each strobe the tail of the StrongARM pulls both gates down through the input pair's gate capacitance. The 0.38 pF capacitors on g1 and g2 supply most of that charge, but the 4/0.13 and 8/0.13 µm swap switches recharged the gates within a fraction of a nanosecond, during the decision. The swapped and direct states route g1 and g2 through different switch devices, so the mismatch of their on-resistances gave each state its own differential error. The comparator bench under mismatch shows it directly as a difference between the offset read direct and the offset read swapped. Half that difference is what the calibration leaves, and it was 0.25 mV rms over seeds 1 to 7 (largest 0.48 mV).
+At each strobe the tail of the StrongARM pulls both gates down through the input pair's gate capacitance. The 0.38 pF capacitors on g1 and g2 supply most of that charge, but the 4/0.13 and 8/0.13 µm swap switches were fast enough to carry part of it during the decision. The swapped and direct states route g1 and g2 through different switch devices, so the mismatch of their on-resistances gave each state its own differential error. The comparator bench under mismatch shows it directly as a difference between the offset read direct and the offset read swapped. Half that difference is what the calibration leaves, and it was 0.25 mV rms over seeds 1 to 7 (largest 0.48 mV).
 
 ## Fix
 
@@ -32,6 +32,23 @@ The eight swap switches are now 0.5 µm long at the same widths. Their higher on
 | half the difference of the direct and swapped offsets, rms (mV) | 0.248 | 0.060 |
 | the same, largest (mV) | 0.48 | 0.12 |
 
-With the new switches the comparator bench at tt gives offsets of −0.257 mV direct and swapped, decide_ns = 0.671, swap_ok = 1, kick_diff_mv = 1.86 and kick_cm_mv = 14.3, and the comparator_noise estimate at tt is 304 µV rms (input pair 273 µV, input network 134 µV), against 306 µV before. In the top bench, sample 11 now calibrates to 0.069 mV.
+With the new switches the comparator bench at tt gives offsets of −0.257 mV direct and swapped, decide_ns = 0.671, swap_ok = 1, kick_diff_mv = 1.86 and kick_cm_mv = 14.3. At ss_cold it gives decide_ns = 1.057 and swap_ok = 1. The comparator_noise estimate at tt is 304 µV rms (input pair 273 µV, input network 134 µV), against 306 µV before. In the top bench, sample 11 now calibrates to 0.069 mV.
+
+## Samples after both changes
+
+The samples that moved most were rerun with the new comparator and the half-step mean (top, the signoff sim deck of each sample rerun in a scratch folder at tt, extracted switch core). The other nine were not rerun.
+
+| Sample | Before (mV) | After, as in the CI run (mV) | Swapped and direct codes, trim, now | After, now (mV) |
+|---|---|---|---|---|
+| 5 | +1.240 | 0.275 | 38, 32, 35 | 0.214 |
+| 7 | −0.271 | 0.259 | 27, 36, 31.5 | 0.026 |
+| 10 | +2.135 | 0.192 | 39, 34, 36.5 | 0.062 |
+| 11, gates in Icarus | +0.165 | 0.807 | 34, 31, 32.5 | 0.069 |
+| 11, gates on transistors | +0.166 | 0.309 | 35, 31, 33 | 0.309 |
+| 12 | +0.060 | 0.074 | 26, 38, 32 | 0.074 |
+| 15 | −0.134 | 0.413 | 31, 32, 31.5 | 0.117 |
+| 16 | −3.005 | 0.080 | 27, 24, 25.5 | 0.159 |
+
+The before and CI figures of sample 11 on transistors are those of doc/notes/top-logic-cosim.md. The two views of sample 11 still end half a step apart. The swapped pass's last decision, at code 35, is taken on a held output of −1.065 mV on transistors and −1.075 mV in Icarus, and the pass's threshold lies between the two. The held outputs of the two views differ by about 10 µV at every code, and no circuit can make a decision that close to its threshold repeatable, so the half-step mean bounds the difference to half a step.
 
 The mismatch figures come from the comparator bench at tt with two scratch mismatch rows on its offsets (signoff sim, schematic, ramp step 0.08 mV), and the nominal ones from the comparator bench at tt (signoff sim, schematic). Sample 11 of the top bench with the new switches and the mean kept to half a step gives passes at 34 and 31 and a trim of 32.5 (top, signoff sim deck of sample 11 rerun in a scratch folder at tt, extracted switch core, logic gates in Icarus).
