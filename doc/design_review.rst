@@ -298,3 +298,106 @@ The review of the first landing also noted that a difference in k or timing betw
 and B of one switch puts a spur at fs/2 − fin. Their boost capacitors share one centroid in the
 layout and their wiring to G is mirrored (doc/bootstrap.rst). The ``sfdr`` bench covers it on the
 extracted core at every corner in the CI run, and no bench measures the spur on its own.
+
+Review of the second and third landings
+---------------------------------------
+
+The drawn switch core, the corners and mismatch, the model, the faults and the datasheet were
+reviewed by reading their netlists, decks, extracted netlist, notes and model, with one short
+stand-in run of the kit flip-flop alone. Each case was reproduced with the shortest bench before
+it was mended. The CI run in the last column is the sign-off run of CI on a clean clone of commit
+CIRUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The static model deck set each level 50 ns into the hold before its own track, so every
+       read carried the hold feedthrough of the next step. The model showed an HD2 of −89.8 dBc
+       that the transistor record does not have.
+     - major
+     - Each level is set 5 ns into its own track and held through its read, six levels between
+       seven zero reads, and the gain is fitted over all levels. The spread of the zero reads is
+       printed as the table's error (0.28 µV at tt). The same sweep in the opposite order gives
+       the same table within that error, and the model's HD2 at tt is now −128 dBc.
+     - ``model`` at every corner, CI run; the reverse sweep is a scratch run at tt and ss_cold
+       (doc/notes/model-agreement.md, doc/notes/model-static-deck.md)
+   * - D2
+     - The input-capacitance tables came from a deck driven by the judged 31/64 fs sine, and the
+       slope cut was kept after trying others against the agreement figure.
+     - major
+     - The input deck now drives the switch core from clock_gen with input ramps at fixed slopes
+       and reads the current that the input keeps drawing, rising and falling, with no cut. At
+       tt the model bench also runs a validation record at 13/64 fs and 0.5 Vppd, from which no
+       parameter is taken. MODEL_D2
+     - ``model`` at every corner, rows ``model_agreement`` and ``model_validation``, CI run.
+       Open: MODEL_OPEN
+   * - D3
+     - The top bench ran the logic's gates in Icarus while the specification judges calibration
+       on the whole circuit on transistors, the power row missed the gates' switching, and an
+       unknown logic output reached the analog side as half the supply.
+     - major
+     - ``top`` runs every block on transistors, the synthesised gates included, at every corner.
+       ``top_mc`` runs the same stimulus with the gates in Icarus for the 16 mismatch samples.
+       Its logic wrapper drives a flag while any output is unknown, and the post fails the run
+       when the flag is ever high. A scratch run with one flip-flop's D input tied unknown
+       stopped at 900.87 ns with that error.
+     - ``top`` at every corner and ``top_mc`` over 16 samples, CI run; the unknown flag by
+       tests/test_post.py and the scratch run in doc/notes/top-logic-cosim.md
+   * - D4
+     - The locked stress row is out of reach with kit cells. The IP's own devices reached
+       1.384 V at tt (sc_cmfb's hold NOR) and 0.530 V of forward bias at ss_cold (a J clamp in
+       the supply ramp).
+     - major
+     - sc_cmfb's hold NOR was reordered and no longer takes rdy_n, so sc_cmfb stays within
+       1.303 V at tt. clock_gen pulls both select lines low while pd is high, so both boost
+       capacitors start to recharge during the supply ramp, which took the J clamp's forward
+       bias to 0.450 V at ss_cold. STRESS_D4 The datasheet names the pairs scanned (gs, gd, ds,
+       sb, db) and says that gate-to-bulk is not among them.
+     - ``stress`` at every corner, rows ``stress_own`` and ``stress_forward``, CI run, and
+       attempts 6 onward in doc/notes/stress-attempts.md. Open: STRESS_OPEN
+   * - D5
+     - The 10,000-draw calibration had a mean of −0.120 mV. Mismatch sample 11 went from 0.165 mV
+       before calibration to 0.807 mV after, and the two logic views took its first decision
+       differently. The top reads at reltol 1e-3 had no measured bound.
+     - medium
+     - The mean was the rounding of the two codes' mean, up by half a step whenever their sum is
+       odd. cal_sar now keeps the half step with its half output after calibration, and the
+       10,000 draws give +0.003 mV. Sample 11's comparator had an offset of its own in each
+       swap state, because the strobe's kickback crossed the swap gates. The swap gates are now
+       0.5 µm long. A pair of top runs at tt, reltol 1e-3 and 1e-4, differs by 0.013 mV in
+       offset and 0.012 mV in hold error, which is stated beside the offset figures. Sample 11
+       still ends half a step apart between the two logic views, because its last swapped
+       decision falls on the threshold (−1.065 against −1.075 mV held).
+     - ``logic`` (cases that fail on the rounded mean), ``top_mc`` over 16 samples, CI run;
+       ``make calibration`` outside CI; the reltol pair in doc/notes/top-reltol-bound.md
+   * - D6
+     - The noise and stability benches used the fixture's track network with an ideal gate
+       source and no switch core in the hold loop, ron used ideal phases, and the README said
+       that every bench simulates the extracted core.
+     - medium
+     - The stability bench now carries the extracted switch core, off, on xp and xn, its phases
+       and gates tied to their hold levels (81.75° and 90.45° at tt). Each stand-in is named
+       beside its figure in the README, the datasheet, the bench and the about text of the
+       project's rows.
+     - ``stability`` at every corner and the planted folding-cascode fault, CI run
+   * - D7
+     - The extracted core has 19.4 fF of wiring from inp to xp across each sampling switch, and
+       branch B couples 0.63 fF to kq where branch A does not. Hold feedthrough is not a
+       datasheet figure.
+     - medium
+     - Not mended here. The feedthrough bench and the layout change are open.
+     - not covered. Open in signoff/pending (switch_core-feedthrough)
+   * - D8
+     - th_model.sv fell back to defaults when a parameter was missing, and meas.spectrum returned
+       a negative SFDR when the largest bin was not the signal.
+     - minor
+     - The model stops with an error naming the missing parameter or table, and the spectrum
+       raises when a spur exceeds the signal. Each has a test that fails on the old behaviour.
+     - tests/test_model_params.py and tests/test_spectrum.py, CI run
