@@ -181,7 +181,9 @@ Calibration
 Calibration starts from the later of rst_n↑ and pd↓. The input switches stay released and a
 switch pair ties both top plates to vref in track, so the circuit samples zero. The logic waits
 10 cycles, then runs a 6-bit search with the comparator inputs swapped (each decision inverted)
-and a 6-bit search direct, one bit a cycle, and applies the rounded average of the two codes.
+and a 6-bit search direct, one bit a cycle, and applies the mean of the two codes to half a step.
+When their sum is odd the code is rounded up and half stays high after calibration, which takes
+the trim back down by half a step.
 The comparator fires at the rising edge on the hold set up by the trial code of the falling edge
 before, and the next trial code is registered at the following falling edge.
 During both searches the trim DAC holds the trim half a step low (cal_sar's half output), so each
@@ -333,11 +335,13 @@ Calibration over 10,000 draws
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make calibration`` runs cal_sar on the model 10,000 times outside CI, each part with its own
-draw of the hold-path offset (σ 1.31 mV, the 16 mismatch samples of the top bench), the comparator
-offset (σ 1.56 mV, its 16-seed mismatch run in doc/notes/comparator-mismatch-offset.md), a trim step
-of 0.494 mV (trim_dac, tt) with each unit step off by a drawn error of σ 2%, the comparator noise
-of 306 µV rms and the sampled noise of 107.9 µV rms (noise estimates at tt). The 2% step spread is
-assumed, because no mismatch run of the trim DAC exists. Every draw is written to
+draw of the hold-path offset (σ 1.31 mV, the 16 mismatch samples of the top bench of commit
+3a2e8c6), the comparator offset (σ 1.56 mV, its 16-seed mismatch run in
+doc/notes/comparator-mismatch-offset.md, with the earlier 0.13 µm swap switches), a trim step of
+0.494 mV (trim_dac, tt) with each unit step off by a drawn error of σ 2%, the comparator noise of
+304 µV rms and the sampled noise of 107.9 µV rms (noise estimates at tt). The other model
+parameters are those of a tt run of the model bench (tests/cases/model_tt.args). The 2% step
+spread is assumed, because no mismatch run of the trim DAC exists. Every draw is written to
 build/model/calibration.txt.
 
 .. list-table::
@@ -346,15 +350,18 @@ build/model/calibration.txt.
    * - Calibrated offset over 10,000 draws (model)
      - Value
    * - mean
-     - −0.120 mV
+     - +0.003 mV
    * - σ
-     - 0.264 mV
+     - 0.231 mV
    * - largest magnitude
-     - 0.970 mV
+     - 0.837 mV
    * - draws beyond 1 mV
      - 0
 
-The mean is about a quarter of a trim step below zero. Its cause has not been traced.
+The logic before the half-step mean gave a mean of −0.120 mV, σ 0.264 mV and a largest magnitude
+of 0.970 mV on the same draws. It rounded the mean of the two codes up whenever their sum was odd,
+which happens in about half the parts because the comparator's offset spans several trim steps,
+and so moved the trim by a quarter of a step on average (doc/notes/cal_sar-mean-half-step.md).
 
 Blocks against their budgets
 ----------------------------
