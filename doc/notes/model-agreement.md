@@ -22,6 +22,7 @@ The transistors' odd harmonics are not in any table. The static transfer at seve
 3. The switch core's input capacitance beyond Cs, one table while the input rises and one while it falls, from a new block run (benches/model/input.sp in its first form: the extracted switch core alone with ideal phases and ideal 2.03 pF loads, driven by the sfdr bench's sine through 200 Ω, current and slope at each of 64 reads). In the model that current moves the input that each top plate follows through the source. The results are below.
 
 4. The static deck with its levels between zero reads, the input tables from ramps with clock_gen's phases, and the measured input capacitance used whole. The results are in the section on the fourth attempt.
+5. The lagging node in the switch core modelled as a node with its own time constant, reset below the input at the start of every track, with the input capacitance taken over that node's level from ramps at two slopes. The results are in the section on the fifth attempt.
 
 ## The third attempt
 
@@ -94,7 +95,18 @@ The row is met at tt and ff_cold and missed at the slow corners. At tt the model
 
 The validation record at tt, 13/64 fs and 0.5 Vppd, from which no parameter is taken, gives 104.55 dB on the model against 111.93 dB on transistors, 7.38 dB apart. The model's HD3 there is −104.5 dBc and its HD5 −108.7, against −111.9 and −144.7 dBc.
 
-## What is left
+## The fifth attempt
+
+### The lagging node
+
+The switch core's input deck at tt was rerun with the inner nodes of the p side saved (scratch run, header and netlist of a model bench run at tt, extracted switch core). In every track the branch that is not boosting has its p node (pa_p or pb_p) and its well (wa_p or wb_p) pulled up towards the switch gate g_p. The path is a pMOS whose gate sits on that branch's top plate at vdd (Msga_p, Msgb_p for the p nodes), so it conducts only as far as g_p rises above vdd, and its conductance depends strongly on the input level. In the hold before, both nodes are pulled back to vdd. In the track of cycle 9, with the input flat at 0.414 V and then rising at 4 mV/ns from 65 ns, pb_p is 134 mV below g_p at 65 ns, 109 mV below at 85 ns and 15 mV below at 99 ns. It catches up while g_p passes about 1.60 V, which is an input near 0.49 V, and the charge it takes through the coupling capacitor Ckb_p and the gate of Mxb_p comes from the boost capacitor and so from the input. That is the rising excess of the input tables. A falling input passes the same levels with the node already caught up, so it draws no burst.
+
+### Model
+
+The model carries one such node a side. Its level follows the input with a time constant, and it starts every track a fixed step below the input, as the circuit starts it from vdd. The input capacitance beyond the sampling capacitor is drawn at the rate of that node, c times its slope, with one table over the node's level while it rises and another while it falls, and the current moves the input behind the source as before.
+
+The input deck (benches/model/input.sp) keeps its 18 reads at 4 mV/ns, read 34 ns into each ramp and 99 ns into the track, and adds the same nine levels rising and falling at 1 mV/ns, each ramp starting 15 ns into the track and read 84 ns in, so 99 ns into the track as well. For a time constant and a reset step, the node's level and slope at each read follow in closed form from a flat input, the ramp and the step. The time constant (0.5 to 40 ns in steps of 0.25 ns) and the step (0 to 0.8 V in steps of 20 mV) are those that bring the rising tables of both slopes closest, as the mean square difference on the 1 mV/ns levels that the 4 mV/ns table spans. Each table is then the mean of both slopes' tables on the 1 mV/ns levels. These rules were fixed before any agreement figure was read, and the fit runs inside the model bench at every corner.
+
 
 - The rising charge moves with the slope. A scratch input deck at 1 mV/ns, ramping from 15 ns into the track (tt, otherwise as above), puts the peak of the rising table at 0.45 V and 432 fF, against 0.50 V and 385 fF at 4 mV/ns, while the falling table stays within 5 fF. A shift of 50 mV for 3 mV/ns is what a node that follows the input about 15 ns late would give, so a table read at one slope puts the charge at the wrong level for any other. The slow corners show the same shift at 1 mV/ns (scratch, header and netlist of each corner's run): the peak moves from 0.55 to 0.50 V at ss_hot (445 to 499 fF) and from 0.65 to 0.60 V at ss_cold (545 to 626 fF). The judged record passes the region at up to 3.8 mV/ns, the validation record at up to 0.8 mV/ns. A model of that node, with its time constant and the rising charge over its own level from ramps at two slopes, is the next attempt.
 - At ss_hot and ss_cold the ramp deck puts the rising excess at 0.55 V (445 fF) and at 0.60 to 0.65 V (545 fF). The sine crosses those levels near its steepest, at about the ramp's slope, so the lag alone does not account for the 6 dB missing there. The other candidate is the state of that node at the start of each track, which the ramp deck sets from a constant level and the sine near Nyquist from the opposite sample.
