@@ -175,7 +175,7 @@ def main():
         return 1
 
     for name in ("source_ohm", "bottom_ohm", "cs_pf", "offset_mv", "settle_frac", "feedback",
-                 "noise_uv", "trim_step_mv", "comp_offset_mv", "comp_noise_uv", "static_error_uv", "lag_ns", "reset_mv"):
+                 "noise_uv", "trim_step_mv", "comp_offset_mv", "comp_noise_uv", "static_error_uv"):
         print(f"parameter {name} {params[name]:.6g}")
     for name in ("ron_p_ohm", "ron_n_ohm", "top_ff", "rise_v", "rise_ff", "fall_v", "fall_ff", "vd_v",
                  "inject_mv", "vout_v", "gain_vv"):

@@ -76,108 +76,45 @@ def top_plate(values, vin, source="bottom"):
     return [value * 1e15 for value in top]
 
 
-# input current: 36 reads a side, nine levels rising and nine falling on ramps of 4 mV/ns read
-# 34 ns in, then the same on ramps of 1 mV/ns read 84 ns in
-INPUT_READS = 36
+# input current: eighteen reads a side, each 34 ns into a ramp of fixed slope, nine levels rising
+# and nine falling
+INPUT_READS = 18
 INPUT_MERGE_V = 2e-3
-INPUT_READ_S = 99e-9
-LAG_GRID_S = np.arange(0.5e-9, 40.1e-9, 0.25e-9)
-RESET_GRID_V = np.arange(0.0, 0.801, 0.02)
 
 
-def input_reads(values, source="input"):
-    """Level, kept current, slope and time into the ramp of every read, both sides."""
-    ramp = series(values, "ramp", INPUT_READS, source)
+def input_capacitance(values, source="input"):
+    """Capacitance that each switch input draws beyond its sampling capacitor, the current it keeps
+    over the slope of the ramp, over the input level, one table while the input rises and one while
+    it falls; p and n reads of the same level and direction are averaged."""
     reads = []
     for side in ("p", "n"):
         level = series(values, f"input_{side}", INPUT_READS, source)
         kept = series(values, f"kept_{side}", INPUT_READS, source)
         slope = series(values, f"slope_{side}", INPUT_READS, source)
-        reads += list(zip(level, kept, slope, ramp))
-    for group in set(r for _, _, _, r in reads):
-        steepest = max(abs(s) for _, _, s, r in reads if r == group)
-        if not group > 0 or steepest == 0:
-            raise BlockError(f"{source}: no ramp {group:.4g} s in")
-        if any(abs(s) < 0.5 * steepest for _, _, s, r in reads if r == group):
-            raise BlockError(f"{source}: a read is not on a ramp")
-    if len(set(r for _, _, _, r in reads)) != 2:
-        raise BlockError(f"{source}: two ramp slopes needed")
-    return reads
-
-
-def steep_and_gentle(reads):
-    """The two ramp groups, each named by its time into the ramp, steeper first."""
-    groups = set(r for _, _, _, r in reads)
-    return sorted(groups, key=lambda group: -max(abs(s) for _, _, s, r in reads if r == group))
-
-
-def lagged_tables(reads, lag, reset=0.0):
-    """Capacitance over the level of a node that follows the input with time constant lag and
-    starts each track reset below it, from ramps read 99 ns into the track after a flat input:
-    one table rising and one falling for each ramp group."""
-    tables = {"order": steep_and_gentle(reads)}
+        reads += list(zip(level, kept, slope))
+    steepest = max(abs(s) for _, _, s in reads)
+    if steepest == 0 or any(abs(s) < 0.5 * steepest for _, _, s in reads):
+        raise BlockError(f"{source}: a read is not on a ramp")
+    tables = {}
     for direction, sign in (("rise", 1), ("fall", -1)):
-        for group in tables["order"]:
-            points = []
-            for v, i, s, r in reads:
-                if r != group or sign * s <= 0:
-                    continue
-                follow = 1 - math.exp(-r / lag)
-                left = reset * math.exp(-INPUT_READ_S / lag)
-                points.append((v - s * lag * follow - left, i / (s * follow + left / lag)))
-            points.sort()
-            levels, caps = [], []
-            for v, c in points:
-                if levels and v - levels[-1][-1] < INPUT_MERGE_V:
-                    levels[-1].append(v)
-                    caps[-1].append(c)
-                else:
-                    levels.append([v])
-                    caps.append([c])
-            if len(levels) < 2:
-                raise BlockError(f"input: fewer than two {direction} levels")
-            tables[direction, group] = (np.array([sum(g) / len(g) for g in levels]),
-                                        np.array([sum(g) / len(g) for g in caps]))
-    return tables
-
-
-def lag_mismatch(tables):
-    """Mean square difference of the rising tables of the gentle and the steep ramps, on the
-    gentle ramp's levels that the steep one spans."""
-    steep, gentle = tables["order"]
-    steep_v, steep_c = tables["rise", steep]
-    gentle_v, gentle_c = tables["rise", gentle]
-    inside = (gentle_v >= steep_v[0]) & (gentle_v <= steep_v[-1])
-    if inside.sum() < 3:
-        return math.inf
-    return float(np.mean((gentle_c[inside] - np.interp(gentle_v[inside], steep_v, steep_c)) ** 2))
-
-
-def input_capacitance(values, source="input"):
-    """The node behind the switch input that lags it, and the capacitance it draws beyond the
-    sampling capacitor over its own level, one table rising and one falling. The lag is the one
-    that brings the rising tables of both slopes together; each table is the mean of both slopes'
-    on the gentle ramp's levels; p and n reads of the same level and direction are averaged."""
-    reads = input_reads(values, source)
-    costs = np.array([[lag_mismatch(lagged_tables(reads, lag, reset)) for reset in RESET_GRID_V]
-                      for lag in LAG_GRID_S])
-    best, low = np.unravel_index(int(np.argmin(costs)), costs.shape)
-    if not math.isfinite(costs[best, low]) or best in (0, len(LAG_GRID_S) - 1) or low == len(RESET_GRID_V) - 1:
-        raise BlockError(f"{source}: no lag within {LAG_GRID_S[0]:.3g} to {LAG_GRID_S[-1]:.3g} s")
-    lag = float(LAG_GRID_S[best])
-    reset = float(RESET_GRID_V[low])
-    tables = lagged_tables(reads, lag, reset)
-    result = {"lag_ns": lag * 1e9, "reset_mv": reset * 1e3}
-    steep, gentle = tables["order"]
-    for direction in ("rise", "fall"):
-        levels, caps = tables[direction, gentle]
-        mean = 0.5 * (caps + np.interp(levels, *tables[direction, steep]))
-        for value in mean:
+        kept = sorted((v, i / s) for v, i, s in reads if sign * s > 0)
+        levels, caps = [], []
+        for v, c in kept:
+            if levels and v - levels[-1][-1] < INPUT_MERGE_V:
+                levels[-1].append(v)
+                caps[-1].append(c)
+            else:
+                levels.append([v])
+                caps.append([c])
+        if len(levels) < 2:
+            raise BlockError(f"{source}: fewer than two {direction} levels")
+        means = [sum(group) / len(group) for group in caps]
+        for value in means:
             if not -1e-12 < value < 1e-12:
                 raise BlockError(f"{source}: {direction} capacitance {value:.4g} F out of range")
-        result[f"{direction}_v"] = [float(v) for v in levels]
-        result[f"{direction}_ff"] = [float(v) * 1e15 for v in mean]
-    return result
+        tables[f"{direction}_v"] = [sum(group) / len(group) for group in levels]
+        tables[f"{direction}_ff"] = [value * 1e15 for value in means]
+    return tables
 
 
 # static transfer: thirteen reads, six levels each between two zero reads
@@ -264,8 +201,6 @@ def plusargs(params):
         f"+trim_step={params['trim_step_mv'] * 1e-3:.9g}",
         f"+comp_offset={params['comp_offset_mv'] * 1e-3:.9g}",
         f"+comp_noise={params['comp_noise_uv'] * 1e-6:.9g}",
-        f"+lag={params['lag_ns'] * 1e-9:.9g}",
-        f"+reset={params['reset_mv'] * 1e-3:.9g}",
     ]
     tables = [
         ("vin", params["vin_v"], 1), ("ron_p", params["ron_p_ohm"], 1), ("ron_n", params["ron_n_ohm"], 1),

@@ -78,8 +78,6 @@ module th_hold (
   real feedback;
   real offset_v;
   real settle_frac;
-  real lag_s;
-  real reset_v;
   int  seed;
 
   initial begin
@@ -90,8 +88,6 @@ module th_hold (
     feedback = th_parameter::need("feedback");
     offset_v = th_parameter::need("offset");
     settle_frac = th_parameter::need("settle_frac");
-    lag_s = th_parameter::need("lag");
-    reset_v = th_parameter::need("reset");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
   end
 
@@ -112,36 +108,24 @@ module th_hold (
     return (source_ohm + ron) * (cs_f + top_f) + bottom_ohm * cs_f;
   endfunction
 
-  // the switch core draws c * dv/dt beyond the sampling capacitor, where v is a node that follows
-  // the input with its own time constant, with one capacitance while that node rises and another
-  // while it falls; the current moves the input that the top plate follows through the source
-  real node_p = 0.0, node_n = 0.0;
-
-  // the node is pulled to the supply in every hold, so each track starts it below the input
-  always @(posedge clk) begin
-    node_p = vinp - reset_v;
-    node_n = vinn - reset_v;
-  end
-
-  function automatic real sag(input real node, input real next, input real h);
+  // the switch core draws c * dv/dt at its input beyond the sampling capacitor, with one
+  // capacitance while the input rises and another while it falls, and that current moves the
+  // input that the top plate follows through the source
+  function automatic real sag(input real v0, input real v1, input real h);
     real slope, mid;
-    slope = (next - node) / h;
-    mid = 0.5 * (node + next);
+    slope = (v1 - v0) / h;
+    mid = 0.5 * (v0 + v1);
     return source_ohm * (slope > 0.0 ? rise.at(mid) : fall.at(mid)) * slope;
   endfunction
 
   always @(vinp or vinn) begin
-    real h, tau_p, tau_n, sag_p, sag_n, next_p, next_n;
+    real h, tau_p, tau_n, sag_p, sag_n;
     h = ($realtime - last_t) * 1.0e-9;
     if (clk && !cal_en && h > 0.0) begin
       tau_p = tau(ron_p.at(0.5 * (last_p + vinp)), top.at(0.5 * (last_p + vinp)));
       tau_n = tau(ron_n.at(0.5 * (last_n + vinn)), top.at(0.5 * (last_n + vinn)));
-      next_p = track(node_p, last_p, vinp, h, lag_s);
-      next_n = track(node_n, last_n, vinn, h, lag_s);
-      sag_p = sag(node_p, next_p, h);
-      sag_n = sag(node_n, next_n, h);
-      node_p = next_p;
-      node_n = next_n;
+      sag_p = sag(last_p, vinp, h);
+      sag_n = sag(last_n, vinn, h);
       vcp = track(vcp, last_p - sag_p, vinp - sag_p, h, tau_p);
       vcn = track(vcn, last_n - sag_n, vinn - sag_n, h, tau_n);
     end

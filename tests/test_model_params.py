@@ -151,7 +151,7 @@ NEUTRAL = [
     "+vin_0=0.3", "+vin_1=0.9", "+ron_p_0=0", "+ron_p_1=0", "+ron_n_0=0", "+ron_n_1=0", "+top_0=0", "+top_1=0",
     "+rise_v_0=0.3", "+rise_v_1=0.9", "+rise_0=0", "+rise_1=0", "+fall_v_0=0.3", "+fall_v_1=0.9", "+fall_0=0",
     "+fall_1=0", "+vd_0=-1", "+vd_1=1", "+inject_0=0", "+inject_1=0", "+vout_0=-1", "+vout_1=1",
-    "+gain_0=1e12", "+gain_1=1e12", "+lag=1e-12", "+reset=0",
+    "+gain_0=1e12", "+gain_1=1e12",
 ]
 
 
@@ -199,76 +199,52 @@ def test_top_plate_known_capacitance():
         model_params.top_plate(values, [0.35 + 0.05 * k for k in range(11)])
 
 
-def input_values(rise_f, fall_f, lag=15e-9):
-    # the 36 reads a side of the input deck: p ramps up to nine levels and then down to them at
-    # 4 mV/ns read 34 ns in, then at 1 mV/ns read 84 ns in; n mirrors p about 0.6 V; each side keeps
-    # the current of a capacitance on a node that follows its input with time constant lag
+def input_values(rise_f, fall_f):
+    # the 18 reads a side of the input deck: p ramps up to nine levels and then down to them at
+    # 4 mV/ns, n mirrors it about 0.6 V, and each side keeps the current of its capacitance
     values = {}
     levels = [0.40 + 0.05 * j for j in range(9)]
-    reads = [(v, sign, 4e6, 34e-9) for sign in (1, -1) for v in levels]
-    reads += [(v, sign, 1e6, 84e-9) for sign in (1, -1) for v in levels]
-    for k, (level, sign, rate, ramp) in enumerate(reads):
-        values[f"ramp_{k}"] = ramp
+    for k, (level, sign) in enumerate([(v, 1) for v in levels] + [(v, -1) for v in levels]):
         for side, mirror in (("p", 1), ("n", -1)):
             vin = level if mirror == 1 else 1.2 - level
-            slope = sign * mirror * rate
-            follow = 1 - math.exp(-ramp / lag)
-            node = vin - slope * lag * follow
-            cap = rise_f(node) if slope > 0 else fall_f(node)
+            slope = sign * mirror * 4e6
+            cap = rise_f(vin) if slope > 0 else fall_f(vin)
             values[f"input_{side}_{k}"] = vin
             values[f"slope_{side}_{k}"] = slope
-            values[f"kept_{side}_{k}"] = cap * slope * follow
+            values[f"kept_{side}_{k}"] = cap * slope
     return values
 
 
-def peak(v):
-    return 300e-15 + 130e-15 * math.exp(-(((v - 0.48) / 0.1) ** 2))
-
-
-def test_input_capacitance_known_lag_and_peak():
-    tables = model_params.input_capacitance(input_values(peak, lambda v: 280e-15, lag=15e-9))
-    assert tables["lag_ns"] == pytest.approx(15.0, abs=0.15)
-    assert tables["fall_ff"] == pytest.approx([280.0] * 9, abs=0.5)
-    # the 1 mV/ns levels sit 15 mV below the input, and the peak is drawn at the node's own level
-    assert tables["rise_v"][0] == pytest.approx(0.40 - 0.015, abs=5e-4)
-    top = int(np.argmax(tables["rise_ff"]))
-    assert tables["rise_v"][top] == pytest.approx(0.485, abs=5e-4)
+def test_input_capacitance_known_values():
+    tables = model_params.input_capacitance(input_values(lambda v: 300e-15 + 100e-15 * (v - 0.6), lambda v: 250e-15))
+    assert tables["rise_v"] == pytest.approx([0.40 + 0.05 * j for j in range(9)])
+    assert tables["fall_v"] == pytest.approx([0.40 + 0.05 * j for j in range(9)])
     for level, cap in zip(tables["rise_v"], tables["rise_ff"]):
-        assert cap == pytest.approx(peak(level) * 1e15, abs=5.0)
-
-
-def test_input_capacitance_longer_lag_is_seen():
-    tables = model_params.input_capacitance(input_values(peak, lambda v: 280e-15, lag=30e-9))
-    assert tables["lag_ns"] == pytest.approx(30.0, abs=0.3)
+        assert cap == pytest.approx(300 + 100 * (level - 0.6), abs=1e-6)
+    assert tables["fall_ff"] == pytest.approx([250.0] * 9)
 
 
 def test_input_capacitance_p_and_n_averaged():
     # the p side alone draws 40 fF more while rising; the table holds the mean of both sides
-    values = input_values(peak, lambda v: 300e-15)
-    for k in list(range(9)) + list(range(18, 27)):
-        values[f"kept_p_{k}"] += 40e-15 * values[f"slope_p_{k}"] * (1 - math.exp(-values[f"ramp_{k}"] / 15e-9))
+    values = input_values(lambda v: 300e-15, lambda v: 300e-15)
+    for k in range(9):
+        values[f"kept_p_{k}"] += 40e-15 * values[f"slope_p_{k}"]
     tables = model_params.input_capacitance(values)
-    for level, cap in zip(tables["rise_v"], tables["rise_ff"]):
-        assert cap == pytest.approx(peak(level) * 1e15 + 20.0, abs=5.0)
-    assert tables["fall_ff"] == pytest.approx([300.0] * 9, abs=0.5)
+    assert tables["rise_ff"] == pytest.approx([320.0] * 9)
+    assert tables["fall_ff"] == pytest.approx([300.0] * 9)
 
 
 def test_input_capacitance_missing_or_garbled_fails():
-    values = input_values(peak, lambda v: 300e-15)
+    values = input_values(lambda v: 300e-15, lambda v: 300e-15)
     del values["kept_n_17"]
     with pytest.raises(model_params.BlockError):
         model_params.input_capacitance(values)
-    values = input_values(peak, lambda v: 300e-15)
+    values = input_values(lambda v: 300e-15, lambda v: 300e-15)
     values["kept_p_5"] = 1e-3
     with pytest.raises(model_params.BlockError):
         model_params.input_capacitance(values)
-    values = input_values(peak, lambda v: 300e-15)
+    values = input_values(lambda v: 300e-15, lambda v: 300e-15)
     values["slope_n_3"] = 1e3
-    with pytest.raises(model_params.BlockError):
-        model_params.input_capacitance(values)
-    values = input_values(peak, lambda v: 300e-15)
-    for k in range(36):
-        values[f"ramp_{k}"] = 34e-9
     with pytest.raises(model_params.BlockError):
         model_params.input_capacitance(values)
 

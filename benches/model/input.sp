@@ -22,28 +22,18 @@ vcn cnl 0 0
 
 * tracks of cycles 6 to 14: inp ramps up at 4 mV/ns from 65 to 105 ns into track and reaches
 * 0.40 to 0.80 V 99 ns into track, before the bottom plates open; cycles 15 to 23 ramp down to
-* the same levels; cycles 24 to 41 repeat both at 1 mV/ns from 15 ns into track; inn mirrors inp
-* about 0.6 V; each start level is set in the hold before
-vsp sp 0 pwl(0 0 500n 0.6 1150n 0.6 1150.1n 0.264 1265n 0.264 1305n 0.424 1350n 0.424 1350.1n
-+ 0.314 1465n 0.314 1505n 0.474 1550n 0.474 1550.1n 0.364 1665n 0.364 1705n 0.524 1750n 0.524
-+ 1750.1n 0.414 1865n 0.414 1905n 0.574 1950n 0.574 1950.1n 0.464 2065n 0.464 2105n 0.624 2150n
-+ 0.624 2150.1n 0.514 2265n 0.514 2305n 0.674 2350n 0.674 2350.1n 0.564 2465n 0.564 2505n 0.724
-+ 2550n 0.724 2550.1n 0.614 2665n 0.614 2705n 0.774 2750n 0.774 2750.1n 0.664 2865n 0.664 2905n
-+ 0.824 2950n 0.824 2950.1n 0.536 3065n 0.536 3105n 0.376 3150n 0.376 3150.1n 0.586 3265n 0.586
-+ 3305n 0.426 3350n 0.426 3350.1n 0.636 3465n 0.636 3505n 0.476 3550n 0.476 3550.1n 0.686 3665n
-+ 0.686 3705n 0.526 3750n 0.526 3750.1n 0.736 3865n 0.736 3905n 0.576 3950n 0.576 3950.1n 0.786
-+ 4065n 0.786 4105n 0.626 4150n 0.626 4150.1n 0.836 4265n 0.836 4305n 0.676 4350n 0.676 4350.1n
-+ 0.886 4465n 0.886 4505n 0.726 4550n 0.726 4550.1n 0.936 4665n 0.936 4705n 0.776 4750n 0.776
-+ 4750.1n 0.316 4815n 0.316 4905n 0.406 4950n 0.406 4950.1n 0.366 5015n 0.366 5105n 0.456 5150n
-+ 0.456 5150.1n 0.416 5215n 0.416 5305n 0.506 5350n 0.506 5350.1n 0.466 5415n 0.466 5505n 0.556
-+ 5550n 0.556 5550.1n 0.516 5615n 0.516 5705n 0.606 5750n 0.606 5750.1n 0.566 5815n 0.566 5905n
-+ 0.656 5950n 0.656 5950.1n 0.616 6015n 0.616 6105n 0.706 6150n 0.706 6150.1n 0.666 6215n 0.666
-+ 6305n 0.756 6350n 0.756 6350.1n 0.716 6415n 0.716 6505n 0.806 6550n 0.806 6550.1n 0.484 6615n
-+ 0.484 6705n 0.394 6750n 0.394 6750.1n 0.534 6815n 0.534 6905n 0.444 6950n 0.444 6950.1n 0.584
-+ 7015n 0.584 7105n 0.494 7150n 0.494 7150.1n 0.634 7215n 0.634 7305n 0.544 7350n 0.544 7350.1n
-+ 0.684 7415n 0.684 7505n 0.594 7550n 0.594 7550.1n 0.734 7615n 0.734 7705n 0.644 7750n 0.644
-+ 7750.1n 0.784 7815n 0.784 7905n 0.694 7950n 0.694 7950.1n 0.834 8015n 0.834 8105n 0.744 8150n
-+ 0.744 8150.1n 0.884 8215n 0.884 8305n 0.794)
+* the same levels; inn mirrors inp about 0.6 V; each start level is set in the hold before
+vsp sp 0 pwl(0 0 500n 0.6 1150n 0.6 1150.1n 0.264 1265n 0.264 1305n 0.424 1350n 0.424 1350.1n 0.314
++ 1465n 0.314 1505n 0.474 1550n 0.474 1550.1n 0.364 1665n 0.364 1705n 0.524 1750n 0.524
++ 1750.1n 0.414 1865n 0.414 1905n 0.574 1950n 0.574 1950.1n 0.464 2065n 0.464 2105n 0.624
++ 2150n 0.624 2150.1n 0.514 2265n 0.514 2305n 0.674 2350n 0.674 2350.1n 0.564 2465n 0.564
++ 2505n 0.724 2550n 0.724 2550.1n 0.614 2665n 0.614 2705n 0.774 2750n 0.774 2750.1n 0.664
++ 2865n 0.664 2905n 0.824 2950n 0.824 2950.1n 0.536 3065n 0.536 3105n 0.376 3150n 0.376
++ 3150.1n 0.586 3265n 0.586 3305n 0.426 3350n 0.426 3350.1n 0.636 3465n 0.636 3505n 0.476
++ 3550n 0.476 3550.1n 0.686 3665n 0.686 3705n 0.526 3750n 0.526 3750.1n 0.736 3865n 0.736
++ 3905n 0.576 3950n 0.576 3950.1n 0.786 4065n 0.786 4105n 0.626 4150n 0.626 4150.1n 0.836
++ 4265n 0.836 4305n 0.676 4350n 0.676 4350.1n 0.886 4465n 0.886 4505n 0.726 4550n 0.726
++ 4550.1n 0.936 4665n 0.936 4705n 0.776)
 bsn sn 0 v = time < 500n ? v(sp) : 1.2 - v(sp)
 rsp sp inp 200
 rsn sn inn 200
@@ -51,9 +41,9 @@ rsn sn inn 200
 .save v(sp) v(sn) v(inp) v(inn) i(vcp) i(vcn)
 
 .control
-tran 0.1n 8400n 0 1n uic
+tran 0.1n 4800n 0 1n uic
 let k = 0
-while k < 36
+while k < 18
   let t = (6 + k) * 200n + 99n
   let ta = t - 1n
   let tb = t + 1n
@@ -71,17 +61,12 @@ while k < 36
   let kn = (sn0 - ln) / 200 - cn0
   let dp = (spb - spa) / 2n
   let dn = (snb - sna) / 2n
-  let ramp = 34n
-  if k > 17
-    let ramp = 84n
-  end
   echo "input_p_$&k = $&lp"
   echo "input_n_$&k = $&ln"
   echo "kept_p_$&k = $&kp"
   echo "kept_n_$&k = $&kn"
   echo "slope_p_$&k = $&dp"
   echo "slope_n_$&k = $&dn"
-  echo "ramp_$&k = $&ramp"
   let k = k + 1
 end
 .endc

@@ -22,7 +22,7 @@ The transistors' odd harmonics are not in any table. The static transfer at seve
 3. The switch core's input capacitance beyond Cs, one table while the input rises and one while it falls, from a new block run (benches/model/input.sp in its first form: the extracted switch core alone with ideal phases and ideal 2.03 pF loads, driven by the sfdr bench's sine through 200 Ω, current and slope at each of 64 reads). In the model that current moves the input that each top plate follows through the source. The results are below.
 
 4. The static deck with its levels between zero reads, the input tables from ramps with clock_gen's phases, and the measured input capacitance used whole. The results are in the section on the fourth attempt.
-5. The lagging node in the switch core modelled as a node with its own time constant, reset below the input at the start of every track, with the input capacitance taken over that node's level from ramps at two slopes. The results are in the section on the fifth attempt.
+5. The lagging node in the switch core modelled as a node with its own time constant, reset below the input at the start of every track, with the input capacitance taken over that node's level from ramps at two slopes. The results are in the section on the fifth attempt, and the code went back to the fourth.
 
 ## The third attempt
 
@@ -107,10 +107,44 @@ The model carries one such node a side. Its level follows the input with a time 
 
 The input deck (benches/model/input.sp) keeps its 18 reads at 4 mV/ns, read 34 ns into each ramp and 99 ns into the track, and adds the same nine levels rising and falling at 1 mV/ns, each ramp starting 15 ns into the track and read 84 ns in, so 99 ns into the track as well. For a time constant and a reset step, the node's level and slope at each read follow in closed form from a flat input, the ramp and the step. The time constant (0.5 to 40 ns in steps of 0.25 ns) and the step (0 to 0.8 V in steps of 20 mV) are those that bring the rising tables of both slopes closest, as the mean square difference on the 1 mV/ns levels that the 4 mV/ns table spans. Each table is then the mean of both slopes' tables on the 1 mV/ns levels. These rules were fixed before any agreement figure was read, and the fit runs inside the model bench at every corner.
 
+### Injection table at the validation amplitude
 
-- The rising charge moves with the slope. A scratch input deck at 1 mV/ns, ramping from 15 ns into the track (tt, otherwise as above), puts the peak of the rising table at 0.45 V and 432 fF, against 0.50 V and 385 fF at 4 mV/ns, while the falling table stays within 5 fF. A shift of 50 mV for 3 mV/ns is what a node that follows the input about 15 ns late would give, so a table read at one slope puts the charge at the wrong level for any other. The slow corners show the same shift at 1 mV/ns (scratch, header and netlist of each corner's run): the peak moves from 0.55 to 0.50 V at ss_hot (445 to 499 fF) and from 0.65 to 0.60 V at ss_cold (545 to 626 fF). The judged record passes the region at up to 3.8 mV/ns, the validation record at up to 0.8 mV/ns. A model of that node, with its time constant and the rising charge over its own level from ramps at two slopes, is the next attempt.
-- At ss_hot and ss_cold the ramp deck puts the rising excess at 0.55 V (445 fF) and at 0.60 to 0.65 V (545 fF). The sine crosses those levels near its steepest, at about the ramp's slope, so the lag alone does not account for the 6 dB missing there. The other candidate is the state of that node at the start of each track, which the ramp deck sets from a constant level and the sine near Nyquist from the opposite sample.
-- At the validation tone the model's static tables alone give more HD3 than the transistors. Scratch runs of the model on the tt parameters give 111.35 dB with the gain table alone (transistors 111.93), 101.6 dB with the injection table added, and 104.5 dB with the input tables as well. The injection table does not follow a cubic (residuals of up to 7 µV at ±0.167 V), and the static reads that give it repeat within 0.5 µV in all three orders and timings above.
+The static transfer was read at eight levels within the validation amplitude, ±0.0625 to ±0.25 V differential, each between zero reads like the static deck (benches/model/static_small.sp, a check deck that the model bench does not run, at tt with the header and netlist of a model bench run at tt, schematic hold path with the extracted switch core). Its zero reads spread over 0.21 µV and give an offset of 11.34 µV, against 11.33 µV in the static table. Held output less input, offset removed, and what the model's static tables give less that, µV:
+
+| Level, V | +0.25 | +0.1875 | +0.125 | +0.0625 | −0.0625 | −0.125 | −0.1875 | −0.25 |
+|---|---|---|---|---|---|---|---|---|
+| transistors | −65.34 | −48.54 | −32.14 | −16.01 | +16.07 | +32.26 | +48.76 | +65.66 |
+| linear table, model less transistors | −7.05 | −1.81 | −0.02 | −0.06 | +0.05 | +0.02 | +1.83 | +7.01 |
+| cubic fit, model less transistors | −8.40 | −7.50 | −5.49 | −2.94 | +2.81 | +5.41 | +7.50 | +8.48 |
+
+The transistors are straight over ±0.25 V to within a third-order part near −117 dBc at that amplitude. The linear table is exact up to ±0.167 V and 7 µV off at ±0.25 V, and a third-order fit of that error gives about −102 dBc, close to the model's HD3 in the validation record. A cubic fit through the seven static levels is worse at every level (6.43 against 3.63 µV rms), so the linear table stays. The cause is the spacing of the static levels and not the interpolation: the injection is −8.8 µV at +0.167 V and −1.7 µV at +0.333 V, while the held output on transistors stays on a straight line through zero out to ±0.25 V. More levels in the static deck would remove this, at about twice the static deck's run time.
+
+### Results
+
+Model bench, `signoff sim signoff/bistane.toml model --corner CORNER`, run folders build/runs/a5-CORNER, schematic netlists with the extracted switch core. The fit gave a time constant of 11 ns at tt and a reset step of zero. Its rising tables on the node's level still differ between the slopes: the 4 mV/ns table peaks at 403 fF at 0.456 V and the 1 mV/ns table at 432 fF at 0.439 V, 33 fF rms apart over the levels they share. The zero step follows from the time constant, since a step set at the start of a track has decayed by e^−9 at the read 99 ns later, so the fit cannot see it.
+
+| Corner | Model, dB | Transistors, dB | sfdr_delta_db | Fourth attempt |
+|---|---|---|---|---|
+| tt | 86.99 | 84.95 | 2.05, met | 1.32 |
+| ss_hot | 90.67 | 83.82 | 6.85, missed | 6.03 |
+| ss_cold | 82.18 | 77.99 | 4.20, missed | 5.70 |
+| ff_cold | not run | | | 1.02 |
+
+At tt the model's HD3 is −87.0 dBc against −84.9 on transistors, and its HD5 and HD7 are −97.4 and −97.2 against −92.0 and −92.8 dBc. The validation record at tt gives 104.23 dB on the model against 111.93 dB on transistors, 7.69 dB apart against 7.38 in the fourth attempt. Its HD3 is −104.2 dBc, set by the injection table as above, and its HD5 falls from −108.7 to −120.4 dBc.
+
+The fit gave 13.5 ns at ss_hot and 14.5 ns at ss_cold, each with a zero step. At ss_cold the model's HD3 rises from −83.7 to −82.2 dBc against −78.0 on transistors, and the gap closes by 1.5 dB. At ss_hot it falls from −89.8 to −90.7 dBc against −83.8, and the gap opens by 0.8 dB. The rising table peaks at 0.486 V on the node's level at ss_hot (483 fF) and at 0.585 V at ss_cold (600 fF), about 60 mV below the fourth attempt's peaks on the input's level (0.55 and 0.65 V). Why the same shift helps at one slow corner and hurts at the other was not found.
+
+The bench at tt took 17.5 minutes wall and 43.0 CPU minutes, of which the input deck took 7.3. ff_cold was not run, because the two slow corners took the four ngspice processes allowed until the end of the time set for this attempt.
+
+### Outcome
+
+The validation record at tt is 0.31 dB further off than in the fourth attempt, so the code is back at the fourth attempt (the input deck at one slope, the model without the node). The node is the right one, but a single time constant does not describe it. Its conductance is that of a pMOS driven by how far g_p rises above vdd, so it is slow at low inputs and fast once the input passes about 0.5 V at tt. A linear lag fitted to two slopes puts the peak of the rising charge between the two, and leaves the tables 33 fF apart. Modelling the node as a capacitor charged through that pMOS, with its current over g_p less vdd and its own level from a block deck, would keep the level dependence that the lag loses.
+
+## What is left
+
+- The node found in the fifth attempt needs its own conductance over the switch gate's rise above vdd in place of one time constant, from a block deck of the idle branch alone, before its rising charge can be put at the right level for every slope.
+- At the slow corners the model's HD3 stays 4.2 dB (ss_cold) and 6.9 dB (ss_hot) below the transistors' with the node, and 5.7 and 6.0 dB without it. Nothing here shows the row out of reach there, but a model of the node with one time constant does not reach it, and the level dependence of its conductance is the part left out.
+- At the validation tone the model's HD3 comes from the spacing of the static levels, as the check deck above shows. The static deck needs levels near ±0.25 V, or a spacing of about 0.083 V, which roughly doubles its run time.
 - At ss_cold the zero reads depend on the level read before them, from 21.8 µV after +0.5 V to 37.8 µV after −0.5 V. Adding that as a term in the previous sample moves the model at ss_cold by 0.2 dB (scratch, same parameters), so it is not the missing part there.
 
-The row stays in signoff/pending with these four recorded attempts.
+The row stays in signoff/pending with these five recorded attempts.
