@@ -23,46 +23,46 @@ C {lab_pin.sym} -880 -450 0 1 {name=l5 lab=swapb}
 C {lab_pin.sym} -920 -420 0 0 {name=l6 lab=swap}
 C {lab_pin.sym} -880 -390 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -880 -420 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 -320 0 0 {name=M22 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {wide, kickback current crosses it} -670 -385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -320 0 0 {name=M22 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5 um long, so the decision's kickback comes from C3 and C4, not through mismatched switches} -670 -385 0 0 0.2 0.2 {}
 C {lab_pin.sym} -680 -350 0 1 {name=l9 lab=inp}
 C {lab_pin.sym} -720 -320 0 0 {name=l10 lab=swapb}
 C {lab_pin.sym} -680 -290 0 1 {name=l11 lab=g1}
 C {lab_pin.sym} -680 -320 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 -320 0 0 {name=M23 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 -320 0 0 {name=M23 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -600 -350 0 1 {name=l13 lab=g1}
 C {lab_pin.sym} -640 -320 0 0 {name=l14 lab=swap}
 C {lab_pin.sym} -600 -290 0 1 {name=l15 lab=inp}
 C {lab_pin.sym} -600 -320 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 -180 0 0 {name=M24 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -180 0 0 {name=M24 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {crossed} -670 -245 0 0 0.2 0.2 {}
 C {lab_pin.sym} -680 -210 0 1 {name=l17 lab=inn}
 C {lab_pin.sym} -720 -180 0 0 {name=l18 lab=swap}
 C {lab_pin.sym} -680 -150 0 1 {name=l19 lab=g1}
 C {lab_pin.sym} -680 -180 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 -180 0 0 {name=M25 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 -180 0 0 {name=M25 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -600 -210 0 1 {name=l21 lab=g1}
 C {lab_pin.sym} -640 -180 0 0 {name=l22 lab=swapb}
 C {lab_pin.sym} -600 -150 0 1 {name=l23 lab=inn}
 C {lab_pin.sym} -600 -180 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 20 0 0 {name=M26 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 20 0 0 {name=M26 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {direct} -670 -45 0 0 0.2 0.2 {}
 C {lab_pin.sym} -680 -10 0 1 {name=l25 lab=inn}
 C {lab_pin.sym} -720 20 0 0 {name=l26 lab=swapb}
 C {lab_pin.sym} -680 50 0 1 {name=l27 lab=g2}
 C {lab_pin.sym} -680 20 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 20 0 0 {name=M27 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 20 0 0 {name=M27 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -600 -10 0 1 {name=l29 lab=g2}
 C {lab_pin.sym} -640 20 0 0 {name=l30 lab=swap}
 C {lab_pin.sym} -600 50 0 1 {name=l31 lab=inn}
 C {lab_pin.sym} -600 20 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 160 0 0 {name=M28 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 160 0 0 {name=M28 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {crossed} -670 95 0 0 0.2 0.2 {}
 C {lab_pin.sym} -680 130 0 1 {name=l33 lab=inp}
 C {lab_pin.sym} -720 160 0 0 {name=l34 lab=swap}
 C {lab_pin.sym} -680 190 0 1 {name=l35 lab=g2}
 C {lab_pin.sym} -680 160 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 160 0 0 {name=M29 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 160 0 0 {name=M29 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -600 130 0 1 {name=l37 lab=g2}
 C {lab_pin.sym} -640 160 0 0 {name=l38 lab=swapb}
 C {lab_pin.sym} -600 190 0 1 {name=l39 lab=inp}
