@@ -211,3 +211,20 @@ C {lab_pin.sym} 1020 20 0 1 {name=l145 lab=out}
 C {lab_pin.sym} 980 50 0 0 {name=l146 lab=qb}
 C {lab_pin.sym} 1020 80 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1020 50 0 1 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 350 -500 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset equalizer, holds a down while b precharges} 380 -565 0 0 0.2 0.2 {}
+C {lab_pin.sym} 370 -530 0 1 {name=l149 lab=b}
+C {lab_pin.sym} 330 -500 0 0 {name=l150 lab=cmp}
+C {lab_pin.sym} 370 -470 0 1 {name=l151 lab=a}
+C {lab_pin.sym} 370 -500 0 1 {name=l152 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -350 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dummy load on q, as the output buffer on qb} 1030 -415 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 -380 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 980 -350 0 0 {name=l154 lab=q}
+C {lab_pin.sym} 1020 -320 0 1 {name=l155 lab=qload}
+C {lab_pin.sym} 1020 -350 0 1 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -250 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -280 0 1 {name=l157 lab=qload}
+C {lab_pin.sym} 980 -250 0 0 {name=l158 lab=q}
+C {lab_pin.sym} 1020 -220 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 1020 -250 0 1 {name=l160 lab=vss}
