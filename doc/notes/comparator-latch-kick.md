@@ -15,7 +15,7 @@ When cmp falls, the node that lost the decision is pulled from ground to VDD in 
 - A dummy inverter (xm37, xm38) of the output buffer's size loads q, so both latch nodes carry the same capacitance.
 - A 0.3/0.13 µm PMOS (xm36) joins a and b while cmp is low. It pulls the held drain towards the rising one, so the coupled charge is shared between them.
 
-The equalizer is kept small because its gate overlap adds to the kick from cmp at the start of evaluation. In a deck that replays the comparator's inputs from the run above (build/work/latch, schematic), a 1 µm equalizer left a and b at 1.313 V, against 1.279 V for 0.3 µm. Narrowing the reset PMOS to 0.5 µm lowered the peaks further but shortened the integration window, and the comparator_noise estimate rose from 304.0 to 305.3 µV at tt, so the reset PMOS stay at 1 µm.
+The equalizer is kept small because its gate overlap adds to the kick from cmp at the start of evaluation. In a deck that replays the comparator's inputs from the run above (build/work/latch, schematic), a 1 µm equalizer left a and b at 1.313 V, against 1.279 V for 0.3 µm. Narrowing the reset PMOS to 0.5 µm lowered the peaks further but shortened the integration window, and the comparator_noise estimate rose from 304.0 to 305.3 µV at tt (signoff sim, schematic, run build/work/cmpn_tt_after), so the reset PMOS stay at 1 µm.
 
 ## Result
 

@@ -31,13 +31,14 @@ The stress row of the specification holds every terminal pair of every device, k
 | 10 | attempt 9, with a dummy inverter on the comparator's q, a 0.3 µm equalizer between a and b during reset, and the reset PMOS of a and b narrowed to 0.5 µm | tt | 1.4093 | 1.3430 | 1.4093 | 0.3605 | kit flip-flop xp11 (ds); own: switch_core x56 (sb); comparator xm37 (gs, 1.3016) |
 | 11 | attempt 10 with the reset PMOS of a and b kept at 1 µm | tt | 1.4093 | 1.3432 | 1.4093 | 0.3605 | kit flip-flop xp11 (ds); own: switch_core x56 (sb); comparator xm37 (gs, 1.3027) |
 | 11 | same | ss_cold | 1.3020 | 1.2590 | 1.3020 | 0.4496 | kit flip-flop xn10 (ds); own: switch_core x77 (ds); comparator xm37 (ds, 1.2236) |
+| 11 | same | ss_hot | 1.2690 | 1.2243 | 1.2690 | 0.3713 | kit flip-flop xn5 (ds); own: switch_core x77 (ds) |
 | 11 | same | ff_cold | 1.5525 | 1.4673 | 1.5525 | 0.3407 | kit flip-flop xn5 (ds); own: switch_core x77 (ds); comparator xm32 (ds, 1.4340) |
 
 In attempt 5 the sc_cmfb stack nodes stay within the rails, and its largest pair at tt is the inverter output phi_bn, lifted to 1.383 V by the swing of the kept node n15a. The first runs of attempt 5 are build/work/stress_tt_keep and build/work/stress_ss_cold_keep. In the CI run the row is met at ss_hot and ss_cold. At tt and ff_cold the kit flip-flop gives the largest pair, and the IP's own devices still exceed the limit there too (1.384 V and 1.511 V, both in sc_cmfb).
 
 Attempts 6 to 9 were run on the schematic netlists with the extracted switch core, as in the CI run of attempt 5, in the runs build/work/stress_CORNER_a6 to build/work/stress_CORNER_a9 (the attempt 7 run at ss_cold is build/work/stress_ss_cold_a7). They move the largest pair of sc_cmfb at tt from 1.3836 V to 1.3027 V, and at ff_cold from 1.5106 V to 1.4307 V (sc_cmfb-hold-nor-order.md). stress_own at tt is now set by two other blocks, the comparator's latch (xm32, 1.3564 V, comparator-latch-kick.md) and the transfer drivers of the switch core (x56 and x77, 1.3431 V, switch_core-transfer-driver-kick.md). Neither is mended, so the row is still missed at tt. Clearing select during pd lowers the largest forward bias of the J clamps from 0.5298 V to 0.4496 V at ss_cold and from 0.3694 V to 0.3208 V at tt, but stress_forward is still missed at ss_cold. At ss_cold the recharge PMOS also has its vdd diffusion 0.428 V above the lagging W well (x10, x58, 491.6 ns), and ota_fc's xmp15p sees 0.423 V at the end of the ramp-down (7 µs), so three separate causes exceed 0.4 V there. At tt and ss_cold, where runs before the change exist, no block's largest pair rose by more than 0.2 mV, and at ss_hot and ff_cold own_vmax_v fell from the CI run's 1.2597 and 1.5106 V to 1.2242 and 1.4824 V. vmax_v is unchanged at every corner.
 
-Attempts 10 and 11 mend the comparator (note: comparator, latch and precharged nodes kicked past the rails), in the runs build/work/stress_tt_a10, build/work/stress_tt_a11, build/work/stress_ss_cold_a11 and build/work/stress_ff_cold_a11 (stress bench, signoff sim, schematic netlists with the extracted switch core). The comparator's largest pair falls from 1.3564 to 1.3027 V at tt, from 1.2400 to 1.2236 V at ss_cold and from 1.4824 to 1.4340 V at ff_cold, so it is within the limit at tt and ss_cold. stress_own at tt is now set by the switch core's transfer drivers alone (x56, 1.3432 V, note: switch_core, transfer drivers kicked above the supply), which are not mended, so the row is still missed at tt. Against attempt 9, the largest pair of a block other than the comparator rose by at most 0.4 mV (sc_cmfb at ss_cold, 1.2010 to 1.2014 V), and fwd_max_v rose by 0.2 mV at ff_cold (0.3404 to 0.3407 V). own_over_v fell from 0.1624 to 0.1473 V at ff_cold.
+Attempts 10 and 11 mend the comparator (note: comparator, latch and precharged nodes kicked past the rails), in the runs build/work/stress_tt_a10 and build/work/stress_CORNER_a11 (stress bench, signoff sim, schematic netlists with the extracted switch core). The comparator's largest pair falls from 1.3564 to 1.3027 V at tt, from 1.2400 to 1.2236 V at ss_cold and from 1.4824 to 1.4340 V at ff_cold, so it is within the limit at tt and ss_cold. The row is met at ss_hot (1.2243 V) and ss_cold (1.2590 V). stress_own at tt is now set by the switch core's transfer drivers alone (x56, 1.3432 V, note: switch_core, transfer drivers kicked above the supply), which are not mended, so the row is still missed at tt. Against attempt 9, the largest pair of a block other than the comparator rose by at most 0.4 mV (sc_cmfb at ss_cold, 1.2010 to 1.2014 V), and fwd_max_v rose by 0.2 mV at ff_cold (0.3404 to 0.3407 V). own_over_v fell from 0.1624 to 0.1473 V at ff_cold.
 
 Attempt 1 is the figure of the first landing's run. Its flip-flop was wired out of pin order, so the calibration re-entry and exit were not simulated. The own_vmax_v figure of attempt 2 at tt was not printed, because the bench gained it during that run.
 
