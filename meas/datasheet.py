@@ -26,6 +26,21 @@ FALL_LISTS = [("fall_ff", "input capacitance beyond Cs, input falling (fF)")]
 AXES = (("vin_v", "vin per side (V)", VIN_LISTS), ("rise_v", "vin per side, rising (V)", RISE_LISTS),
         ("fall_v", "vin per side, falling (V)", FALL_LISTS), ("vd_v", "vd (V)", VD_LISTS),
         ("vout_v", "vout (V)", VOUT_LISTS))
+# what stands in, or what bounds a read, written beside the figures of these rows
+STAND_IN = "extracted switch core off on the top plates, its phases and gates tied to their hold levels"
+READS = "read at reltol 1e-3, within 0.013 mV of reltol 1e-4"
+BESIDE = {
+    "offset": READS,
+    "offset_mismatch": f"calibration logic's gates in Icarus, {READS}",
+    "offset_precal": READS,
+    "offset_precal_sigma": "calibration logic's gates in Icarus",
+    "function_tt": READS,
+    "function": READS,
+    "noise": "in track a schematic 60/0.13 µm NMOS with an ideal gate source at vdd + 0.9·vin stands in for "
+             "each input switch, and no switch core sits on the top plates in hold",
+    "dm_stability": STAND_IN,
+    "cm_stability": STAND_IN,
+}
 SCALARS = [
     ("source_ohm", "source resistance", "Ω"),
     ("bottom_ohm", "bottom-plate switch resistance, per side", "Ω"),
@@ -35,6 +50,7 @@ SCALARS = [
     ("settle_frac", "fraction of the step left 80 ns into hold", ""),
     ("trim_step_mv", "trim step", "mV"),
     ("noise_uv", "sampled differential noise, rms", "µV"),
+    ("static_error_uv", "spread of the zero reads of the static deck", "µV"),
     ("comp_offset_mv", "comparator offset", "mV"),
     ("comp_noise_uv", "comparator noise, rms", "µV"),
 ]
@@ -169,6 +185,12 @@ def status(row, value):
 def unit_of(row):
     unit = row.get("unit", "")
     return UNITS.get(unit, f" {unit}" if unit else "")
+
+
+def label(row, quote):
+    beside = BESIDE.get(row["name"])
+    about = f"{row['about']} ({beside})" if beside else row["about"]
+    return f"{about} ({quote}{row['name']}{quote})"
 
 
 def limit_text(row):
@@ -316,7 +338,7 @@ def results_table(lines):
         first = row["name"] != previous
         previous = row["name"]
         unit = unit_of(row)
-        name = f"{row['about']} (``{row['name']}``)" if first else ""
+        name = label(row, "``") if first else ""
         if "missing" in line:
             body.append([name, line["where"], limit_text(row) if first else "", line["missing"], "", "", ""])
             continue
@@ -391,15 +413,15 @@ def worst(lines):
         chosen = [line for line in lines if line["row"]["name"] == row]
         rule = chosen[0]["row"]
         unit = unit_of(rule)
-        label = f"{rule['about']} (`{rule['name']}`)"
+        text = label(rule, "`")
         if "missing" in chosen[0]:
-            summary.append(f"| {label} | {limit_text(rule)} | not measured | | |")
+            summary.append(f"| {text} | {limit_text(rule)} | not measured | | |")
             continue
         if "min" in rule or "max" in rule:
             pick = min(chosen, key=lambda line: margin(rule, line["value"]))
         else:
             pick = max(chosen, key=lambda line: abs(line["value"]))
-        summary.append(f"| {label} | {limit_text(rule)} | {fmt(pick['value'])}{unit} | {pick['where']} "
+        summary.append(f"| {text} | {limit_text(rule)} | {fmt(pick['value'])}{unit} | {pick['where']} "
                        f"| {status(rule, pick['value'])} |")
     return summary
 

@@ -69,3 +69,11 @@ def test_params_without_a_key_fail(tmp_path):
     path.write_text(json.dumps(params))
     with pytest.raises(datasheet.InputError, match="gain_vv"):
         datasheet.read_params(str(path))
+
+
+def test_stand_in_is_written_beside_its_row():
+    noise = {"name": "noise", "about": "integrated noise"}
+    assert datasheet.label(noise, "`").startswith("integrated noise (in track a schematic 60/0.13 µm NMOS")
+    assert datasheet.label(noise, "`").endswith(" (`noise`)")
+    plain = {"name": "settling", "about": "hold output error"}
+    assert datasheet.label(plain, "``") == "hold output error (``settling``)"
