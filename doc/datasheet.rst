@@ -271,7 +271,8 @@ switches, with the top-plate junctions on the switch side. The time constant is 
 measured tables at the input of each moment and integrated exactly over each step of the input.
 Each switch input also draws a current c·dv/dt beyond its sampling capacitor, with one measured
 capacitance while the input rises and another while it falls. Through the source that current
-moves the input that the top plate follows.
+moves the input that the top plate follows. The capacitance is that of the whole switch input,
+since the input deck measures it without th_core.
 At the falling edge of clk the bottom plates fix the charge, and the injection measured at that
 differential input and a seeded kT/C draw are added. In hold the flip-around gain is applied with
 the amplifier's gain at its own output and the feedback factor of the summing node, then the
@@ -295,11 +296,12 @@ rising edge and swaps its inputs while swap is high.
      - th_core in track, .op and .ac at eleven levels
    * - input capacitance beyond Cs, rising and falling
      - input.sp
-     - extracted switch core with ideal phases and ideal 2.03 pF loads, the sfdr bench's sine through
-       200 Ω, current and slope at each of 64 reads
+     - extracted switch core driven by clock_gen, cap_cmim loads, input ramps at 4 mV/ns through
+       200 Ω read 99 ns into track at nine levels from 0.40 to 0.80 V, rising and falling
    * - offset, gain over the swing, injection, settling
      - static.sp
-     - th_path at seven dc levels read 80 ns into hold, summing-node error, one hold stretched to 580 ns
+     - th_path, six levels from −0.5 to +0.5 V between seven zero reads, each set 5 ns into its own
+       track and read 80 ns into hold, gain fitted over all levels, one hold stretched
    * - feedback factor, sampled noise
      - noise.sp
      - the noise bench's cp/cs and its track and hold estimate
@@ -310,12 +312,17 @@ rising edge and swaps its inputs while swap is high.
      - blocks/comparator.sp, blocks/comparator_noise.sp
      - offset at the corner, noise estimate from .noise
 
-The model bench (``model`` in signoff/bistane.toml) runs these decks through the sign-off header
-and netlist at each corner, writes params.json into its run folder, runs the model in Icarus on
-the 64-sample record of the sfdr bench without noise (the transistor transient is noiseless) and
-on a 4096-point record at 2039/4096 fs with noise, and runs the sfdr deck itself. It prints
-sfdr_model_db, sfdr_transistor_db, sfdr_delta_db and sndr_4096_db. A missing or garbled block
-result stops the bench with an error.
+None of these decks is driven by the judged record. The model bench (``model`` in
+signoff/bistane.toml) runs them through the sign-off header and netlist at each corner, two
+ngspice processes at a time, writes params.json into its run folder, runs the model in Icarus on
+the 64-sample record at 31/64 fs without noise (the transistor transient is noiseless) and on a
+4096-point record at 2039/4096 fs with noise, and runs the 64-sample record on transistors
+(benches/sfdr.sp). The sfdr and sfdr_slow_70 rows read that transistor record. At tt it also runs
+a validation record at 13/64 fs and 0.5 Vppd on both, a tone and amplitude from which no
+parameter is taken. It prints sfdr_model_db, sfdr_transistor_db, sfdr_delta_db, amplitude_v,
+sndr_4096_db and, at tt, validation_delta_db. A record whose held amplitude is more than 5% off
+its input, or whose largest bin is not the signal, fails, and so does a missing or garbled block
+result or a missing model parameter.
 
 In the clean-clone CI run of commit 3a2e8c6 the model bench gave, model against transistors:
 89.74 against 84.95 dB at tt, 86.85 against 83.82 dB at ss_hot, 79.69 against 77.99 dB at ss_cold
