@@ -7,10 +7,12 @@ whole circuit on transistors, the calibration logic's synthesised gates included
 .option klu reltol=1e-3
 
 .control
-* 32 cycles at four corners: reltol 1e-3 keeps each run near 11 cpu minutes at tt, most of it in
+* 32 cycles at four corners: reltol 1e-3 keeps each run near 11 cpu minutes at tt with a 2 ns step, most of it in
 * the logic's gates (doc/notes/top-cpu-time.md, doc/notes/top-logic-cosim.md)
 save v(outp) v(outn) v(cal_done) v(xb.clk) i(vdd) i(vref)
-tran 0.1n 6.3u 0 2n uic
+* largest step 1 ns: at 2 ns the supply ramp at ss_cold stops with 'timestep too small' as the
+* logic wakes up (doc/notes/top-ss_cold-ramp-stall.md)
+tran 0.1n 6.3u 0 1n uic
 let clk = v(xb.clk)
 set wr_singlescale
 set wr_vecnames

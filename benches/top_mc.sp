@@ -11,7 +11,9 @@ whole circuit for the mismatch samples: analog blocks on transistors, the calibr
 * the logic's d_cosim device would lower trtol from 7 to 1 for the whole circuit; keep the default
 set xtrtol=7
 save v(outp) v(outn) v(cal_done) v(xb.clk) i(vdd) i(vref) v(xb.xdut.xsar.unknown)
-tran 0.1n 6.3u 0 2n uic
+* largest step 1 ns: at 2 ns mismatch sample 7 stops with 'timestep too small' at the strobe of
+* 3.2 us (doc/notes/top-ss_cold-ramp-stall.md)
+tran 0.1n 6.3u 0 1n uic
 let clk = v(xb.clk)
 let unknown = v(xb.xdut.xsar.unknown)
 set wr_singlescale

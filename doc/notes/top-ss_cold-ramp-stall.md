@@ -21,3 +21,9 @@ At 0.273 µs the supply is at 0.59 V, about the threshold of the slow devices at
 decide in cal_sar now decodes the search state in full (count equal to 10) instead of from two count bits. The logic is the same in every reachable state, and Yosys maps it to 136 cells, with which the ss_cold run passes the ramp and completes (run build/work/top_ss_cold_onebit_v2). A largest step of 1 ns would also pass, but it halves the step over the whole record of every top run, so the bench keeps 2 ns.
 
 The ramp stays sensitive to the gate mapping, as mismatch sample 8 at tt already showed (doc/notes/top-cpu-time.md). A later change to cal_sar must be followed by a top run at ss_cold.
+
+## Again after the half-step mean
+
+The half-step mean added a flip-flop to cal_sar (140 cells), and no top run at ss_cold followed it. In the clean-clone CI run of commit 3906943 the top bench at ss_cold stopped at 0.285 µs with "timestep too small" at xb.inp, in the same place as before, and mismatch sample 7 of top_mc (gates in Icarus) stopped at 3.207 µs, on the comparator strobe at a rising clock edge, with no node named. Both voided their rows (offset, cal_cycles and function at ss_cold, offset_mismatch at sample 7).
+
+Scratch copies of both run folders, run with ngspice alone, stopped at the same points with the 2 ns largest step, and both ran past them (to 0.8 µs and to 3.4 µs) with a largest step of 1 ns. Another gate mapping would again be a draw, and the stall of sample 7 is not in the ramp, so both top decks now take a 1 ns largest step. This costs CPU time in every top run, which the README's run-time table records.
