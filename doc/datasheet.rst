@@ -197,16 +197,20 @@ Open rows
 ---------
 
 The comparator's input-referred noise, which devices silent in transient do not show, is
-estimated at 306 µV rms at tt from .noise (comparator_noise bench, schematic, signoff sim) against
-its 0.3 mV budget, and it is not in the offset figures above.
+estimated at 302.7 µV rms at tt from .noise (comparator_noise bench, schematic, signoff sim, with
+the 0.5 µm swap switches and the latch's dummy inverter and equalizer) against its 0.3 mV budget,
+and it is not in the offset figures above.
 
-The device voltage scan is not met in the clean-clone CI run of commit 3a2e8c6 (stress bench,
-extracted core). The kit flip-flop that makes cal_en reaches 1.41 V inside at tt and 1.55 V at
-ff_cold by its own construction. The IP's own worst pair is 1.384 V at tt, on the hold NOR of
-sc_cmfb, whose keepers couple the full swing of their nodes into the weak phase drives
-(doc/notes/sc_cmfb-stack-keepers.md). The largest forward bias, 0.530 V at ss_cold, is a J clamp
-of the switch core during the supply ramp with the boost capacitors empty. All three are listed as
-open items in signoff/pending.
+The device voltage scan takes, for every MOS device of the IP and of the kit cells in the
+circuit, the largest magnitude over every time point of its gate-source, gate-drain,
+drain-source, source-to-bulk and drain-to-bulk voltages. Gate-to-bulk is not among the pairs
+scanned, and resistors and MIM capacitors are not scanned. Forward bias is taken from the
+source-to-bulk and drain-to-bulk pairs alone, signed by the device's polarity. The locked row,
+every device included, is out of reach: the kit flip-flop sg13g2_dfrbpq_1 that makes cal_en
+lifts its inner nodes past the rails by its own construction, STRESS_FLOP, and at ff_cold the
+supply itself equals the 1.32 V limit. The IP's own devices are held by the project's rows.
+STRESS_OWN STRESS_FWD The attempts are in doc/notes/stress-attempts.md, and every unmet row is
+listed in signoff/pending.
 
 The model rows are in the Model section below.
 
@@ -225,14 +229,11 @@ Power
 -----
 
 The top bench measures the whole IP at tt, 1.2 V and 5 MS/s, from vdd and vref over four cycles
-after calibration. It gives 0.456 mW against the 1.0 mW limit in the clean-clone CI run of commit
-3a2e8c6 (extracted core). The top bench runs the logic's gates in Icarus, and only the buffers that
-carry its outputs draw from vdd, so the gates' own switching is not in that figure. A pair of top
-runs at tt, with the logic on transistors and in Icarus, differs by 2.6 µW (0.4583 against
-0.4557 mW, signoff sim, extracted core, doc/notes/top-logic-cosim.md). No bench measures power by
-block in the whole circuit. The block figures
-below are estimates from each block's own bench at tt, run alone on its schematic with signoff sim,
-and they are not a breakdown of the measured figure.
+after calibration, with every block on transistors, the calibration logic's gates included. It
+gives POWER_TT mW against the 1.0 mW limit in the CIRUN_TEXT (extracted switch core). No bench
+measures power by block in the whole circuit. The block figures below are estimates from each
+block's own bench at tt, run alone on its schematic with signoff sim, and they are not a breakdown
+of the measured figure.
 
 .. list-table::
    :header-rows: 1
@@ -419,7 +420,7 @@ extracted core in the sign-off run of its own configuration.
      - trim_dac
    * - comparator
      - offset σ ≤ 2 mV, noise ≤ 0.3 mV rms
-     - −0.257 mV without mismatch, the same swapped, decision 0.67 ns at tt, noise 306 µV at tt and 313 µV at ss_hot (estimate from .noise, unmet)
+     - −0.2575 mV without mismatch, the same swapped, decision 0.680 ns at tt and 1.069 ns at ss_cold, noise 302.7 µV at tt (estimate from .noise, unmet; 313 µV at ss_hot before the swap-switch and latch changes, not rerun)
      - comparator, comparator_noise
    * - cal_sar
      - cal_done at cycle 24

@@ -335,9 +335,11 @@ CIRUN.
      - The input deck now drives the switch core from clock_gen with input ramps at fixed slopes
        and reads the current that the input keeps drawing, rising and falling, with no cut. At
        tt the model bench also runs a validation record at 13/64 fs and 0.5 Vppd, from which no
-       parameter is taken. MODEL_D2
+       parameter is taken. The input's extra charge while rising comes from the idle branch's p node,
+       which lags the input; a fifth attempt modelled it with one time constant, did not improve the
+       validation record and was reverted (doc/notes/model-agreement.md).
      - ``model`` at every corner, rows ``model_agreement`` and ``model_validation``, CI run.
-       Open: MODEL_OPEN
+       Open: model_agreement at ss_hot and ss_cold and model_validation at tt are unmet and listed
    * - D3
      - The top bench ran the logic's gates in Icarus while the specification judges calibration
        on the whole circuit on transistors, the power row missed the gates' switching, and an
@@ -358,10 +360,13 @@ CIRUN.
      - sc_cmfb's hold NOR was reordered and no longer takes rdy_n, so sc_cmfb stays within
        1.303 V at tt. clock_gen pulls both select lines low while pd is high, so both boost
        capacitors start to recharge during the supply ramp, which took the J clamp's forward
-       bias to 0.450 V at ss_cold. STRESS_D4 The datasheet names the pairs scanned (gs, gd, ds,
+       bias to 0.450 V at ss_cold. The comparator latch gained a dummy inverter on q and a
+       small equalizer between its precharged nodes, so it stays within 1.303 V at tt. The
+       datasheet names the pairs scanned (gs, gd, ds,
        sb, db) and says that gate-to-bulk is not among them.
      - ``stress`` at every corner, rows ``stress_own`` and ``stress_forward``, CI run, and
-       attempts 6 onward in doc/notes/stress-attempts.md. Open: STRESS_OPEN
+       attempts 6 onward in doc/notes/stress-attempts.md. Open: stress_own at tt on the switch core's transfer drivers and stress_forward at ss_cold
+       on a J clamp in the supply ramp, both inside the drawn core, are unmet and listed
    * - D5
      - The 10,000-draw calibration had a mean of −0.120 mV. Mismatch sample 11 went from 0.165 mV
        before calibration to 0.807 mV after, and the two logic views took its first decision

@@ -24,13 +24,23 @@ code. The datasheet is doc/datasheet.rst.
 ## Results
 
 Each row below gives its worst figure over the corners and samples it holds at, from the sign-off
-run of CI on a clean clone of commit 3a2e8c6. The switch core is simulated from its extracted layout
-(capacitance only) and every other block from its schematic; the top bench runs the calibration
-logic's synthesised gates in Icarus inside ngspice. Logic and flow rows come from Icarus
-and OpenROAD, and the model rows from the real-number model against the sfdr record on transistors. Every corner, the margins
-and the source of each figure are in the datasheet, whose tables are written by `make plots` with
-meas/datasheet.py (`--summary` prints this table). An unmet row stays in signoff/pending with its
-reason.
+run of CI on a clean clone of commit CIRUN. The switch core is simulated from its extracted layout
+(capacitance only) and every other block from its schematic. The top bench runs the whole circuit
+on transistors, the calibration logic's synthesised gates included, at every corner. The top_mc
+bench runs the same circuit with those gates in Icarus inside ngspice for the 16 mismatch samples,
+and fails if the logic ever drives an unknown output. The sfdr rows read the 64-sample record on
+transistors that the model bench runs at each corner, and the model rows compare the real-number
+model with that record. Logic and flow rows come from Icarus and OpenROAD.
+
+Where a bench carries a stand-in, the row says so beside its figure: the noise estimate uses a
+schematic switch with an ideal gate source in track and no switch core in hold, the stability
+bench holds the extracted switch core off with its phases and gates tied to their hold levels,
+and ron and ron_spread drive the extracted core with ideal phases in place of clock_gen. The offset
+and hold-error reads run at reltol 1e-3, and a pair of top runs at tt at reltol 1e-3 and 1e-4
+(logic gates in Icarus, doc/notes/top-reltol-bound.md) differs by 0.013 mV in offset and 0.012 mV
+in hold error. Every corner, the margins and the source of each figure are in the datasheet, whose
+tables are written by `make plots` with meas/datasheet.py (`--summary` prints this table). An unmet
+row stays in signoff/pending with its reason.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
@@ -72,7 +82,7 @@ open items of signoff/pending. Its sign-off run lands in build/signoff/, and `ma
 datasheet's plots and writes its result tables from there (`make plots SPEC=DIR RUN="..."` reads
 another run's spec folder).
 
-`make` builds everything and runs the whole circuit at typical. `make -j8 crossings` runs each
+`make` builds everything and runs the whole circuit on transistors at typical. `make -j8 crossings` runs each
 block's bench at the crossings of the ranges, and `make calibration` runs 10,000 calibrations of
 the logic on the model, both outside CI.
 

@@ -27,3 +27,7 @@ The ramp stays sensitive to the gate mapping, as mismatch sample 8 at tt already
 The half-step mean added a flip-flop to cal_sar (140 cells), and no top run at ss_cold followed it. In the clean-clone CI run of commit 3906943 the top bench at ss_cold stopped at 0.285 µs with "timestep too small" at xb.inp, in the same place as before, and mismatch sample 7 of top_mc (gates in Icarus) stopped at 3.207 µs, on the comparator strobe at a rising clock edge, with no node named. Both voided their rows (offset, cal_cycles and function at ss_cold, offset_mismatch at sample 7).
 
 Scratch copies of both run folders, run with ngspice alone, stopped at the same points with the 2 ns largest step, and both ran past them (to 0.8 µs and to 3.4 µs) with a largest step of 1 ns. Another gate mapping would again be a draw, and the stall of sample 7 is not in the ramp, so both top decks now take a 1 ns largest step. This costs CPU time in every top run, which the README's run-time table records.
+
+## The step moves the stall
+
+In the clean-clone CI run of commit efcf3f3, with the 1 ns largest step, top ran at every corner (ss_cold included) and mismatch sample 7 gave 0.118 mV, but mismatch sample 12 stopped at 1.401 µs with "timestep too small" and no node named. At 2 ns the same sample had run to the end (0.0174 mV). Both stalls of top_mc come some nanoseconds after a rising clock edge, where the comparator strobes and its latch resolves, so the trouble is more likely in that edge, with its new dummy inverter and equalizer, than in the step. The cause has not been found. The offset_mismatch row has no figure at sample 12 and is listed in signoff/pending.
