@@ -207,9 +207,13 @@ drain-source, source-to-bulk and drain-to-bulk voltages. Gate-to-bulk is not amo
 scanned, and resistors and MIM capacitors are not scanned. Forward bias is taken from the
 source-to-bulk and drain-to-bulk pairs alone, signed by the device's polarity. The locked row,
 every device included, is out of reach: the kit flip-flop sg13g2_dfrbpq_1 that makes cal_en
-lifts its inner nodes past the rails by its own construction, STRESS_FLOP, and at ff_cold the
+lifts its inner nodes past the rails by its own construction, to 1.409 V at tt and 1.553 V at ff_cold alone, and at ff_cold the
 supply itself equals the 1.32 V limit. The IP's own devices are held by the project's rows.
-STRESS_OWN STRESS_FWD The attempts are in doc/notes/stress-attempts.md, and every unmet row is
+In the clean-clone CI run of commit da373ae (extracted switch core) stress_own is 1.343 V at tt, on the switch core's
+transfer drivers, whose fast input edges kick their outputs above the supply, and is met at
+ss_hot (1.224 V) and ss_cold (1.259 V). At ff_cold the IP's own devices stand 0.147 V above the
+supply (stress_own_fast, printed). stress_forward is met at tt, ss_hot and ff_cold and missed at
+ss_cold (0.450 V), on a J clamp of the switch core in the supply ramp. The attempts are in doc/notes/stress-attempts.md, and every unmet row is
 listed in signoff/pending.
 
 The model rows are in the Model section below.
@@ -218,8 +222,8 @@ Spectrum and settling
 ---------------------
 
 The spectrum below is that of the held samples at ss_cold, the worst SFDR corner, and the settling
-plot shows both full steps at tt. Both come from the clean-clone CI run of commit 3a2e8c6 with the
-extracted switch core (``make plots``).
+plot shows both full steps at tt. Both come from the clean-clone CI run of commit da373ae with the extracted switch core
+(``make plots``). The spectrum is that of the transistor record that the model bench runs.
 
 .. image:: sfdr_spectrum.png
 
@@ -230,7 +234,7 @@ Power
 
 The top bench measures the whole IP at tt, 1.2 V and 5 MS/s, from vdd and vref over four cycles
 after calibration, with every block on transistors, the calibration logic's gates included. It
-gives POWER_TT mW against the 1.0 mW limit in the CIRUN_TEXT (extracted switch core). No bench
+gives 0.4586 mW against the 1.0 mW limit in the clean-clone CI run of commit da373ae (extracted switch core). No bench
 measures power by block in the whole circuit. The block figures below are estimates from each
 block's own bench at tt, run alone on its schematic with signoff sim, and they are not a breakdown
 of the measured figure.
@@ -325,12 +329,16 @@ sndr_4096_db and, at tt, validation_delta_db. A record whose held amplitude is m
 its input, or whose largest bin is not the signal, fails, and so does a missing or garbled block
 result or a missing model parameter.
 
-In the clean-clone CI run of commit 3a2e8c6 the model bench gave, model against transistors:
-89.74 against 84.95 dB at tt, 86.85 against 83.82 dB at ss_hot, 79.69 against 77.99 dB at ss_cold
-and 90.65 against 88.54 dB at ff_cold. model_agreement is met at ss_cold (1.70 dB) and ff_cold
-(2.11 dB) and missed at tt (4.80 dB) and ss_hot (3.03 dB). sndr_4096_db is 70.13, 69.20, 69.07 and
-70.96 dB (model). At tt the model's largest spur is an HD2 from the static table that the
-transistor record does not have, as doc/notes/model-agreement.md explains with its three attempts.
+In the clean-clone CI run of commit da373ae the model bench gave, model against transistors: 86.26 against 84.98 dB at tt,
+89.84 against 83.82 dB at ss_hot, 83.67 against 77.82 dB at ss_cold and 89.55 against 88.47 dB at
+ff_cold. model_agreement is met at tt (1.28 dB) and ff_cold (1.08 dB) and missed at ss_hot
+(6.02 dB) and ss_cold (5.85 dB), where the model's HD3 is about 6 dB below the transistors'. The
+validation record at tt misses by 8.27 dB. sndr_4096_db is 70.19, 69.34, 69.52 and 71.01 dB
+(model). The static deck no longer gives the model an HD2 of its own (−128 dBc at tt). Five
+attempts and what is left are in doc/notes/model-agreement.md: the input's extra charge while
+rising comes from the idle branch's p node, which follows the input with a conductance that
+depends on how far the gate rises above vdd, and the static injection table's levels, 0.167 V
+apart, are too coarse for a 0.5 Vppd tone.
 
 The planted fault of the boost capacitors (each unit drawn 6 µm a side in schematic and layout)
 raises the on-resistance table of the extracted core at tt from 12.2 to 14.7 Ω to 40 to 1,244 Ω

@@ -306,7 +306,7 @@ The drawn switch core, the corners and mismatch, the model, the faults and the d
 reviewed by reading their netlists, decks, extracted netlist, notes and model, with one short
 stand-in run of the kit flip-flop alone. Each case was reproduced with the shortest bench before
 it was mended. The CI run in the last column is the sign-off run of CI on a clean clone of commit
-CIRUN.
+da373ae.
 
 .. list-table::
    :header-rows: 1

@@ -24,7 +24,7 @@ code. The datasheet is doc/datasheet.rst.
 ## Results
 
 Each row below gives its worst figure over the corners and samples it holds at, from the sign-off
-run of CI on a clean clone of commit CIRUN. The switch core is simulated from its extracted layout
+run of CI on a clean clone of commit da373ae. The switch core is simulated from its extracted layout
 (capacitance only) and every other block from its schematic. The top bench runs the whole circuit
 on transistors, the calibration logic's synthesised gates included, at every corner. The top_mc
 bench runs the same circuit with those gates in Icarus inside ngspice for the 16 mismatch samples,
@@ -94,25 +94,26 @@ closes with SIGNOFF PASS and signoff/bistane.toml with SIGNOFF OPEN in the run a
 
 ## Run time
 
-The clean-clone CI run of commit 3a2e8c6 took 52.8 minutes (3,168 s) on 8 cores with nothing else
-running, within the 60 minutes of the project's rule and over the 30 minutes that the specification
-aims at. The run before it, of commit e4fd270 with the model bench's record still after its block
-decks, took 58.9 minutes (3,532 s), and the one of commit 58ed7ca, with the logic on transistors in
-the top bench, 105.0 minutes.
+The clean-clone CI run of commit da373ae took WALL_MIN minutes (WALL_S s) on 8 cores with nothing
+else running, within the 60 minutes of the project's rule and over the 30 minutes that the
+specification aims at. The sign-off run now starts the four model benches first, beside the deck
+benches, and each of them runs two or three ngspice processes of its own. The two clean-clone runs
+before it did not end green: the one of commit 3906943 (2,510 s) closed SIGNOFF FAIL because
+the top bench at ss_cold and mismatch sample 7 stopped with "timestep too small" at a 2 ns
+largest step, and the one of commit efcf3f3, at a 1 ns step, was stopped after 42 minutes once
+mismatch sample 12 had stopped the same way (doc/notes/top-ss_cold-ramp-stall.md).
 
 | Record | Figure | Run |
 |---|---|---|
-| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 52.8 min (3,168 s); bistane.toml spec 2,947 s, switch_core.toml about 3 min | clean-clone run of commit 3a2e8c6 |
-| top run, one ngspice thread, reltol 1e-3, logic gates in Icarus | 3.7 CPU minutes at tt, 3.6 at ss_hot, 3.9 at ss_cold, 3.9 at ff_cold (11.3 at tt with the logic on transistors), extracted core | `signoff sim signoff/bistane.toml top --corner CORNER`, doc/notes/top-logic-cosim.md |
-| model bench, one corner, extracted core | 20.2 minutes at tt, before the input deck was added and the record ran beside the block decks; the sfdr record is about 10 of them | `signoff sim signoff/bistane.toml model --corner tt` |
-| sfdr run on the extracted switch core, reltol 1e-3 | 9.7 CPU minutes at tt | `signoff sim signoff/bistane.toml sfdr --corner tt` |
-| settle, startup and stress runs at tt, extracted core | 5.0, 7.7 and 9.5 CPU minutes | `signoff sim signoff/bistane.toml BENCH --corner tt`, seven runs at once |
+| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | WALL_MIN min (WALL_S s); bistane.toml BISTANE_S s | clean-clone run of commit da373ae |
+| top run, logic gates on transistors, one ngspice thread, reltol 1e-3, largest step 1 ns | 22 to 25 minutes wall a corner, beside the model benches' own processes on 8 cores; not timed as CPU | clean-clone run of commit da373ae |
+| top_mc run, logic gates in Icarus, same settings | about 4 minutes wall a sample, eight samples at once; not timed as CPU | clean-clone run of commit da373ae |
+| model bench, one corner, extracted core | 15.1 min wall and 36.3 ngspice CPU minutes at tt with the validation record, 14.3 to 16.4 min wall and 24 to 26 CPU minutes at the other corners | `signoff sim signoff/bistane.toml model --corner CORNER`, one or two benches at once |
+| settle, startup and stress runs at tt, extracted core | 5.0, 7.7 and 9.5 CPU minutes | `signoff sim signoff/bistane.toml BENCH --corner tt`, seven runs at once, commit 3a2e8c6 |
 | noise, stability, logic and flow benches | not timed one by one | |
-| largest terminal-pair voltage inside the kit flip-flop | 1.41 V at tt, 1.55 V at ff_cold | stress |
 
-In the last stretch of the run only the four model benches are left, which the scheduler starts
-after the deck benches. On a machine with fewer cores the run takes longer: the benches add up to
-about five CPU hours, an estimate from the single-run times above.
+On a machine with fewer cores the run takes longer: the benches add up to about six to seven CPU
+hours, an estimate from the run times above.
 
 ## Folders
 
