@@ -222,8 +222,9 @@ Spectrum and settling
 ---------------------
 
 The spectrum below is that of the held samples at ss_cold, the worst SFDR corner, and the settling
-plot shows both full steps at tt. Both come from the clean-clone CI run of commit da373ae with the extracted switch core
-(``make plots``). The spectrum is that of the transistor record that the model bench runs.
+plot shows both full steps at tt. Both come from the clean-clone CI run of commit 3a2e8c6 with the
+extracted switch core (``make plots``), as do the generated result tables, because the plot and
+table scripts stop on the missing mismatch sample 12 of the run of commit da373ae.
 
 .. image:: sfdr_spectrum.png
 

@@ -42,36 +42,42 @@ in hold error. Every corner, the margins and the source of each figure are in th
 tables are written by `make plots` with meas/datasheet.py (`--summary` prints this table). An unmet
 row stays in signoff/pending with its reason.
 
-| Row | Limit | Worst figure | At | Status |
-|---|---|---|---|---|
-| SFDR, fin = 31/64 fs, 1.0 Vppd, 64 held samples, extracted switch core (`sfdr`) | ≥ 64 dB | 77.99 dB | ss_cold | met |
-| input-referred offset after calibration, magnitude (`offset`) | ≤ 1 mV | 0.03549 mV | ss_hot | met |
-| input-referred offset after calibration, every one of 16 mismatch samples (`offset_mismatch`) | ≤ 1 mV | 0.8066 mV | tt sample 11 | met |
-| hold output error 80 ns after a 1.0 V differential step (`settling`) | ≤ 0.25 mV | 0.07453 mV | ss_hot | met |
-| integrated differential output noise, 1 kHz to 1 GHz, track and hold combined (estimate) (`noise`) | ≤ 130 µV | 119 µV | ss_hot | met |
-| clock cycles from reset release to calibration done (`cal_cycles`) | ≤ 40 cycles | 24 cycles | tt | met |
-| power from every supply and reference, 5 MS/s (`power`) | ≤ 1 mW | 0.4557 mW | tt | met |
-| largest gate-source, gate-drain, drain-source or junction-to-bulk voltage of any device (`stress`) | ≤ 1.32 V | 1.553 V | ff_cold | unmet |
-| held output against a DC differential input after calibration, whole circuit (`function_tt`) | ≤ 2 mV | 0.1491 mV | tt | met |
-| held output against a DC differential input after calibration, whole circuit (`function`) | ≤ 2 mV | 0.1491 mV | tt | met |
-| phase margin of the differential loop in hold, with the 2 pF load (`dm_stability`) | ≥ 60° | 72.95° | ss_cold | met |
-| phase margin of the common-mode feedback loop in hold (`cm_stability`) | ≥ 45° | 90.05° | ss_cold | met |
-| clock cycles from power-down release until bias, common mode and boost nodes have settled (`startup`) | ≤ 10 cycles | 8 cycles | ss_cold | met |
-| SFDR of the real-number model against the transistors, same corner, magnitude of the difference (`model_agreement`) | ≤ 3 dB | 4.796 dB | tt | unmet |
-| failed checks of the self-checking calibration-logic bench (`logic_bench`) | ≤ 0 | 0 | tt | met |
-| unknown output bits after reset (`logic_reset`) | ≤ 0 | 0 | tt | met |
-| routing, DRC and antenna violations of the calibration logic (`flow_violations`) | ≤ 0 | 0 | tt | met |
-| worst setup slack, slow and fast corners, 5% derate (`flow_setup`) | ≥ 0 ns | 58.74 ns | tt | met |
-| worst hold slack, slow and fast corners, 5% derate (`flow_hold`) | ≥ 0 ns | 0.1014 ns | tt | met |
-| input-referred offset before calibration, signed (`offset_precal`) | none | 0.03098 mV | ss_hot | stretch, printed |
-| spread of the offset before calibration over 16 mismatch samples (`offset_precal_sigma`) | none | 1.313 mV | tt, sigma of 16 samples | stretch, printed |
-| SFDR at the slow corners, stretch (`sfdr_slow_70`) | ≥ 70 dB | 77.99 dB | ss_cold | stretch, met |
-| SNDR over a 4096-point record on the model, stretch (`sndr_model`) | ≥ 66 dB | 69.07 dB | ss_cold | stretch, met |
-| largest forward bias of any source or drain junction to its bulk, every time point (`stress_forward`) | ≤ 0.4 V | 0.5298 V | ss_cold | unmet |
-| largest terminal-pair voltage of the IP's own devices, kit standard cells left out, every time point (`stress_own`) | ≤ 1.32 V | 1.384 V | tt | unmet |
-| largest terminal-pair voltage of the IP's own devices above the supply, kit standard cells left out (`stress_own_fast`) | ≤ 0 V | 0.1906 V | ff_cold | stretch, unmet |
-| largest on-resistance of either input switch in track, 0.35 to 0.85 V per side, extracted core (`ron`) | ≤ 60 Ω | 21.8 Ω | ss_hot | met |
-| on-resistance spread of either input switch over 0.35 to 0.85 V per side, extracted core (`ron_spread`) | ≤ 5 Ω | 4.714 Ω | ss_cold | met |
+Mismatch sample 12 of top_mc stopped with "timestep too small" in that run, and meas/datasheet.py and
+meas/plots.py stop on its missing figure, as they must on a missing input. The table below is
+therefore signoff's own spec/table.md of the run, copied unchanged, and the datasheet's generated
+result tables and plots are still those of the clean-clone CI run of commit 3a2e8c6. signoff says
+"on the schematic" for every row of this configuration, whose benches all simulate the extracted
+switch core. signoff/switch_core.toml closed SIGNOFF PASS in the same run (ron and ron_spread met).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| SFDR, fin = 31/64 fs, 1.0 Vppd, 64 held samples, transistors with the extracted switch core | at least 64 | 77.82 | dB | ss_cold | 77.82 | 88.474 | met on the schematic |
+| input-referred offset after calibration, magnitude | at most 1 | 0.035148 | mV | ss_hot | 0.0038947 | 0.035148 | met on the schematic |
+| input-referred offset after calibration, every one of 16 mismatch samples | at most 1 |  | mV |  |  |  | not measured |
+| hold output error 80 ns after a 1.0 V differential step | at most 0.25 | 0.074661 | mV | ss_hot | 0.0023912 | 0.074661 | met on the schematic |
+| integrated differential output noise, 1 kHz to 1 GHz, track and hold combined (estimate) | at most 130 | 119.03 | uV | ss_hot | 107.85 | 119.03 | met on the schematic |
+| clock cycles from reset release to calibration done, whole circuit on transistors | at most 40 | 24 | cycles | tt | 24 | 24 | met on the schematic |
+| power from every supply and reference, 5 MS/s, whole circuit on transistors | at most 1 | 0.45859 | mW | tt | 0.45859 | 0.45859 | met on the schematic |
+| largest gate-source, gate-drain, drain-source or junction-to-bulk voltage of any device | at most 1.32 | 1.5525 | V | ff_cold | 1.269 | 1.5525 | missed on the schematic |
+| held output against a DC differential input after calibration, whole circuit | at most 2 | 0.1472 | mV | tt | 0.1472 | 0.1472 | met on the schematic |
+| held output against a DC differential input after calibration, whole circuit | at most 2 | 0.1472 | mV | tt | 0.08834 | 0.1472 | met on the schematic |
+| phase margin of the differential loop in hold, with the 2 pF load | at least 60 | 72.212 | deg | ss_cold | 72.212 | 81.745 | met on the schematic |
+| phase margin of the common-mode feedback loop in hold | at least 45 | 90.117 | deg | ss_cold | 90.117 | 90.661 | met on the schematic |
+| clock cycles from power-down release until bias, common mode and boost nodes have settled | at most 10 | 8 | cycles | ss_cold | 6 | 8 | met on the schematic |
+| SFDR of the real-number model against the transistors, same corner, magnitude of the difference | at most 3 | 6.0214 | dB | ss_hot | 1.0804 | 6.0214 | missed on the schematic |
+| failed checks of the self-checking calibration-logic bench | at most 0 | 0 | count | tt | 0 | 0 | met |
+| unknown output bits after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
+| routing, DRC and antenna violations of the calibration logic | at most 0 | 0 | count | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 58.739 | ns | tt | 58.739 | 58.739 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0924 | ns | tt | 0.0924 | 0.0924 | met |
+| input-referred offset before calibration, signed | no limit | 0.0088788 | mV | tt | -0.010402 | 0.035738 | measured on the schematic (stretch) |
+| spread of the offset before calibration over 16 mismatch samples | no limit |  | mV |  |  |  | not measured (stretch) |
+| SFDR at the slow corners, stretch | at least 70 | 77.82 | dB | ss_cold | 77.82 | 83.817 | met on the schematic (stretch) |
+| SNDR over a 4096-point record on the model, stretch | at least 66 | 69.344 | dB | ss_hot | 69.344 | 71.012 | met on the schematic (stretch) |
+| largest forward bias of any source or drain junction to its bulk, every time point | at most 0.4 | 0.44961 | V | ss_cold | 0.34065 | 0.44961 | missed on the schematic |
+| largest terminal-pair voltage of the IP's own devices, kit standard cells left out, every time point | at most 1.32 | 1.3432 | V | tt | 1.2243 | 1.3432 | missed on the schematic |
+| largest terminal-pair voltage of the IP's own devices above the supply, kit standard cells left out | at most 0 | 0.14732 | V | ff_cold | 0.14732 | 0.14732 | missed on the schematic (stretch) |
+| SFDR of the real-number model against the transistors at 13/64 fs and 0.5 Vppd, magnitude of the difference | at most 3 | 8.2745 | dB | tt | 8.2745 | 8.2745 | missed on the schematic |
 
 ## Use
 
@@ -94,7 +100,7 @@ closes with SIGNOFF PASS and signoff/bistane.toml with SIGNOFF OPEN in the run a
 
 ## Run time
 
-The clean-clone CI run of commit da373ae took WALL_MIN minutes (WALL_S s) on 8 cores with nothing
+The clean-clone CI run of commit da373ae took 51.3 minutes (3,075 s) on 8 cores with nothing
 else running, within the 60 minutes of the project's rule and over the 30 minutes that the
 specification aims at. The sign-off run now starts the four model benches first, beside the deck
 benches, and each of them runs two or three ngspice processes of its own. The two clean-clone runs
@@ -105,7 +111,7 @@ mismatch sample 12 had stopped the same way (doc/notes/top-ss_cold-ramp-stall.md
 
 | Record | Figure | Run |
 |---|---|---|
-| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | WALL_MIN min (WALL_S s); bistane.toml BISTANE_S s | clean-clone run of commit da373ae |
+| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 51.3 min (3,075 s); bistane.toml spec 2,808 s | clean-clone run of commit da373ae |
 | top run, logic gates on transistors, one ngspice thread, reltol 1e-3, largest step 1 ns | 22 to 25 minutes wall a corner, beside the model benches' own processes on 8 cores; not timed as CPU | clean-clone run of commit da373ae |
 | top_mc run, logic gates in Icarus, same settings | about 4 minutes wall a sample, eight samples at once; not timed as CPU | clean-clone run of commit da373ae |
 | model bench, one corner, extracted core | 15.1 min wall and 36.3 ngspice CPU minutes at tt with the validation record, 14.3 to 16.4 min wall and 24 to 26 CPU minutes at the other corners | `signoff sim signoff/bistane.toml model --corner CORNER`, one or two benches at once |
