@@ -222,9 +222,11 @@ Spectrum and settling
 ---------------------
 
 The spectrum below is that of the held samples at ss_cold, the worst SFDR corner, and the settling
-plot shows both full steps at tt. Both come from the clean-clone CI run of commit 3a2e8c6 with the
-extracted switch core (``make plots``), as do the generated result tables, because the plot and
-table scripts stop on the missing mismatch sample 12 of the run of commit da373ae.
+plot shows both full steps at tt. Both come from the clean-clone CI run of commit da373ae with the
+extracted switch core (``make plots``), and the spectrum is that of the transistor record that the
+model bench runs. The generated result tables and the offset plot are still those of the
+clean-clone CI run of commit 3a2e8c6, because the table and offset scripts stop on the missing
+mismatch sample 12 of the run of commit da373ae.
 
 .. image:: sfdr_spectrum.png
 

@@ -44,8 +44,9 @@ row stays in signoff/pending with its reason.
 
 Mismatch sample 12 of top_mc stopped with "timestep too small" in that run, and meas/datasheet.py and
 meas/plots.py stop on its missing figure, as they must on a missing input. The table below is
-therefore signoff's own spec/table.md of the run, copied unchanged, and the datasheet's generated
-result tables and plots are still those of the clean-clone CI run of commit 3a2e8c6. signoff says
+therefore signoff's own spec/table.md of the run, copied unchanged. The datasheet's spectrum and
+settling plots come from that run, and its generated result tables and offset plot are still those
+of the clean-clone CI run of commit 3a2e8c6. signoff says
 "on the schematic" for every row of this configuration, whose benches all simulate the extracted
 switch core. signoff/switch_core.toml closed SIGNOFF PASS in the same run (ron and ron_spread met).
 
