@@ -28,7 +28,7 @@ AXES = (("vin_v", "vin per side (V)", VIN_LISTS), ("rise_v", "vin per side, risi
         ("vout_v", "vout (V)", VOUT_LISTS))
 # what stands in, or what bounds a read, written beside the figures of these rows
 STAND_IN = "extracted switch core off on the top plates, its phases and gates tied to their hold levels"
-READS = "read at reltol 1e-3, within 0.013 mV of reltol 1e-4"
+READS = "read at reltol 1e-3, 0.013 mV from reltol 1e-4 in a pair of runs at tt with a 2 ns largest step"
 BESIDE = {
     "offset": READS,
     "offset_mismatch": f"calibration logic's gates in Icarus, {READS}",

@@ -37,8 +37,8 @@ schematic switch with an ideal gate source in track and no switch core in hold, 
 bench holds the extracted switch core off with its phases and gates tied to their hold levels,
 and ron and ron_spread drive the extracted core with ideal phases in place of clock_gen. The offset
 and hold-error reads run at reltol 1e-3, and a pair of top runs at tt at reltol 1e-3 and 1e-4
-(logic gates in Icarus, doc/notes/top-reltol-bound.md) differs by 0.013 mV in offset and 0.012 mV
-in hold error. Every corner, the margins and the source of each figure are in the datasheet, whose
+(logic gates in Icarus, the earlier 2 ns largest step, doc/notes/top-reltol-bound.md) differs by
+0.013 mV in offset and 0.012 mV in hold error. No pair has been run at the 1 ns step of today. Every corner, the margins and the source of each figure are in the datasheet, whose
 tables are written by `make plots` with meas/datasheet.py (`--summary` prints this table). An unmet
 row stays in signoff/pending with its reason.
 
