@@ -145,23 +145,23 @@ C {sg13g2_pr/cap_cpara.sym} 200 80 0 0 {name=C2 model=cparasitic C=2f spiceprefi
 C {lab_pin.sym} 200 50 0 1 {name=l91 lab=x2}
 C {lab_pin.sym} 200 110 0 1 {name=l92 lab=vss}
 T {buffers, set-reset latch and output} 400 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -330 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {equal loads on a, b} 430 -395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -330 0 0 {name=M12 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {equal loads on a, b. skewed to trip near 0.38 V, below the latch's metastable point near 0.5 V, so a slow decision never raises sa and sb together} 430 -395 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -360 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 380 -330 0 0 {name=l94 lab=a}
 C {lab_pin.sym} 420 -300 0 1 {name=l95 lab=sa}
 C {lab_pin.sym} 420 -330 0 1 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -230 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -230 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -260 0 1 {name=l97 lab=sa}
 C {lab_pin.sym} 380 -230 0 0 {name=l98 lab=a}
 C {lab_pin.sym} 420 -200 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 420 -230 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 130 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 130 0 0 {name=M14 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 100 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 380 130 0 0 {name=l102 lab=b}
 C {lab_pin.sym} 420 160 0 1 {name=l103 lab=sb}
 C {lab_pin.sym} 420 130 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 230 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 230 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 200 0 1 {name=l105 lab=sb}
 C {lab_pin.sym} 380 230 0 0 {name=l106 lab=b}
 C {lab_pin.sym} 420 260 0 1 {name=l107 lab=vss}
@@ -228,3 +228,10 @@ C {lab_pin.sym} 1020 -280 0 1 {name=l157 lab=qload}
 C {lab_pin.sym} 980 -250 0 0 {name=l158 lab=q}
 C {lab_pin.sym} 1020 -220 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1020 -250 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 -170 0 0 {name=C5 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+T {10 fF holds sa against the kick of a through the wide nmos} 180 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -200 0 1 {name=l161 lab=sa}
+C {lab_pin.sym} 300 -140 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 290 0 0 {name=C6 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 260 0 1 {name=l163 lab=sb}
+C {lab_pin.sym} 300 320 0 1 {name=l164 lab=vss}
