@@ -311,3 +311,15 @@ C {sg13g2_pr/cap_cmim.sym} 2200 -50 0 0 {name=CD2 model=cap_cmim w=23e-6 l=23e-6
 T {mirrored plates keep the sides equal} 2230 -115 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2200 -80 0 1 {name=l191 lab=om}
 C {lab_pin.sym} 2200 -20 0 1 {name=l192 lab=op}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MN6p l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pd pull-down. cbp and the cascode gate would otherwise hold gnp above a falling supply} 830 435 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 470 0 1 {name=l193 lab=gnp}
+C {lab_pin.sym} 780 500 0 0 {name=l194 lab=pd}
+C {lab_pin.sym} 820 530 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 820 500 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=MN6m l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pd pull-down} 2030 435 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 470 0 1 {name=l197 lab=gnm}
+C {lab_pin.sym} 1980 500 0 0 {name=l198 lab=pd}
+C {lab_pin.sym} 2020 530 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 2020 500 0 1 {name=l200 lab=vss}
