@@ -108,13 +108,15 @@ proc draw_sc_branch {} {
     dev $cell sc_branch_mwga sg13_lv_pmos [dict merge $gate_top {w 0.5 l 0.13}] 8.9 21.345
     dev $cell sc_branch_mwpa sg13_lv_pmos [dict merge $gate_top {w 0.5 l 0.13}] 10.2 21.345
     dev $cell sc_branch_mwta sg13_lv_pmos [dict merge $gate_top {w 0.5 l 0.13}] 11.5 21.345
+    # the j clamp sits in the w well, because k lifts j on the supply ramp while t is held at 0
+    dev $cell sc_branch_mjca sg13_lv_pmos [dict merge $gate_top {w 0.3 l 2}] 8.2 23.1
+    dev $cell sc_branch_mwca sg13_lv_pmos [dict merge $gate_top {w 0.6 l 2}] 8.2 24.3
     rect nwell 1.2 20.69 13.0 25.31
     rect nsd 12.45 21.0 12.75 22.0
     rect nsc 12.52 21.07 12.68 21.93
 
     # t well
     dev $cell sc_branch_mrta sg13_lv_pmos [dict merge $gate_bottom {w 2 l 0.13}] 10.6 11.505
-    dev $cell sc_branch_mjca sg13_lv_pmos [dict merge $gate_top {w 0.3 l 2}] 11.9 14.0
     rect nwell 9.0 10.2 13.6 14.7
     rect nsd 9.4 10.6 9.7 14.0
     rect nsc 9.47 10.67 9.63 13.93
@@ -236,7 +238,6 @@ proc draw_sc_branch {} {
     vias 10.6 9.5 1 2 0.36
     rect metal1 10.725 12.4 11.3 12.8
     vias 11.1 12.6 1 3
-    rect metal1 12.96 11.02 13.22 13.985
     rect metal1 12.91 11.02 13.78 11.38
     rect metal1 13.47 11.02 13.73 19.98
     vias 13.6 19.8 1 2 0.36
@@ -244,12 +245,6 @@ proc draw_sc_branch {} {
     foreach x {9.55 10.345 13.09} {
         vias $x 11.2 1 2 0.36
     }
-    rect metal1 10.58 13.3 10.84 13.985
-    rect metal1 10.07 13.3 10.84 13.6
-    rect metal1 10.07 13.3 10.33 18.18
-    vias 10.2 18.0 1 2 0.36
-    rect metal1 12.07 14.195 12.33 18.78
-    vias 12.2 18.6 1 2 0.36
 
     # t gates of msga and mwga
     rect metal1 7.47 22.14 7.73 22.7
@@ -258,6 +253,25 @@ proc draw_sc_branch {} {
     vias 8.25 22.55 1 3
     vias 8.25 19.8 2 3
     rect metal3 8.1 19.6 8.4 22.75
+
+    # j clamp and w capacitor above the w row
+    rect metal1 6.88 22.4 7.73 22.7
+    rect metal1 6.88 22.4 7.14 23.085
+    rect metal1 5.27 23.295 7.3 23.455
+    vias 9.44 22.9 1 2 0.36
+    rect metal2 9.26 22.72 10.68 23.08
+    vias 10.5 22.9 2 3 0.36
+    rect metal3 10.35 19.9 10.65 23.08
+    vias 7.01 24.2 1 2 0.36
+    vias 9.39 24.2 1 2 0.36
+    rect metal2 6.83 24.02 12.78 24.38
+    rect metal1 12.47 21.9 12.73 24.38
+    vias 12.6 24.2 1 2 0.36
+    rect metal1 8.02 24.645 8.38 25.35
+    vias 8.2 25.17 1 2 0.36
+    rect metal2 0.52 24.99 8.38 25.35
+    rect metal1 0.3 20.5 1.1 25.35
+    vias 0.7 25.17 1 2 0.36
 
     # gate channel: p, g, r
     foreach {x y1 y2 yv} {
@@ -658,12 +672,25 @@ proc quadrant {sx sy} {
     foreach {net x y} [list x -71.7 -63.0 x_b -70.7 -61.5 u -69.7 -60.0 u_b -68.2 -58.5 \
             dn -66.7 -57.0 kr -65.7 -55.5 r $r_x -54.0] {
         set top [expr {$net eq "r" ? -19.2 : -28.3}]
-        qwire metal2 0.5 $x $top $x [expr {$top - 0.8}]
-        qvias $x [expr {$top - 0.8}] 2 4
-        qwire metal4 0.4 $x [expr {$top - 0.8}] $x $y
-        qvias $x $y 3 4
+        if {$net eq "x_b"} {
+            # x_b drops on metal2, a layer apart from the x drop on metal4 beside it
+            qwire metal2 0.5 $x $top $x $y
+            qvias $x $y 2 3
+        } else {
+            qwire metal2 0.5 $x $top $x [expr {$top - 0.8}]
+            qvias $x [expr {$top - 0.8}] 2 4
+            qwire metal4 0.4 $x [expr {$top - 0.8}] $x $y
+            qvias $x $y 3 4
+        }
         qwire metal3 0.6 $x $y 0 $y
     }
+
+    # vdd shield between the x and x_b buses, which coupled 14 fF side by side, so that
+    # x_b rising at the end of track lifted x 0.14 V above vdd before x fell
+    qwire metal3 0.3 -71.2 -62.25 0 -62.25
+    qvias -40.0 -62.25 3 4 0.2
+    qwire metal4 0.4 -40.0 -62.25 -40.0 -65.5
+    qvias -40.0 -65.5 1 4 0.6
 
     # supplies: metal4 from each pin down to the metal1 rails of the driver row
     foreach {x top rail} {-73.3 -28.3 -65.5 -64.4 -28.3 -75.0 -80.7 -19.2 -65.5 -90.5 -19.2 -75.0} {
