@@ -22,6 +22,7 @@ BLOCKS = {
     "input": "benches/model/input.sp",
     "noise": "benches/noise.sp",
     "ron": "benches/model/ron.sp",
+    "idle": "benches/model/idle.sp",
     "bottom": "benches/model/bottom.sp",
     "comparator_noise": "benches/blocks/comparator_noise.sp",
     "comparator": "benches/blocks/comparator.sp",
@@ -111,7 +112,9 @@ def parameters(logs):
         "comp_offset_mv": model_params.need(values["comparator"], "offset_mv", "comparator"),
         "comp_noise_uv": model_params.need(values["comparator_noise"], "noise_uv", "comparator_noise"),
     }
-    params.update(model_params.input_capacitance(values["input"]))
+    params.update(model_params.idle_node(values["idle"]))
+    params.update(model_params.gate_levels(values["input"]))
+    params.update(model_params.input_capacitance(values["input"], model_params.IdleNode(params)))
     params.update(static)
     return params
 
@@ -175,10 +178,11 @@ def main():
         return 1
 
     for name in ("source_ohm", "bottom_ohm", "cs_pf", "offset_mv", "settle_frac", "feedback",
-                 "noise_uv", "trim_step_mv", "comp_offset_mv", "comp_noise_uv", "static_error_uv"):
+                 "noise_uv", "trim_step_mv", "comp_offset_mv", "comp_noise_uv", "static_error_uv", "kick_time_ns"):
         print(f"parameter {name} {params[name]:.6g}")
     for name in ("ron_p_ohm", "ron_n_ohm", "top_ff", "rise_v", "rise_ff", "fall_v", "fall_ff", "vd_v",
-                 "inject_mv", "vout_v", "gain_vv"):
+                 "inject_mv", "vout_v", "gain_vv", "idle_over_v", "idle_lag_v", "idle_c_ff", "idle_cfix_ff",
+                 "gate_in_v", "gate_v", "kick_v"):
         print(f"parameter {name} {' '.join(f'{value:.4g}' for value in params[name])}")
     for name, seconds in CPU_SECONDS.items():
         print(f"cpu {name} {seconds / 60:.2f} min")

@@ -51,6 +51,60 @@ module th_table #(
 
 endmodule
 
+// a measured surface z(x, y) from plusargs +X_i, +Y_j and +Z_n with n = i + j * (points on x),
+// bilinear between points and flat past the edges
+module th_grid #(
+    parameter X = "x",
+    parameter Y = "y",
+    parameter Z = "z"
+);
+
+  localparam int MAX = 40;
+
+  real x[MAX];
+  real y[MAX];
+  real z[MAX * MAX];
+  int  columns = 0;
+  int  rows = 0;
+
+  initial begin
+    real value;
+    while (columns < MAX && $value$plusargs($sformatf("%s_%0d=%%f", X, columns), value)) begin
+      if (columns > 0 && value <= x[columns - 1]) $fatal(1, "th_grid: +%s_%0d does not rise", X, columns);
+      x[columns] = value;
+      columns++;
+    end
+    while (rows < MAX && $value$plusargs($sformatf("%s_%0d=%%f", Y, rows), value)) begin
+      if (rows > 0 && value <= y[rows - 1]) $fatal(1, "th_grid: +%s_%0d does not rise", Y, rows);
+      y[rows] = value;
+      rows++;
+    end
+    if (columns < 2 || rows < 2) $fatal(1, "th_grid: +%s_0.. and +%s_0.. need two points each", X, Y);
+    for (int n = 0; n < columns * rows; n++) begin
+      if (!$value$plusargs($sformatf("%s_%0d=%%f", Z, n), value)) $fatal(1, "th_grid: no +%s_%0d", Z, n);
+      z[n] = value;
+    end
+    if ($test$plusargs($sformatf("%s_%0d=", Z, columns * rows)))
+      $fatal(1, "th_grid: +%s_%0d lies past the %0d by %0d grid", Z, columns * rows, columns, rows);
+  end
+
+  function automatic real at(input real along_x, input real along_y);
+    int i, j;
+    real u, v;
+    i = 0;
+    while (i < columns - 2 && along_x > x[i + 1]) i++;
+    j = 0;
+    while (j < rows - 2 && along_y > y[j + 1]) j++;
+    u = (along_x - x[i]) / (x[i + 1] - x[i]);
+    v = (along_y - y[j]) / (y[j + 1] - y[j]);
+    u = u < 0.0 ? 0.0 : (u > 1.0 ? 1.0 : u);
+    v = v < 0.0 ? 0.0 : (v > 1.0 ? 1.0 : v);
+    return (1.0 - v) * ((1.0 - u) * z[i + j * columns] + u * z[i + 1 + j * columns])
+        + v * ((1.0 - u) * z[i + (j + 1) * columns] + u * z[i + 1 + (j + 1) * columns]);
+  endfunction
+
+endmodule
+
 // hold path: bootstrapped track, bottom-plate sample, flip-around hold
 module th_hold (
     input  logic clk,
@@ -71,6 +125,15 @@ module th_hold (
   th_table #(.X("vd"), .Y("inject")) inject ();
   th_table #(.X("vout"), .Y("gain")) gain ();
 
+  // the switch gate above vdd and the idle boost branch's p node above vdd once the gate has
+  // risen, over the input; the node's capacitance and the current that charges it from the gate
+  // through its pmos, over the gate above vdd and the node's lag behind the gate
+  th_table #(.X("gate_in"), .Y("gate")) gate ();
+  th_table #(.X("gate_in"), .Y("kick")) kick ();
+  th_table #(.X("idle_over"), .Y("idle_c")) idle_c ();
+  th_table #(.X("idle_over"), .Y("idle_cfix")) idle_cfix ();
+  th_grid #(.X("idle_over"), .Y("idle_lag"), .Z("idle_i")) idle_i ();
+
   real source_ohm;
   real bottom_ohm;
   real cs_f;
@@ -78,6 +141,7 @@ module th_hold (
   real feedback;
   real offset_v;
   real settle_frac;
+  real kick_time;
   int  seed;
 
   initial begin
@@ -88,6 +152,7 @@ module th_hold (
     feedback = th_parameter::need("feedback");
     offset_v = th_parameter::need("offset");
     settle_frac = th_parameter::need("settle_frac");
+    kick_time = th_parameter::need("kick_time");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
   end
 
@@ -108,24 +173,65 @@ module th_hold (
     return (source_ohm + ron) * (cs_f + top_f) + bottom_ohm * cs_f;
   endfunction
 
-  // the switch core draws c * dv/dt at its input beyond the sampling capacitor, with one
-  // capacitance while the input rises and another while it falls, and that current moves the
-  // input that the top plate follows through the source
-  function automatic real sag(input real v0, input real v1, input real h);
+  // idle node level above vdd, each side, held while the gate rises
+  real node_p = 0.0, node_n = 0.0;
+  realtime track_t = 0;
+
+  always @(posedge clk) begin
+    node_p = kick.at(vinp);
+    node_n = kick.at(vinn);
+    track_t = $realtime;
+  end
+
+  // c * d(lag)/dt = cfix * d(gate)/dt - i(gate, lag), stepped with the pmos's secant conductance
+  // at the step's start, so that the fast node at high inputs needs no shorter step than the input's
+  function automatic real node_step(input real node, input real v0, input real v1, input real h);
+    real over0, over1, mid, slope, lag, c, cfix, current, conductance, settled, tau_node;
+    over0 = gate.at(v0);
+    over1 = gate.at(v1);
+    mid = 0.5 * (over0 + over1);
+    slope = (over1 - over0) / h;
+    lag = over0 - node;
+    c = idle_c.at(mid);
+    cfix = idle_cfix.at(mid);
+    current = idle_i.at(mid, lag);
+    conductance = (lag > 1.0e-4 || lag < -1.0e-4) ? current / lag : idle_i.at(mid, 1.0e-4) / 1.0e-4;
+    if (conductance > 0.0) begin
+      tau_node = c / conductance;
+      settled = slope * cfix / conductance;
+      lag = settled + (lag - settled) * $exp(-h / tau_node);
+    end else lag = lag + (slope * cfix - current) / c * h;
+    return over1 - lag;
+  endfunction
+
+  // the switch core draws c * dv/dt at its input beyond the sampling capacitor and the idle
+  // node, with one capacitance while the input rises and another while it falls. The idle node
+  // adds what its fixed capacitance takes from the gate. That current moves the input that the
+  // top plate follows through the source.
+  function automatic real sag(input real v0, input real v1, input real h, input real node0, input real node1);
     real slope, mid;
     slope = (v1 - v0) / h;
     mid = 0.5 * (v0 + v1);
-    return source_ohm * (slope > 0.0 ? rise.at(mid) : fall.at(mid)) * slope;
+    return source_ohm * ((slope > 0.0 ? rise.at(mid) : fall.at(mid)) * slope
+                         + idle_cfix.at(gate.at(mid)) * (node1 - node0) / h);
   endfunction
 
   always @(vinp or vinn) begin
-    real h, tau_p, tau_n, sag_p, sag_n;
+    real h, tau_p, tau_n, sag_p, sag_n, next_p, next_n;
     h = ($realtime - last_t) * 1.0e-9;
     if (clk && !cal_en && h > 0.0) begin
       tau_p = tau(ron_p.at(0.5 * (last_p + vinp)), top.at(0.5 * (last_p + vinp)));
       tau_n = tau(ron_n.at(0.5 * (last_n + vinn)), top.at(0.5 * (last_n + vinn)));
-      sag_p = sag(last_p, vinp, h);
-      sag_n = sag(last_n, vinn, h);
+      next_p = node_p;
+      next_n = node_n;
+      if (($realtime - track_t) * 1.0e-9 > kick_time * (1.0 + 1.0e-9)) begin
+        next_p = node_step(node_p, last_p, vinp, h);
+        next_n = node_step(node_n, last_n, vinn, h);
+      end
+      sag_p = sag(last_p, vinp, h, node_p, next_p);
+      sag_n = sag(last_n, vinn, h, node_n, next_n);
+      node_p = next_p;
+      node_n = next_n;
       vcp = track(vcp, last_p - sag_p, vinp - sag_p, h, tau_p);
       vcn = track(vcn, last_n - sag_n, vinn - sag_n, h, tau_n);
     end

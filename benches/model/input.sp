@@ -38,7 +38,8 @@ bsn sn 0 v = time < 500n ? v(sp) : 1.2 - v(sp)
 rsp sp inp 200
 rsn sn inn 200
 
-.save v(sp) v(sn) v(inp) v(inn) i(vcp) i(vcn)
+.save v(sp) v(sn) v(inp) v(inn) i(vcp) i(vcn) v(vdd) v(xsw.g_p) v(xsw.g_n) v(xsw.pa_p) v(xsw.pb_p)
++ v(xsw.pa_n) v(xsw.pb_n)
 
 .control
 tran 0.1n 4800n 0 1n uic
@@ -67,6 +68,62 @@ while k < 18
   echo "kept_n_$&k = $&kn"
   echo "slope_p_$&k = $&dp"
   echo "slope_n_$&k = $&dn"
+  let k = k + 1
+end
+
+* the gate's rise: the latest time into track, over every track and both sides, at which the
+* gate comes within 20 mV of its level 40 ns into track
+let rise = 0
+let k = 0
+while k < 18
+  let ts = (6 + k) * 200n
+  let t = ts + 40n
+  meas tran gp find v(xsw.g_p) at=t
+  meas tran gn find v(xsw.g_n) at=t
+  let gp = gp - 0.02
+  let gn = gn - 0.02
+  meas tran tp when v(xsw.g_p)=$&gp rise=1 td=$&ts
+  meas tran tn when v(xsw.g_n)=$&gn rise=1 td=$&ts
+  let tp = tp - ts
+  let tn = tn - ts
+  if tp > rise
+    let rise = tp
+  end
+  if tn > rise
+    let rise = tn
+  end
+  let k = k + 1
+end
+echo "kick_time = $&rise"
+
+* the gate and the p nodes of both branches above vdd once the gate has risen, the input still
+* flat (the idle branch's node is the higher of the two)
+let k = 0
+while k < 18
+  let t = (6 + k) * 200n + rise
+  meas tran supply find v(vdd) at=t
+  meas tran lp find v(inp) at=t
+  meas tran ln find v(inn) at=t
+  meas tran gp find v(xsw.g_p) at=t
+  meas tran gn find v(xsw.g_n) at=t
+  meas tran ap find v(xsw.pa_p) at=t
+  meas tran bp find v(xsw.pb_p) at=t
+  meas tran an find v(xsw.pa_n) at=t
+  meas tran bn find v(xsw.pb_n) at=t
+  let gpv = gp - supply
+  let gnv = gn - supply
+  let apv = ap - supply
+  let bpv = bp - supply
+  let anv = an - supply
+  let bnv = bn - supply
+  echo "start_p_$&k = $&lp"
+  echo "start_n_$&k = $&ln"
+  echo "gate_p_$&k = $&gpv"
+  echo "gate_n_$&k = $&gnv"
+  echo "node_a_p_$&k = $&apv"
+  echo "node_b_p_$&k = $&bpv"
+  echo "node_a_n_$&k = $&anv"
+  echo "node_b_n_$&k = $&bnv"
   let k = k + 1
 end
 .endc

@@ -23,6 +23,7 @@ The transistors' odd harmonics are not in any table. The static transfer at seve
 
 4. The static deck with its levels between zero reads, the input tables from ramps with clock_gen's phases, and the measured input capacitance used whole. The results are in the section on the fourth attempt.
 5. The lagging node in the switch core modelled as a node with its own time constant, reset below the input at the start of every track, with the input capacitance taken over that node's level from ramps at two slopes. The results are in the section on the fifth attempt, and the code went back to the fourth.
+6. The lagging node modelled as a capacitor charged from the switch gate through its pMOS, with its current over the gate's rise above vdd and the node's lag from a block deck of the idle branch alone, its starting level and the gate's level read in the input deck, and the static deck at eight levels 0.125 V apart. The results are in the section on the sixth attempt, and the code stays at the sixth.
 
 ## The third attempt
 
@@ -140,11 +141,87 @@ The bench at tt took 17.5 minutes wall and 43.0 CPU minutes, of which the input 
 
 The validation record at tt is 0.31 dB further off than in the fourth attempt, so the code is back at the fourth attempt (the input deck at one slope, the model without the node). The node is the right one, but a single time constant does not describe it. Its conductance is that of a pMOS driven by how far g_p rises above vdd, so it is slow at low inputs and fast once the input passes about 0.5 V at tt. A linear lag fitted to two slopes puts the peak of the rising charge between the two, and leaves the tables 33 fF apart. Modelling the node as a capacitor charged through that pMOS, with its current over g_p less vdd and its own level from a block deck, would keep the level dependence that the lag loses.
 
+## The sixth attempt
+
+### The idle node
+
+The node found in the fifth attempt is pb_p (pa_p when branch a is idle), the gate of the idle branch's switch pMOS. It is charged from the switch gate g_p through a pMOS whose gate sits on the idle top plate at vdd, so its current depends on how far g_p rises above vdd and on how far the node lags behind g_p. The model carries that node on each side as a capacitor, stepped with the input as follows:
+
+1. At the start of track the node takes the level that the input deck shows once the gate has risen (the kick table, over the input level).
+2. It holds that level until the gate has risen, a time read in the same deck (the kick time).
+3. From then on the lag behind the gate relaxes through the charging current's secant conductance over the node's whole capacitance, while the gate moves with the input. The gate's level above vdd is a table over the input, read in the input deck with the kick.
+4. The input supplies what the node's capacitance to every node but the gate and well takes, that capacitance times the node's slope, and that current moves the input behind the source like the rest of the switch core's input current.
+
+The charging current and the capacitances come from benches/model/idle.sp, the extracted switch core alone with static phases (branch a tracking, branch b idle). The gate is forced at vdd plus 0.1 to 1.1 V in steps of 50 mV, the idle top plate at vdd, and the node at 16 lags from −0.32 to +0.64 V below the gate. The well is held on the gate. The current into the node is read in a dc sweep a lag, and the capacitances at 1 MHz and 5 mV of lag, 56.9 fF to every node and 51.4 fF to every node but the gate and well at tt. A scratch run of the same deck at lags of 80, 160 and 320 mV moved no capacitance by more than 0.2%.
+
+The input deck (benches/model/input.sp) keeps its 18 reads at 4 mV/ns and adds, in each track, the time at which both gates come within 20 mV of their level 40 ns into track. The latest of those times is the kick time (10.8 ns at tt, 16.3 ns at ss_hot, 19.3 ns at ss_cold, 7.6 ns at ff_cold), and the gate and both branches' p nodes are read at it, with the input still flat. The idle branch's node is the higher of the two, by 0.4 V at least. The input tables are the deck's reads less what the model's node draws at each read, computed with the same stepping as th_model.sv in steps of 0.25 ns.
+
+Two first forms were replaced on block data alone, before the model bench ran. In the first, the idle deck held the well at the node's level, which forward biases the source junction of the charging pMOS. Its current was then 4 to 5 times the rate at which the node rises in the input deck (1.6 mV/ns at 0.414 V and 20 ns into track at tt, against about 7 mV/ns). In the input deck the well overshoots the gate as it rises and then sits above it, by up to 110 mV at 0.26 V input and by less than 15 mV from 0.41 V up, where the node charges, so the well is held on the gate. In the second, the node started from vdd raised by capacitive coupling from a gate rising from ground, with the gate a fixed boost above the input. That puts the node about 0.21 V above vdd at 0.414 V, where the input deck shows 0.115 V, and the gate follows the input with a gain of about 0.94 and not one. Both are now read in the input deck.
+
+### Check against the input deck
+
+The input deck was rerun at tt, ss_hot and ss_cold with the p side's inner nodes saved (scratch, the kit's corner libraries with the model bench's netlists). The model's node, stepped from the bench's own tables over the deck's input, follows the switch core's node to within 25 mV at every time and level at tt and ss_hot. At ss_cold it runs up to 100 mV behind. The idle node above vdd, V, switch core against model:
+
+| Corner, track | At the kick | 40 ns | 65 ns | 90 ns | 99 ns |
+|---|---|---|---|---|---|
+| tt, 0.414 V rising to 0.548 V | 0.114 / 0.115 | 0.162 / 0.174 | 0.203 / 0.220 | 0.348 / 0.372 | 0.443 / 0.451 |
+| tt, 0.464 V rising to 0.598 V | 0.124 / 0.125 | 0.278 / 0.300 | 0.365 / 0.379 | 0.467 / 0.468 | 0.503 / 0.504 |
+| tt, 0.536 V falling to 0.402 V | 0.157 / 0.159 | 0.445 / 0.451 | 0.445 / 0.452 | 0.377 / 0.382 | 0.356 / 0.358 |
+| ss_hot, 0.414 V rising to 0.548 V | 0.091 / 0.093 | 0.124 / 0.130 | 0.159 / 0.169 | 0.278 / 0.298 | 0.386 / 0.405 |
+| ss_cold, 0.564 V rising to 0.698 V | 0.090 / 0.090 | 0.172 / 0.146 | 0.253 / 0.210 | 0.520 / 0.501 | 0.615 / 0.617 |
+| ss_cold, 0.586 V falling to 0.452 V | 0.093 / 0.093 | 0.228 / 0.172 | 0.355 / 0.259 | 0.387 / 0.290 | 0.385 / 0.289 |
+
+What the node leaves in the input tables at tt, capacitance beyond the sampling capacitor, fF:
+
+| Level, V | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 |
+|---|---|---|---|---|---|---|---|---|---|
+| rising, fourth attempt | 274 | 315 | 385 | 347 | 303 | 302 | 302 | 301 | 300 |
+| rising, less the node | 251 | 251 | 237 | 274 | 263 | 260 | 258 | 257 | 255 |
+| falling, less the node | 247 | 250 | 253 | 256 | 262 | 259 | 257 | 256 | 254 |
+
+At tt the model's node runs up to 25 mV ahead of the switch core's between 0.41 and 0.50 V, and that leaves the step from 237 to 274 fF in the rising table. At ss_hot the tables less the node lie between 251 and 269 fF. At ss_cold, where the node lags, they range from 204 to 300 fF rising and from 231 to 286 fF falling, between 0.50 and 0.65 V.
+
+### Static levels
+
+The static deck (benches/model/static.sp) reads eight levels 0.125 V apart, ±0.125 to ±0.5 V differential, each between zero reads, 17 reads in all. To keep the deck at 5.8 µs, the first read is taken after 8 cycles at zero input in place of 12. A scratch run of the same levels after 12 cycles (6.6 µs, tt, header and netlists of the model bench at tt) gives every level within 0.5 µV of the deck (the largest at +0.5 V, the first level) and zero reads from 10.75 to 12.14 µV, against 10.11 to 12.15 µV in the deck. The stated error of the static table at tt is therefore 2.0 µV, against 0.28 µV before, and the first zero read is still settling. At ss_cold it is 17.2 µV, against 16 µV before.
+
+### Rules
+
+The idle deck with the well on the gate, the kick and gate tables, the node held until the gate has risen, the input tables less the node's draw and the static levels were fixed on the block decks and the scratch checks named here before any agreement figure was read. The kick was then read at a fixed 12 ns. With that rule the model bench at tt (build/runs/a6a-tt) gave 85.11 dB against 84.98 dB and a validation difference of 9.16 dB, and its run at ss_hot (build/runs/a6a-ss_hot) stopped on the idle deck's log (below). Its blocks at ss_hot, evaluated offline, gave 89.52 against 83.82 dB, and showed the gate still 43 mV below vdd at 12 ns and the kick table flat at the node's level before the rise. The kick time was made a read on that block data, which a fixed time cannot serve at every corner, so that change came after agreement figures had been read. The log reader and the range of the gate's level were changed with it, so that the blocks at ss_hot could be read. No other rule was changed after the figures.
+
+ngspice reports "gmin stepping failed" before it moves on to source stepping, and the idle deck's operating points at ss_hot need it. The log reader now passes those two warnings and still stops on any other failure, including a failed source stepping. At ff_cold the source stepping failed as well (build/runs/a6-ff_cold), because nodes of the switch core that the static phases leave floating came out in either of two states, so the idle deck's shunt on every node went from 1 TΩ to 100 GΩ. That moves no current in the deck at tt by more than 0.1 nA, and the model at tt by less than 0.01 dB on both records (scratch, the other blocks of the run at tt). The runs at tt, ss_hot and ss_cold below were made with 1 TΩ.
+
+### Results
+
+Model bench, `signoff sim signoff/bistane.toml model --corner CORNER`, run folders build/runs/a6-CORNER (build/runs/a6-ff_cold2 at ff_cold), the model against the schematic netlists with the extracted switch core, transistor record at reltol 1e-3:
+
+| Corner | Model, dB | Transistors, dB | sfdr_delta_db | Fourth attempt | Bench CPU, min | Bench wall, min |
+|---|---|---|---|---|---|---|
+| tt | 85.18 | 84.98 | 0.20, met | 1.32 | 29.9 | 14.4 |
+| ss_hot | 89.20 | 83.82 | 5.38, missed | 6.03 | 24.0 | 16.3 |
+| ss_cold | 82.19 | 77.82 | 4.37, missed | 5.70 | 22.6 | 14.4 |
+| ff_cold | 87.61 | 88.47 | 0.87, met | 1.02 | 16.5 | 11.4 |
+
+At tt the model's harmonics are HD3 −85.2, HD5 −96.1 and HD7 −94.4 dBc against −85.0, −92.1 and −92.8 dBc on transistors. The bench wall time is that of its command in the run folder, and the whole `signoff sim` took 17.8 minutes at tt and 18.5 at ss_hot. The first run at tt (build/runs/a6a-tt) took 36.5 CPU minutes for the same decks on a busier machine. The idle deck adds 0.2 to 0.3 CPU minutes at every corner, and the static deck costs what it did. The fifth attempt's bench took 43.0 CPU minutes at tt.
+
+The validation record at tt, 13/64 fs and 0.5 Vppd, gives 103.88 dB on the model against 112.79 dB on transistors, 8.90 dB apart, against 7.38 dB in the fourth attempt's run and 8.27 dB in the clean-clone CI run of commit da373ae. The model's HD3 there is −103.9 dBc against −112.8 dBc. With static levels at ±0.125 and ±0.25 V the static table no longer limits that record, and its HD3 now comes from the rising input table. The same model with both input tables replaced by their mean gives −113.6 dBc (scratch, same parameters). The step between 0.50 and 0.55 V in the rising table is the node model's own error at 4 mV/ns, and at the validation tone's 0.8 mV/ns it acts as a capacitance that changes with the level.
+
+### At the slow corners
+
+Both slow corners come closer than in the fourth attempt, by 0.65 dB at ss_hot and 1.33 dB at ss_cold, and both still miss. At ss_hot the node is reproduced in the input deck as at tt, and the tables less the node are flat to within 9 fF, yet the model's HD3 is −90.7 dBc against −83.8 on transistors. The static transfer alone (the same model with the input tables, the node, the on-resistance and the top plate set to zero) gives −88.5 dBc at ss_hot. What the track part of the model adds to it is 4.7 dB smaller than what the transistors need and 14° off in phase. At ss_cold it is 3.4 dB smaller and 28° off, and at tt the same comparison agrees to within 0.3 dB and 0°. Replacing the linear interpolation of the injection table by a monotone cubic or a spline moves the model's HD3 at ss_hot by less than 0.1 dB, so the static knee between 0.375 and 0.5 V is not the cause. The transistor samples at ss_hot less their fitted sine dip to −93 µV near −0.08 V differential, where the model's dip to −55 µV.
+
+Two parts are therefore still missing at the slow corners. At ss_cold the node itself is too slow in the model, by up to 100 mV in the input deck, and the idle deck holds the well on the gate, while the well there moves from 55 mV below the gate to 47 mV above it. At ss_hot the node is right in the input deck, so the missing part depends on what the record does and the input deck does not. In the record the input moves through the whole track, through the gate's rise (16 ns at ss_hot) and through the kick, while the input deck holds it flat until 65 ns into track.
+
+### Outcome
+
+The sixth attempt meets the row at tt and ff_cold by a wider margin than the fourth (0.20 against 1.32 dB, 0.87 against 1.02 dB) and closes the gap at ss_hot and ss_cold by 0.65 and 1.33 dB, but both slow corners still miss. Its validation difference at tt is worse, 8.90 dB against 7.38 dB in the fourth attempt's run and 8.27 dB in the CI run. The code stays at the sixth attempt, because model_agreement improves at every corner and the validation's HD3 now comes from a known error of the node model, where in the fourth attempt it came from the spacing of the static levels.
+
 ## What is left
 
-- The node found in the fifth attempt needs its own conductance over the switch gate's rise above vdd in place of one time constant, from a block deck of the idle branch alone, before its rising charge can be put at the right level for every slope.
-- At the slow corners the model's HD3 stays 4.2 dB (ss_cold) and 6.9 dB (ss_hot) below the transistors' with the node, and 5.7 and 6.0 dB without it. Nothing here shows the row out of reach there, but a model of the node with one time constant does not reach it, and the level dependence of its conductance is the part left out.
-- At the validation tone the model's HD3 comes from the spacing of the static levels, as the check deck above shows. The static deck needs levels near ±0.25 V, or a spacing of about 0.083 V, which roughly doubles its run time.
-- At ss_cold the zero reads depend on the level read before them, from 21.8 µV after +0.5 V to 37.8 µV after −0.5 V. Adding that as a term in the previous sample moves the model at ss_cold by 0.2 dB (scratch, same parameters), so it is not the missing part there.
+- At ss_cold the well's own level is needed in the idle deck, as a second node charged from the gate or as a third axis of the current table, before the node can follow the switch core's there.
+- At ss_hot the model's HD3 stays below the transistors' (−90.7 against −83.8 dBc) although the node is reproduced in the input deck there. A block deck whose input moves through the whole track, from before the gate's rise, and whose reads show the node and the input current at several times into track, would show whether the kick and the hold until the gate has risen still hold for a moving input. Nothing here shows the row out of reach at the slow corners, but no model built on the present block decks has reached it in six attempts.
+- At the validation tone the model's HD3 now comes from the step that the node model's timing error leaves in the rising input table. The node runs up to 25 mV ahead of the switch core's between 0.41 and 0.50 V at tt. Its charging current is read with the well held exactly on the gate, and the capacitance does not depend on the lag, so the well's own level is the part of the circuit not yet in the idle deck here too.
+- The static deck's first zero read is still settling after 8 cycles at tt, which sets the stated error at 2.0 µV. A shorter record elsewhere would pay for the 4 cycles it needs.
+- At ss_cold the zero reads depend on the level read before them, from 21.8 µV after +0.5 V to 37.8 µV after −0.5 V in the fourth attempt. Adding that as a term in the previous sample moves the model at ss_cold by 0.2 dB (scratch, same parameters), so it is not the missing part there.
 
-The row stays in signoff/pending with these five recorded attempts.
+The row stays in signoff/pending with these six recorded attempts.
