@@ -10,9 +10,9 @@ whole circuit on transistors, the calibration logic's synthesised gates included
 * 32 cycles at four corners: reltol 1e-3 keeps each run near 11 cpu minutes at tt with a 2 ns step, most of it in
 * the logic's gates (doc/notes/top-cpu-time.md, doc/notes/top-logic-cosim.md)
 save v(outp) v(outn) v(cal_done) v(xb.clk) i(vdd) i(vref)
-* largest step 1 ns: at 2 ns the supply ramp at ss_cold stops with 'timestep too small' as the
-* logic wakes up (doc/notes/top-ss_cold-ramp-stall.md)
-tran 0.1n 6.3u 0 1n uic
+* largest step 0.5 ns: at 1 ns the run at tt stops with 'timestep too small' at xb.inp
+* a few ns after a rising clock edge (doc/notes/top-ss_cold-ramp-stall.md)
+tran 0.1n 6.3u 0 0.5n uic
 let clk = v(xb.clk)
 set wr_singlescale
 set wr_vecnames

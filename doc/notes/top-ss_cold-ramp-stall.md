@@ -30,4 +30,27 @@ Scratch copies of both run folders, run with ngspice alone, stopped at the same 
 
 ## The step moves the stall
 
-In the clean-clone CI run of commit efcf3f3, with the 1 ns largest step, top ran at every corner (ss_cold included) and mismatch sample 7 gave 0.118 mV, but mismatch sample 12 stopped at 1.401 µs with "timestep too small" and no node named. At 2 ns the same sample had run to the end (0.0174 mV). Both stalls of top_mc come some nanoseconds after a rising clock edge, where the comparator strobes and its latch resolves, so the trouble is more likely in that edge, with its new dummy inverter and equalizer, than in the step. The cause has not been found. The offset_mismatch row has no figure at sample 12 and is listed in signoff/pending.
+In the clean-clone CI run of commit efcf3f3, with the 1 ns largest step, top ran at every corner (ss_cold included) and mismatch sample 7 gave 0.118 mV, but mismatch sample 12 stopped at 1.401 µs with "timestep too small" and no node named. At 2 ns the same sample had run to the end (0.0174 mV). Both stalls of top_mc come some nanoseconds after a rising clock edge, where the comparator strobes and its latch resolves, so the trouble is more likely in that edge, with its new dummy inverter and equalizer, than in the step. The stall of sample 12 came from the comparator's set-reset latch, set and reset at once in a slow decision, and is mended there (note: comparator, set-reset latch set and reset at once in a slow decision).
+
+## A ramp stall at tt after the comparator change
+
+With the comparator's skewed readout, top_mc at tt ran 15 of its 16 samples to the end, sample 12 included (0.225 mV), and sample 2 stopped at 0.323 µs with "timestep too small" and no node named (top_mc, signoff sim, run build/runs/top_mc_d, extracted switch core, logic gates in Icarus). At that time the supply is at 0.77 V and clock_gen's delay chain answers the falling clock edge of 0.3 µs. Its RC node rc8 and the flip clock fck moved by 0.35 V and 0.23 V in the last 0.55 ns step, and no shorter step converged. The comparator is idle there.
+
+Scratch copies of the run folder, run with ngspice alone to 0.4 µs, gave these results.
+
+| Variant | Result |
+|---|---|
+| as in the bench | stops at 0.323 µs |
+| reltol 1e-4 | passes |
+| largest step 0.5 ns | passes |
+| without KLU | passes |
+
+Every change to the tolerances passes this point, so the stall is a draw of the step sequence and not a fault of the circuit. The whole sample at reltol 1e-4 gave an offset of 0.287 mV after calibration and −0.471 mV before it, with 24 calibration cycles (scratch, same netlist). It took 530 CPU seconds against about 240 s at reltol 1e-3. At that cost for all 16 samples CI would pass its 60 minutes, so the bench keeps reltol 1e-3, and a sample that stops stays without a figure in the sign-off run and in signoff/pending.
+
+A rerun of a stopped sample inside the same deck was tried in a scratch copy (a second transient after reset, at reltol 1e-4). Its step sequence left that of a direct run at reltol 1e-4 after 21 steps, and its outputs differed by 8 mV at 1.19 µs, in calibration. A second transient is not the same simulation as a first one (the cause was not traced, and the logic in Icarus is one candidate), so the bench does not rerun.
+
+With the power-down changes and the switch core's J clamp in the W well, the netlists changed again and top_mc ran all 16 samples at tt to the end, the largest offset 0.199 mV at sample 2 (top_mc, signoff sim, run build/runs/top_mc_m1). The stall of sample 2 was a draw of that earlier netlist.
+
+## Half the step for top
+
+On the same netlists top at tt, with the logic's gates on transistors, stopped at 5.201 µs with "timestep too small" at xb.inp, 1 ns after a rising clock edge (top, signoff sim, run build/runs/top_tt_m1), while ss_hot, ss_cold and ff_cold ran to the end. Without KLU the run at tt stopped at the same time and node, and the run at ff_cold stopped at 2.805 µs, also at xb.inp just after a rising edge (runs build/runs/top_CORNER_nk). With a largest step of 0.5 ns all four corners ran to the end (runs build/runs/top_CORNER_h). Offset, hold error and power moved by less than 0.003 mV, 0.003 mV and 0.0001 mW against the runs at 1 ns that finished. A scratch copy of the tt run took 24% more CPU time at 0.5 ns than at 1 ns to 5.4 µs, so top now takes the 0.5 ns step, and top_mc, whose 16 samples all ran at 1 ns on these netlists, keeps it.
