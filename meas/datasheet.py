@@ -272,6 +272,11 @@ def collect(spec, rows, values, benches):
         found = [where for (name, where) in values if name == row["name"]]
         if not found:
             ran = os.path.isdir(os.path.join(spec, row["bench"]))
+            stops = sample_stops(spec, row) if "samples" in row and ran else []
+            if stops:
+                text = "; ".join(f"sample {index} {reason}" for index, reason in stops)
+                lines.append({"row": row, "where": f"{row['samples']} samples", "missing": f"no figure, {text}"})
+                continue
             if row["bench"] in benches or ran:
                 raise InputError(f"row {row['name']} has no figure, though bench {row['bench']} is configured")
             lines.append({"row": row, "where": "every corner" if "corners" not in row else ", ".join(row["at"]),
@@ -290,11 +295,55 @@ def collect(spec, rows, values, benches):
 
 # offsets of the mismatch samples
 
+def stop_reason(folder):
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise InputError(f"{path}: missing")
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            if "Timestep too small" in line:
+                time = line.partition("time = ")[2].partition(",")[0]
+                try:
+                    return f"stopped at {float(time) * 1e6:.3f} µs with timestep too small"
+                except ValueError:
+                    raise InputError(f"{path}: cannot parse {line.strip()!r}")
+    raise InputError(f"{path}: no figure and no recognised stop")
+
+
+def sample_folders(spec, row):
+    folder = os.path.join(spec, row["bench"])
+    names = [name for name in os.listdir(folder) if "_sample_" in name] if os.path.isdir(folder) else []
+    names.sort(key=lambda name: int(name.rpartition("_")[2]))
+    if len(names) != row["samples"]:
+        raise InputError(f"{folder}: {len(names)} of {row['samples']} sample folders")
+    return [(int(name.rpartition("_")[2]), os.path.join(folder, name)) for name in names]
+
+
+def sample_stops(spec, row):
+    return [(index, stop_reason(folder)) for index, folder in sample_folders(spec, row)
+            if not os.path.isfile(os.path.join(folder, "post.log"))]
+
+
+def stopped_samples(spec, row):
+    samples = []
+    for index, folder in sample_folders(spec, row):
+        where = os.path.basename(folder).replace("_sample_", " sample ")
+        if os.path.isfile(os.path.join(folder, "post.log")):
+            figures = read_figures(os.path.join(folder, "post.log"), ["offset_precal_mv", "offset_mv"])
+            samples.append((index, figures["offset_precal_mv"], figures["offset_mv"], where))
+        else:
+            samples.append((index, None, stop_reason(folder), where))
+    if all(sample[1] is not None for sample in samples):
+        raise InputError(f"row {row['name']} has no figure, though every sample has one")
+    return samples
+
 def mismatch(spec, rows, values):
     row = next((row for row in rows if "samples" in row and not row.get("statistic")), None)
     if row is None:
         raise InputError("no mismatch row in the configuration")
     found = sorted([where for (name, where) in values if name == row["name"]], key=sample_order)
+    if not found:
+        return row, stopped_samples(spec, row)
     check_complete(row, values, found)
     samples = []
     for where in found:
@@ -371,15 +420,22 @@ def write_results(args, run, groups, samples_row, samples, params):
         text += results_table(lines)
 
     text += heading("Offset over the mismatch samples", "~")
-    before = [sample[1] for sample in samples]
-    after = [sample[2] for sample in samples]
+    kept = [sample for sample in samples if sample[1] is not None]
+    before = [sample[1] for sample in kept]
+    after = [sample[2] for sample in kept]
     corner = sample_corner(samples[0][3])
     text += wrap(
         f"Each of the {len(samples)} mismatch samples of the {samples_row['bench']} bench at {corner} reports its "
         "input-referred offset before calibration, the held output in the wait cycles before the search, and "
         "the magnitude of the offset after calibration. Both are read from the post.log of each sample's run "
         f"folder in the {run} (extracted core). σ is the sample standard deviation.")
-    body = [[str(index), fmt(pre, signed=True), fmt(post)] for index, pre, post, _ in samples]
+    if len(kept) < len(samples):
+        text += wrap(
+            f"The run of {len(samples) - len(kept)} of the samples stopped before its end, so those samples have "
+            f"no figure, the row has none from the sign-off, and the statistics below are over the {len(kept)} "
+            "samples that ran.")
+    body = [[str(index), fmt(pre, signed=True), fmt(post)] if pre is not None else [str(index), "no figure", post]
+            for index, pre, post, _ in samples]
     body.append(["mean", fmt(statistics.fmean(before), signed=True), fmt(statistics.fmean(after))])
     body.append(["σ", fmt(statistics.stdev(before)), fmt(statistics.stdev(after))])
     body.append(["largest magnitude", fmt(max(before, key=abs), signed=True), fmt(max(after, key=abs))])

@@ -57,13 +57,22 @@ def offsets(folder, output):
         raise datasheet.InputError(f"{folder}: no mismatch samples")
     runs.sort(key=lambda path: int(re.search(r"_sample_(\d+)$", path).group(1)))
     index = np.arange(1, len(runs) + 1)
-    figures = [datasheet.read_figures(os.path.join(run, "post.log"), ["offset_precal_mv", "offset_mv"]) for run in runs]
-    before = np.array([figure["offset_precal_mv"] for figure in figures])
-    after = np.array([figure["offset_mv"] for figure in figures])
+    before = np.full(len(runs), np.nan)
+    after = np.full(len(runs), np.nan)
+    stopped = []
+    for number, run in zip(index, runs):
+        if not os.path.isfile(os.path.join(run, "post.log")):
+            stopped.append(f"sample {number} {datasheet.stop_reason(run)}, no figure")
+            continue
+        figure = datasheet.read_figures(os.path.join(run, "post.log"), ["offset_precal_mv", "offset_mv"])
+        before[number - 1] = figure["offset_precal_mv"]
+        after[number - 1] = figure["offset_mv"]
 
     figure, axes = plot.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(index, before, "o", label="before calibration (signed)")
     axes.plot(index, after, "s", label="after calibration (magnitude)")
+    for line, text in enumerate(stopped):
+        axes.text(0.02, 0.04 + 0.07 * line, text, transform=axes.transAxes, fontsize="x-small")
     axes.axhline(1.0, color="gray", linestyle=":")
     axes.axhline(0, color="gray", linewidth=0.5)
     axes.set_xticks(index)

@@ -77,3 +77,37 @@ def test_stand_in_is_written_beside_its_row():
     assert datasheet.label(noise, "`").endswith(" (`noise`)")
     plain = {"name": "settling", "about": "hold output error"}
     assert datasheet.label(plain, "``") == "hold output error (``settling``)"
+
+
+def sample_folders(root, stopped_log):
+    for index in (1, 2, 3):
+        folder = root / "top_mc" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("No. of Data Rows : 100\n")
+        if index == 2:
+            (folder / "run.log").write_text(stopped_log)
+        else:
+            (folder / "post.log").write_text(f"offset_precal_mv = -0.{index}\noffset_mv = 0.0{index}\n")
+
+
+def test_stopped_sample_is_reported_with_its_time(tmp_path):
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 1.40076e-06, timestep = 1.25e-21: cause unrecorded.\n"
+    sample_folders(tmp_path, stall)
+    row = {"name": "offset_mismatch", "bench": "top_mc", "samples": 3}
+    assert datasheet.sample_stops(str(tmp_path), row) == [(2, "stopped at 1.401 µs with timestep too small")]
+    samples = datasheet.stopped_samples(str(tmp_path), row)
+    assert [sample[1] for sample in samples] == [-0.1, None, -0.3]
+
+
+def test_sample_without_figure_or_stop_fails(tmp_path):
+    sample_folders(tmp_path, "Note: Simulation executed from .control section\n")
+    row = {"name": "offset_mismatch", "bench": "top_mc", "samples": 3}
+    with pytest.raises(datasheet.InputError, match="no recognised stop"):
+        datasheet.sample_stops(str(tmp_path), row)
+
+
+def test_missing_sample_folder_fails(tmp_path):
+    sample_folders(tmp_path, "Timestep too small; time = 1e-06, timestep = 1e-21\n")
+    row = {"name": "offset_mismatch", "bench": "top_mc", "samples": 4}
+    with pytest.raises(datasheet.InputError, match="3 of 4 sample folders"):
+        datasheet.sample_stops(str(tmp_path), row)
