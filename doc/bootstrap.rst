@@ -38,7 +38,7 @@ Node        Net           Role
 B_A         ``ba``        bottom plate of Cb, 0 or vin
 T_A         ``ta``        top plate of Cb, VDD, or G while the branch serves
 P_A         ``pa``        gate of the transfer PMOS (T_A to G)
-W_A         ``wa``        n-well of the transfer, selector and recharge PMOS
+W_A         ``wa``        n-well of the transfer, selector, recharge and J clamp PMOS
 R_A         ``ra``        gate of the recharge PMOS (VDD to T_A)
 K_A         ``ka``        kick drive of P_A, VDD or B_A
 KR_A        ``kra``       kick drive of R_A (select_a buffered)
@@ -75,6 +75,10 @@ Devices of branch A:
   T_A is back near VDD and the transfer is off, R_A is kicked down through Cr
   (3.5 × 3.5 µm) and sits near 0.2 V, so the recharge runs over the whole next period.
   R_A is kicked back up in the hold before the branch's next turn, while T_A is static.
+* W capacitor, a PMOS (0.6 µm by 2 µm long) with its gate on VDD and its source, drain and
+  well on W_A. On the supply ramp both selectors are off and W_A would float near 0, so the
+  recharge PMOS's VDD diffusion would be forward-biased into it. The device is in
+  accumulation there and keeps W_A within 0.35 V of VDD at ss_cold.
 * Bottom-plate driver: an NMOS pull-down (3 µm) and a private transmission gate to vin
   (6 µm NMOS, 12 µm PMOS) sized for 0.85 V at ss_cold.
 * Cb, four cap_cmim units of 20 × 20 µm in parallel (about 2.4 pF).
@@ -88,7 +92,8 @@ Shared devices of one switch:
 * Q tie PMOS, one per branch (G to Q, 2 µm). Its gate J is kicked from the branch's K
   through Cj (4.5 × 4.5 µm, ratio about 0.7 with the 8 fF of extracted wiring on J) and is clamped to T by a PMOS gated by G
   (0.3 µm by 2 µm long, weak for the same reason as the gate selector) whenever G is
-  below T. J therefore sits at VDD while the branch is idle and about
+  below T. The clamp's well is W, because on the supply ramp K lifts J while T is still
+  held at 0 by the empty Cb. J therefore sits at VDD while the branch is idle and about
   0.3·VDD above the bottom plate while it serves. The ties hold Q at G while either
   branch serves. When the transfer turns off, J is kicked above VDD and stays
   there until G is released, so the tie's gate-drain voltage peaks when Q is kicked down.
@@ -283,16 +288,17 @@ The scan still found these pairs above VDD or forward-biased junctions in the sw
   is kicked down.
 * The K drivers and the K-side devices of the serving branch reach 1.267 V at tt and
   1.406 V at ff_cold (drain to bulk) a few nanoseconds after the start of track.
-* On the supply ramp with Cb empty, the J clamps are forward-biased. On the extracted core
-  the clean-clone CI run of commit 6a579a1 gave 0.530 V at ss_cold. With select cleared while
-  pd is high (below) the stress bench gives 0.450 V there (signoff sim, schematic netlists with
-  the extracted core), still the largest forward bias of the whole IP. At the same corner the
-  recharge PMOS's vdd diffusion stands 0.428 V above its lagging W well
-  (doc/notes/switch_core-power-up-recharge.md).
 
 These are open faults, listed with their runs in doc/notes/stress-attempts.md. Every
 track after a mode change is now boosted at ff_cold, because the devices gated by G are
 weak enough for the kick to win (doc/notes/switch_core-boost-race.md).
+
+On the supply ramp with Cb empty, the J clamps were forward-biased into their T well, by
+0.530 V at ss_cold in the clean-clone CI run of commit 6a579a1 and by 0.449 V once select was
+cleared while pd is high (below), and the recharge PMOS's VDD diffusion stood 0.432 V above its
+floating W well. With the clamps in the W well and the W capacitor, the switch core's largest
+forward bias at ss_cold is 0.342 V (stress bench, signoff sim, schematic netlists with the
+extracted core, doc/notes/switch_core-power-up-recharge.md).
 
 Phase table
 -----------
@@ -438,7 +444,7 @@ difference between A and B gives a spur at fs/2 − fin, while one between p and
 one switch, so the array keeps the sides apart to keep the wiring short. Each side's units
 connect through four metal4 tracks in a channel between its two columns. The branch B tracks lie
 nearer the axis, so their jogs are 4.5 µm (T) and 1.5 µm (B) longer than branch A's, and the
-extraction gives 53.9 fF on ta_p and 54.3 fF on tb_p.
+extraction gives 53.7 fF on ta_p and 54.1 fF on tb_p.
 
 The driver row for the A phases and release lies along the south edge, and its mirror image for
 the B phases and kick along the north edge. Each output runs on a metal3 bus across the core to
@@ -448,7 +454,7 @@ of its own with its own tap, spaced from its neighbours as the kit's rules requi
 every cell with NMOS devices tie the substrate to vss. Ports are labelled on metal in the top cell.
 
 signoff/switch_core.toml checks the core alone: the kit's DRC deck, LVS against the schematic,
-extraction (capacitance only, 949 fF of wiring) and the two on-resistance rows at the four
+extraction (capacitance only, 1027 fF of wiring) and the two on-resistance rows at the four
 corners of the lock. Its planted fault (tests/faults/boosted_well_merged.patch) draws each T well
 as one rectangle with the drivers' vdd well, and LVS catches it. Every bench of
 signoff/bistane.toml simulates the extracted core. Extraction put 8 fF of wiring on each J, which

@@ -57,8 +57,8 @@ Ports
      - active low, asynchronous. Calibration starts when it is released.
    * - pd
      - input
-     - active high power-down: bias off, switches released, outputs pulled to vss, calibration
-       held in reset
+     - active high power-down: bias off, switches released, outputs pulled to vss, top plates
+       held on vref with the hold phase suppressed, calibration held in reset
    * - vref
      - input
      - 0.6 V reference
@@ -191,15 +191,15 @@ search returns the nearest code rather than its floor.
 cal_done rises 24 cycles after the release. The held output of the wait cycles is the offset
 before calibration given in the results.
 
+The comparator's input-referred noise, which devices silent in transient do not show, is
+estimated at 290.5 µV rms at tt and 291.7 µV at ss_hot from .noise (comparator_noise bench,
+schematic, signoff sim, runs build/runs/cmpn_d_tt and build/runs/cmpn_d_ssh, with the skewed
+readout inverters), within its 0.3 mV budget, and it is not in the offset figures above.
+
 .. include:: results.rst
 
 Open rows
 ---------
-
-The comparator's input-referred noise, which devices silent in transient do not show, is
-estimated at 302.7 µV rms at tt from .noise (comparator_noise bench, schematic, signoff sim, with
-the 0.5 µm swap switches and the latch's dummy inverter and equalizer) against its 0.3 mV budget,
-and it is not in the offset figures above.
 
 The device voltage scan takes, for every MOS device of the IP and of the kit cells in the
 circuit, the largest magnitude over every time point of its gate-source, gate-drain,
@@ -209,12 +209,12 @@ source-to-bulk and drain-to-bulk pairs alone, signed by the device's polarity. T
 every device included, is out of reach: the kit flip-flop sg13g2_dfrbpq_1 that makes cal_en
 lifts its inner nodes past the rails by its own construction, to 1.409 V at tt and 1.553 V at ff_cold alone, and at ff_cold the
 supply itself equals the 1.32 V limit. The IP's own devices are held by the project's rows.
-In the clean-clone CI run of commit da373ae (extracted switch core) stress_own is 1.343 V at tt, on the switch core's
-transfer drivers, whose fast input edges kick their outputs above the supply, and is met at
-ss_hot (1.224 V) and ss_cold (1.259 V). At ff_cold the IP's own devices stand 0.147 V above the
-supply (stress_own_fast, printed). stress_forward is met at tt, ss_hot and ff_cold and missed at
-ss_cold (0.450 V), on a J clamp of the switch core in the supply ramp. The attempts are in doc/notes/stress-attempts.md, and every unmet row is
-listed in signoff/pending.
+In the clean-clone CI run of commit 17826a4 (extracted switch core) stress_own is met at tt
+(1.314 V, on clock_gen's up NAND), ss_hot (1.178 V) and ss_cold (1.207 V). At ff_cold, where the
+supply equals the limit, the IP's own devices reach 1.456 V and stand 0.136 V above the supply
+(stress_own_fast, printed). stress_forward is met at every corner, at most 0.392 V at ss_cold, on
+clock_gen at the end of the ramp-down. The margins at tt and ss_cold are small (6 and 8 mV). The
+attempts are in doc/notes/stress-attempts.md, and every unmet row is listed in signoff/pending.
 
 The model rows are in the Model section below.
 
@@ -222,11 +222,9 @@ Spectrum and settling
 ---------------------
 
 The spectrum below is that of the held samples at ss_cold, the worst SFDR corner, and the settling
-plot shows both full steps at tt. Both come from the clean-clone CI run of commit da373ae with the
-extracted switch core (``make plots``), and the spectrum is that of the transistor record that the
-model bench runs. The generated result tables and the offset plot are still those of the
-clean-clone CI run of commit 3a2e8c6, because the table and offset scripts stop on the missing
-mismatch sample 12 of the run of commit da373ae.
+plot shows both full steps at tt. Both, the generated result tables and the offset plot come from
+the clean-clone CI run of commit 17826a4 with the extracted switch core (``make plots``), and the
+spectrum is that of the transistor record that the model bench runs.
 
 .. image:: sfdr_spectrum.png
 
@@ -237,7 +235,7 @@ Power
 
 The top bench measures the whole IP at tt, 1.2 V and 5 MS/s, from vdd and vref over four cycles
 after calibration, with every block on transistors, the calibration logic's gates included. It
-gives 0.4586 mW against the 1.0 mW limit in the clean-clone CI run of commit da373ae (extracted switch core). No bench
+gives 0.4586 mW against the 1.0 mW limit in the clean-clone CI run of commit 17826a4 (extracted switch core). No bench
 measures power by block in the whole circuit. The block figures below are estimates from each
 block's own bench at tt, run alone on its schematic with signoff sim, and they are not a breakdown
 of the measured figure.
@@ -332,16 +330,16 @@ sndr_4096_db and, at tt, validation_delta_db. A record whose held amplitude is m
 its input, or whose largest bin is not the signal, fails, and so does a missing or garbled block
 result or a missing model parameter.
 
-In the clean-clone CI run of commit da373ae the model bench gave, model against transistors: 86.26 against 84.98 dB at tt,
-89.84 against 83.82 dB at ss_hot, 83.67 against 77.82 dB at ss_cold and 89.55 against 88.47 dB at
-ff_cold. model_agreement is met at tt (1.28 dB) and ff_cold (1.08 dB) and missed at ss_hot
-(6.02 dB) and ss_cold (5.85 dB), where the model's HD3 is about 6 dB below the transistors'. The
-validation record at tt misses by 8.27 dB. sndr_4096_db is 70.19, 69.34, 69.52 and 71.01 dB
-(model). The static deck no longer gives the model an HD2 of its own (−128 dBc at tt). Five
-attempts and what is left are in doc/notes/model-agreement.md: the input's extra charge while
-rising comes from the idle branch's p node, which follows the input with a conductance that
-depends on how far the gate rises above vdd, and the static injection table's levels, 0.167 V
-apart, are too coarse for a 0.5 Vppd tone.
+In the clean-clone CI run of commit 17826a4 the model bench gave, model against transistors: 84.50
+against 84.30 dB at tt, 88.95 against 83.18 dB at ss_hot, 80.91 against 77.42 dB at ss_cold and
+86.49 against 87.19 dB at ff_cold. model_agreement is met at tt (0.20 dB) and ff_cold (0.70 dB)
+and missed at ss_hot (5.78 dB) and ss_cold (3.49 dB), where the model's HD3 stays below the
+transistors'. The validation record at tt gives 104.91 against 111.58 dB and misses by 6.67 dB.
+sndr_4096_db is 70.10, 69.29, 69.17 and 70.90 dB (model). The model carries the idle branch's p
+node as a capacitor charged through its pMOS, from a block deck of the idle branch alone. Six
+attempts and what is left are in doc/notes/model-agreement.md: at ss_cold the node's well is not
+yet in the idle deck, and at ss_hot the input deck holds its input flat through the gate's rise,
+which the record does not.
 
 The planted fault of the boost capacitors (each unit drawn 6 µm a side in schematic and layout)
 raises the on-resistance table of the extracted core at tt from 12.2 to 14.7 Ω to 40 to 1,244 Ω
@@ -362,6 +360,9 @@ doc/notes/comparator-mismatch-offset.md, with the earlier 0.13 µm swap switches
 parameters are those of a tt run of the model bench (tests/cases/model_tt.args). The 2% step
 spread is assumed, because no mismatch run of the trim DAC exists. Every draw is written to
 build/model/calibration.txt.
+The table below comes from the last run of ``make calibration``, made before the comparator's
+readout change (290.5 µV at tt since) and before tests/cases/model_tt.args was regenerated for the
+sixth model attempt, and it has not been rerun with them.
 
 .. list-table::
    :header-rows: 1
@@ -399,8 +400,8 @@ extracted core in the sign-off run of its own configuration.
      - Bench
    * - switch_core
      - Ron ≤ 60 Ω, ΔRon ≤ 5 Ω over 0.35 to 0.85 V
-     - 19.92 Ω and 4.71 Ω at ss_cold, 14.68 Ω and 2.38 Ω at tt, extracted core with ideal phases (largest gate 2.052 V at ff_cold)
-     - switch_ron (switch_core.toml, clean-clone CI run of commit 6a579a1)
+     - 20.00 Ω and 4.80 Ω at ss_cold, 21.93 Ω at ss_hot, 14.76 Ω at tt, extracted core with ideal phases (largest gate 2.047 V at ff_cold)
+     - switch_ron (switch_core.toml, clean-clone CI run of commit 17826a4)
    * - clock_gen
      - dead times 0.5 to 2 ns
      - 0.81 to 1.10 ns at tt, 1.27 to 1.85 ns at ss_cold, 0.59 to 0.76 ns at ff_cold
@@ -431,7 +432,7 @@ extracted core in the sign-off run of its own configuration.
      - trim_dac
    * - comparator
      - offset σ ≤ 2 mV, noise ≤ 0.3 mV rms
-     - −0.2575 mV without mismatch, the same swapped, decision 0.680 ns at tt and 1.069 ns at ss_cold, noise 302.7 µV at tt (estimate from .noise, unmet; 313 µV at ss_hot before the swap-switch and latch changes, not rerun)
+     - 0.0688 mV without mismatch, the same swapped, output 2.17 ns after the strobe at tt and 3.17 ns at ss_cold (latch decided by 0.55 and 0.77 ns), noise 290.5 µV at tt and 291.7 µV at ss_hot (estimate from .noise)
      - comparator, comparator_noise
    * - cal_sar
      - cal_done at cycle 24
@@ -490,12 +491,12 @@ high supply and cold, and the MOS devices with the passives on the opposite corn
      - no figure
      - 9.23
      - 1.40
-   * - comparator offset without mismatch, decision time (mV, ns, comparator)
+   * - comparator offset without mismatch, strobe to output (mV, ns, comparator, rerun with the skewed readout)
      -
-     - −1.54, 0.78
-     - 0.063, 0.66
-     - −0.096, 1.06
-     - −0.42, 0.46
+     - 0.069, 2.26
+     - 0.068, 1.98
+     - 0.074, 3.39
+     - 0.066, 1.45
    * - trim step, span (mV, trim_dac)
      - 0.5, ±16
      - 0.449, −14.4 to +13.9
@@ -526,7 +527,7 @@ the two branches of each switch mirror images about the horizontal axis. The 16 
 units form a 4 × 4 array in the middle, with the A and B units of each side in a checkerboard
 about one centroid. The last clock drivers lie in one row on the south edge (A phases and
 release) and one on the north edge (B phases and kick). The core passes the kit's DRC deck and
-LVS against its schematic, and its extracted netlist (capacitance only, 949 fF of wiring) is the
+LVS against its schematic, and its extracted netlist (capacitance only, 1027 fF of wiring) is the
 one that every bench simulates. The other blocks are not drawn yet and are simulated from their
 schematics. doc/bootstrap.rst describes the floorplan and its matching.
 

@@ -117,7 +117,9 @@ or test covers says so.
        comparator integrates a collapsing input.
      - medium
      - The flip switches open 2.47 ns after clk↑ at tt (4.22 ns at ss_cold), after the
-       comparator's 0.63 ns decision (1.05 ns at ss_cold).
+       comparator's latch has decided at 1 mV (its nodes a and b half the supply apart 0.55 ns
+       after the strobe at tt, 0.77 ns at ss_cold). Its skewed readout takes the output to
+       2.17 ns (3.17 ns at ss_cold), and the logic reads it at clk↓.
      - ``clock_gen`` (flip_delay_ns) and ``comparator`` (decide_ns), signoff sim, schematic
        (outside CI). ``top`` offset at every corner, CI run
    * - R14
@@ -306,7 +308,7 @@ The drawn switch core, the corners and mismatch, the model, the faults and the d
 reviewed by reading their netlists, decks, extracted netlist, notes and model, with one short
 stand-in run of the kit flip-flop alone. Each case was reproduced with the shortest bench before
 it was mended. The CI run in the last column is the sign-off run of CI on a clean clone of commit
-da373ae.
+17826a4.
 
 .. list-table::
    :header-rows: 1
@@ -336,8 +338,9 @@ da373ae.
        and reads the current that the input keeps drawing, rising and falling, with no cut. At
        tt the model bench also runs a validation record at 13/64 fs and 0.5 Vppd, from which no
        parameter is taken. The input's extra charge while rising comes from the idle branch's p node,
-       which lags the input; a fifth attempt modelled it with one time constant, did not improve the
-       validation record and was reverted (doc/notes/model-agreement.md).
+       which lags the input. The sixth attempt carries it as a capacitor charged through its pMOS,
+       from a block deck of the idle branch alone, and meets the row at tt (0.20 dB) and ff_cold
+       (0.70 dB) (doc/notes/model-agreement.md).
      - ``model`` at every corner, rows ``model_agreement`` and ``model_validation``, CI run.
        Open: model_agreement at ss_hot and ss_cold and model_validation at tt are unmet and listed
    * - D3
@@ -358,15 +361,18 @@ da373ae.
        the supply ramp).
      - major
      - sc_cmfb's hold NOR was reordered and no longer takes rdy_n, so sc_cmfb stays within
-       1.303 V at tt. clock_gen pulls both select lines low while pd is high, so both boost
-       capacitors start to recharge during the supply ramp, which took the J clamp's forward
-       bias to 0.450 V at ss_cold. The comparator latch gained a dummy inverter on q and a
-       small equalizer between its precharged nodes, so it stays within 1.303 V at tt. The
-       datasheet names the pairs scanned (gs, gd, ds,
-       sb, db) and says that gate-to-bulk is not among them.
+       1.303 V at tt. The comparator latch gained a dummy inverter on q and a small equalizer
+       between its precharged nodes. The switch core's x_b buses were moved a layer away from
+       the x buses behind a vdd shield, so its transfer drivers stay within the supply, and
+       stress_own is met at tt (1.314 V, on clock_gen's up NAND). clock_gen pulls both select
+       lines low while pd is high, and each J clamp sits in the W well with a capacitor from W
+       to vdd, so the switch core's forward bias in the supply ramp is 0.338 V at ss_cold. pd
+       also empties ota_fc's cascode gates, holds flip open and ties the top plates to vref, so
+       no summing node or top plate is forward-biased at pd or in the ramp-down, and
+       stress_forward is met at every corner (0.392 V at ss_cold). The datasheet names the pairs
+       scanned (gs, gd, ds, sb, db) and says that gate-to-bulk is not among them.
      - ``stress`` at every corner, rows ``stress_own`` and ``stress_forward``, CI run, and
-       attempts 6 onward in doc/notes/stress-attempts.md. Open: stress_own at tt on the switch core's transfer drivers and stress_forward at ss_cold
-       on a J clamp in the supply ramp, both inside the drawn core, are unmet and listed
+       attempts 6 to 14 in doc/notes/stress-attempts.md. The margins are small (6 mV and 8 mV)
    * - D5
      - The 10,000-draw calibration had a mean of −0.120 mV. Mismatch sample 11 went from 0.165 mV
        before calibration to 0.807 mV after, and the two logic views took its first decision
@@ -379,7 +385,10 @@ da373ae.
        0.5 µm long. A pair of top runs at tt, reltol 1e-3 and 1e-4, differs by 0.013 mV in
        offset and 0.012 mV in hold error, which is stated beside the offset figures. Sample 11
        still ends half a step apart between the two logic views, because its last swapped
-       decision falls on the threshold (−1.065 against −1.075 mV held).
+       decision falls on the threshold (−1.065 against −1.075 mV held). Sample 12 stopped
+       with 'timestep too small' after a strobe, because a slow decision raised both inputs of
+       the comparator's set-reset latch at once. Its readout inverters now trip below the latch's
+       metastable point (doc/notes/comparator-latch-set-and-reset.md).
      - ``logic`` (cases that fail on the rounded mean), ``top_mc`` over 16 samples, CI run;
        ``make calibration`` outside CI; the reltol pair in doc/notes/top-reltol-bound.md
    * - D6
