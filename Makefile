@@ -65,12 +65,13 @@ logic: rtl/cal_sar.sv model/th_model.sv tests/logic/cal_sar_tb.sv tests/cases/mo
 	vvp -n build/cal_sar_tb.vvp $(LOGIC_FLAGS) +noise=0 $(MODEL_ARGS)
 
 # calibration over 10,000 draws on the model, outside CI: hold-path offset sigma of the 16
-# mismatch samples of top_mc, comparator offset sigma of its 16-seed mismatch run with the
-# 0.13 um swap switches (not rerun since), the noise estimates of the noise and comparator_noise
-# benches and the trim step of trim_dac, all at tt; the 2% spread of each trim step is assumed,
-# as no mismatch run of the trim DAC exists
-DRAW_FIGURES := +offset_sigma=1.31e-3 +comp_offset_sigma=1.56e-3 +comp_noise_sigma=0.304e-3 \
-	+noise=107.9e-6 +step=0.494e-3 +step_sigma=0.02
+# mismatch samples of top_mc (clean-clone CI run of commit d846eb3), comparator offset sigma of its
+# 16-seed mismatch run with the 0.13 um swap switches (not rerun since), the noise estimates of the
+# noise bench (same CI run) and of the comparator_noise bench after the readout change, and the trim
+# step of trim_dac, all at tt; the 2% spread of each trim step is assumed, as no mismatch run of
+# the trim DAC exists
+DRAW_FIGURES := +offset_sigma=1.20e-3 +comp_offset_sigma=1.56e-3 +comp_noise_sigma=0.2905e-3 \
+	+noise=107.8e-6 +step=0.494e-3 +step_sigma=0.02
 .PHONY: calibration
 calibration: rtl/cal_sar.sv model/th_model.sv model/th_calibration_tb.sv
 	@mkdir -p build/model

@@ -7,7 +7,7 @@ whole circuit on transistors, the calibration logic's synthesised gates included
 .option klu reltol=1e-3
 
 .control
-* 32 cycles at four corners: reltol 1e-3 keeps each run near 11 cpu minutes at tt with a 2 ns step, most of it in
+* 32 cycles at four corners: reltol 1e-3 keeps each run near 28 minutes wall at tt in CI with the 0.5 ns step, most of it in
 * the logic's gates (doc/notes/top-cpu-time.md, doc/notes/top-logic-cosim.md)
 save v(outp) v(outn) v(cal_done) v(xb.clk) i(vdd) i(vref)
 * largest step 0.5 ns: at 1 ns the run at tt stops with 'timestep too small' at xb.inp

@@ -209,7 +209,7 @@ source-to-bulk and drain-to-bulk pairs alone, signed by the device's polarity. T
 every device included, is out of reach: the kit flip-flop sg13g2_dfrbpq_1 that makes cal_en
 lifts its inner nodes past the rails by its own construction, to 1.409 V at tt and 1.553 V at ff_cold alone, and at ff_cold the
 supply itself equals the 1.32 V limit. The IP's own devices are held by the project's rows.
-In the clean-clone CI run of commit 17826a4 (extracted switch core) stress_own is met at tt
+In the clean-clone CI run of commit d846eb3 (extracted switch core) stress_own is met at tt
 (1.314 V, on clock_gen's up NAND), ss_hot (1.178 V) and ss_cold (1.207 V). At ff_cold, where the
 supply equals the limit, the IP's own devices reach 1.456 V and stand 0.136 V above the supply
 (stress_own_fast, printed). stress_forward is met at every corner, at most 0.392 V at ss_cold, on
@@ -223,7 +223,7 @@ Spectrum and settling
 
 The spectrum below is that of the held samples at ss_cold, the worst SFDR corner, and the settling
 plot shows both full steps at tt. Both, the generated result tables and the offset plot come from
-the clean-clone CI run of commit 17826a4 with the extracted switch core (``make plots``), and the
+the clean-clone CI run of commit d846eb3 with the extracted switch core (``make plots``), and the
 spectrum is that of the transistor record that the model bench runs.
 
 .. image:: sfdr_spectrum.png
@@ -235,7 +235,7 @@ Power
 
 The top bench measures the whole IP at tt, 1.2 V and 5 MS/s, from vdd and vref over four cycles
 after calibration, with every block on transistors, the calibration logic's gates included. It
-gives 0.4586 mW against the 1.0 mW limit in the clean-clone CI run of commit 17826a4 (extracted switch core). No bench
+gives 0.4586 mW against the 1.0 mW limit in the clean-clone CI run of commit d846eb3 (extracted switch core). No bench
 measures power by block in the whole circuit. The block figures below are estimates from each
 block's own bench at tt, run alone on its schematic with signoff sim, and they are not a breakdown
 of the measured figure.
@@ -330,7 +330,7 @@ sndr_4096_db and, at tt, validation_delta_db. A record whose held amplitude is m
 its input, or whose largest bin is not the signal, fails, and so does a missing or garbled block
 result or a missing model parameter.
 
-In the clean-clone CI run of commit 17826a4 the model bench gave, model against transistors: 84.50
+In the clean-clone CI run of commit d846eb3 the model bench gave, model against transistors: 84.50
 against 84.30 dB at tt, 88.95 against 83.18 dB at ss_hot, 80.91 against 77.42 dB at ss_cold and
 86.49 against 87.19 dB at ff_cold. model_agreement is met at tt (0.20 dB) and ff_cold (0.70 dB)
 and missed at ss_hot (5.78 dB) and ss_cold (3.49 dB), where the model's HD3 stays below the
@@ -352,17 +352,17 @@ Calibration over 10,000 draws
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make calibration`` runs cal_sar on the model 10,000 times outside CI, each part with its own
-draw of the hold-path offset (σ 1.31 mV, the 16 mismatch samples of the top bench of commit
-3a2e8c6), the comparator offset (σ 1.56 mV, its 16-seed mismatch run in
+draw of the hold-path offset (σ 1.20 mV, the 16 mismatch samples of top_mc in the clean-clone CI
+run of commit d846eb3), the comparator offset (σ 1.56 mV, its 16-seed mismatch run in
 doc/notes/comparator-mismatch-offset.md, with the earlier 0.13 µm swap switches), a trim step of
 0.494 mV (trim_dac, tt) with each unit step off by a drawn error of σ 2%, the comparator noise of
-304 µV rms and the sampled noise of 107.9 µV rms (noise estimates at tt). The other model
-parameters are those of a tt run of the model bench (tests/cases/model_tt.args). The 2% step
-spread is assumed, because no mismatch run of the trim DAC exists. Every draw is written to
-build/model/calibration.txt.
-The table below comes from the last run of ``make calibration``, made before the comparator's
-readout change (290.5 µV at tt since) and before tests/cases/model_tt.args was regenerated for the
-sixth model attempt, and it has not been rerun with them.
+290.5 µV rms (comparator_noise bench after the readout change) and the sampled noise of 107.8 µV
+rms (noise bench of the same CI run), all at tt. The other model parameters are those of a tt run
+of the model bench (tests/cases/model_tt.args, sixth model attempt). The 2% step spread is
+assumed, because no mismatch run of the trim DAC exists, and the comparator's offset spread has
+not been rerun with the 0.5 µm swap switches. Every draw is written to build/model/calibration.txt.
+The table below comes from a run of ``make calibration`` with these figures (DRAW_FIGURES in the
+Makefile), made after the CI run of commit d846eb3.
 
 .. list-table::
    :header-rows: 1
@@ -370,16 +370,16 @@ sixth model attempt, and it has not been rerun with them.
    * - Calibrated offset over 10,000 draws (model)
      - Value
    * - mean
-     - +0.003 mV
+     - +0.0027 mV
    * - σ
-     - 0.231 mV
+     - 0.225 mV
    * - largest magnitude
-     - 0.837 mV
+     - 0.829 mV
    * - draws beyond 1 mV
      - 0
 
 The logic before the half-step mean gave a mean of −0.120 mV, σ 0.264 mV and a largest magnitude
-of 0.970 mV on the same draws. It rounded the mean of the two codes up whenever their sum was odd,
+of 0.970 mV, with the figures of that time (hold-path σ 1.31 mV, comparator noise 304 µV). It rounded the mean of the two codes up whenever their sum was odd,
 which happens in about half the parts because the comparator's offset spans several trim steps,
 and so moved the trim by a quarter of a step on average (doc/notes/cal_sar-mean-half-step.md).
 
@@ -401,7 +401,7 @@ extracted core in the sign-off run of its own configuration.
    * - switch_core
      - Ron ≤ 60 Ω, ΔRon ≤ 5 Ω over 0.35 to 0.85 V
      - 20.00 Ω and 4.80 Ω at ss_cold, 21.93 Ω at ss_hot, 14.76 Ω at tt, extracted core with ideal phases (largest gate 2.047 V at ff_cold)
-     - switch_ron (switch_core.toml, clean-clone CI run of commit 17826a4)
+     - switch_ron (switch_core.toml, clean-clone CI run of commit d846eb3)
    * - clock_gen
      - dead times 0.5 to 2 ns
      - 0.81 to 1.10 ns at tt, 1.27 to 1.85 ns at ss_cold, 0.59 to 0.76 ns at ff_cold

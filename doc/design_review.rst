@@ -308,7 +308,7 @@ The drawn switch core, the corners and mismatch, the model, the faults and the d
 reviewed by reading their netlists, decks, extracted netlist, notes and model, with one short
 stand-in run of the kit flip-flop alone. Each case was reproduced with the shortest bench before
 it was mended. The CI run in the last column is the sign-off run of CI on a clean clone of commit
-17826a4.
+d846eb3.
 
 .. list-table::
    :header-rows: 1
@@ -380,10 +380,13 @@ it was mended. The CI run in the last column is the sign-off run of CI on a clea
      - medium
      - The mean was the rounding of the two codes' mean, up by half a step whenever their sum is
        odd. cal_sar now keeps the half step with its half output after calibration, and the
-       10,000 draws give +0.003 mV. Sample 11's comparator had an offset of its own in each
+       10,000 draws give +0.003 mV (+0.0027 mV in a rerun after the comparator's readout
+       change). Sample 11's comparator had an offset of its own in each
        swap state, because the strobe's kickback crossed the swap gates. The swap gates are now
        0.5 µm long. A pair of top runs at tt, reltol 1e-3 and 1e-4, differs by 0.013 mV in
-       offset and 0.012 mV in hold error, which is stated beside the offset figures. Sample 11
+       offset and 0.012 mV in hold error with the gates in Icarus and a 2 ns step, and a second
+       pair on today's deck (gates on transistors, 0.5 ns step) by 0.014 and 0.013 mV, which is
+       stated beside the offset figures. Sample 11
        still ends half a step apart between the two logic views, because its last swapped
        decision falls on the threshold (−1.065 against −1.075 mV held). Sample 12 stopped
        with 'timestep too small' after a strobe, because a slow decision raised both inputs of

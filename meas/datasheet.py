@@ -28,10 +28,11 @@ AXES = (("vin_v", "vin per side (V)", VIN_LISTS), ("rise_v", "vin per side, risi
         ("vout_v", "vout (V)", VOUT_LISTS))
 # what stands in, or what bounds a read, written beside the figures of these rows
 STAND_IN = "extracted switch core off on the top plates, its phases and gates tied to their hold levels"
-READS = "read at reltol 1e-3, 0.013 mV from reltol 1e-4 in a pair of runs at tt with a 2 ns largest step"
+READS = "read at reltol 1e-3, 0.014 mV from reltol 1e-4 in a pair of top runs at tt"
 BESIDE = {
     "offset": READS,
-    "offset_mismatch": f"calibration logic's gates in Icarus, {READS}",
+    "offset_mismatch": ("calibration logic's gates in Icarus, read at reltol 1e-3 with a 1 ns largest step, "
+                        "0.013 mV from reltol 1e-4 in a pair of runs at tt with a 2 ns largest step"),
     "offset_precal": READS,
     "offset_precal_sigma": "calibration logic's gates in Icarus",
     "function_tt": READS,

@@ -24,7 +24,7 @@ code. The datasheet is doc/datasheet.rst.
 ## Results
 
 Each row below gives its worst figure over the corners and samples it holds at, from the sign-off
-run of CI on a clean clone of commit 17826a4. The switch core is simulated from its extracted layout
+run of CI on a clean clone of commit d846eb3. The switch core is simulated from its extracted layout
 (capacitance only) and every other block from its schematic. The top bench runs the whole circuit
 on transistors, the calibration logic's synthesised gates included, at every corner. The top_mc
 bench runs the same circuit with those gates in Icarus inside ngspice for the 16 mismatch samples,
@@ -36,10 +36,11 @@ Where a bench carries a stand-in, the row says so beside its figure: the noise e
 schematic switch with an ideal gate source in track and no switch core in hold, the stability
 bench holds the extracted switch core off with its phases and gates tied to their hold levels,
 and ron and ron_spread drive the extracted core with ideal phases in place of clock_gen. The offset
-and hold-error reads run at reltol 1e-3, and a pair of top runs at tt at reltol 1e-3 and 1e-4
-(logic gates in Icarus, the earlier 2 ns largest step, doc/notes/top-reltol-bound.md) differs by
-0.013 mV in offset and 0.012 mV in hold error. No pair has been run at today's largest steps
-(0.5 ns for top, 1 ns for top_mc). Every corner, the margins and the source of each figure are in
+and hold-error reads run at reltol 1e-3. A pair of top runs at tt at reltol 1e-3 and 1e-4, on
+today's top deck (gates on transistors, 0.5 ns largest step), differs by 0.014 mV in offset and
+0.013 mV in hold error; an earlier pair with the gates in Icarus and a 2 ns largest step differs by
+0.013 and 0.012 mV (doc/notes/top-reltol-bound.md). No pair has been run with top_mc's deck (gates
+in Icarus, 1 ns largest step). Every corner, the margins and the source of each figure are in
 the datasheet, whose tables are written by `make plots` with meas/datasheet.py (`--summary` prints
 this table). An unmet row stays in signoff/pending with its reason. signoff says "on the schematic"
 for every row of this configuration, whose benches all simulate the extracted switch core.
@@ -47,15 +48,15 @@ for every row of this configuration, whose benches all simulate the extracted sw
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
 | SFDR, fin = 31/64 fs, 1.0 Vppd, 64 held samples, transistors with the extracted switch core (`sfdr`) | ≥ 64 dB | 77.42 dB | ss_cold | met |
-| input-referred offset after calibration, magnitude (read at reltol 1e-3, 0.013 mV from reltol 1e-4 in a pair of runs at tt with a 2 ns largest step) (`offset`) | ≤ 1 mV | 0.03518 mV | ss_hot | met |
-| input-referred offset after calibration, every one of 16 mismatch samples (calibration logic's gates in Icarus, read at reltol 1e-3, 0.013 mV from reltol 1e-4 in a pair of runs at tt with a 2 ns largest step) (`offset_mismatch`) | ≤ 1 mV | 0.1989 mV | tt sample 2 | met |
+| input-referred offset after calibration, magnitude (read at reltol 1e-3, 0.014 mV from reltol 1e-4 in a pair of top runs at tt) (`offset`) | ≤ 1 mV | 0.03518 mV | ss_hot | met |
+| input-referred offset after calibration, every one of 16 mismatch samples (calibration logic's gates in Icarus, read at reltol 1e-3 with a 1 ns largest step, 0.013 mV from reltol 1e-4 in a pair of runs at tt with a 2 ns largest step) (`offset_mismatch`) | ≤ 1 mV | 0.1989 mV | tt sample 2 | met |
 | hold output error 80 ns after a 1.0 V differential step (`settling`) | ≤ 0.25 mV | 0.07732 mV | ss_hot | met |
 | integrated differential output noise, 1 kHz to 1 GHz, track and hold combined (estimate) (in track a schematic 60/0.13 µm NMOS with an ideal gate source at vdd + 0.9·vin stands in for each input switch, and no switch core sits on the top plates in hold) (`noise`) | ≤ 130 µV | 119 µV | ss_hot | met |
 | clock cycles from reset release to calibration done, whole circuit on transistors (`cal_cycles`) | ≤ 40 cycles | 24 cycles | tt | met |
 | power from every supply and reference, 5 MS/s, whole circuit on transistors (`power`) | ≤ 1 mW | 0.4586 mW | tt | met |
 | largest gate-source, gate-drain, drain-source or junction-to-bulk voltage of any device (`stress`) | ≤ 1.32 V | 1.552 V | ff_cold | unmet |
-| held output against a DC differential input after calibration, whole circuit (read at reltol 1e-3, 0.013 mV from reltol 1e-4 in a pair of runs at tt with a 2 ns largest step) (`function_tt`) | ≤ 2 mV | 0.1474 mV | tt | met |
-| held output against a DC differential input after calibration, whole circuit (read at reltol 1e-3, 0.013 mV from reltol 1e-4 in a pair of runs at tt with a 2 ns largest step) (`function`) | ≤ 2 mV | 0.1474 mV | tt | met |
+| held output against a DC differential input after calibration, whole circuit (read at reltol 1e-3, 0.014 mV from reltol 1e-4 in a pair of top runs at tt) (`function_tt`) | ≤ 2 mV | 0.1474 mV | tt | met |
+| held output against a DC differential input after calibration, whole circuit (read at reltol 1e-3, 0.014 mV from reltol 1e-4 in a pair of top runs at tt) (`function`) | ≤ 2 mV | 0.1474 mV | tt | met |
 | phase margin of the differential loop in hold, with the 2 pF load (extracted switch core off on the top plates, its phases and gates tied to their hold levels) (`dm_stability`) | ≥ 60° | 72.22° | ss_cold | met |
 | phase margin of the common-mode feedback loop in hold (extracted switch core off on the top plates, its phases and gates tied to their hold levels) (`cm_stability`) | ≥ 45° | 90.12° | ss_cold | met |
 | clock cycles from power-down release until bias, common mode and boost nodes have settled (`startup`) | ≤ 10 cycles | 7 cycles | ss_cold | met |
@@ -65,7 +66,7 @@ for every row of this configuration, whose benches all simulate the extracted sw
 | routing, DRC and antenna violations of the calibration logic (`flow_violations`) | ≤ 0 | 0 | tt | met |
 | worst setup slack, slow and fast corners, 5% derate (`flow_setup`) | ≥ 0 ns | 58.74 ns | tt | met |
 | worst hold slack, slow and fast corners, 5% derate (`flow_hold`) | ≥ 0 ns | 0.0924 ns | tt | met |
-| input-referred offset before calibration, signed (read at reltol 1e-3, 0.013 mV from reltol 1e-4 in a pair of runs at tt with a 2 ns largest step) (`offset_precal`) | none | 0.03644 mV | ss_cold | stretch, printed |
+| input-referred offset before calibration, signed (read at reltol 1e-3, 0.014 mV from reltol 1e-4 in a pair of top runs at tt) (`offset_precal`) | none | 0.03644 mV | ss_cold | stretch, printed |
 | spread of the offset before calibration over 16 mismatch samples (calibration logic's gates in Icarus) (`offset_precal_sigma`) | none | 1.202 mV | tt, sigma of 16 samples | stretch, printed |
 | SFDR at the slow corners, stretch (`sfdr_slow_70`) | ≥ 70 dB | 77.42 dB | ss_cold | stretch, met |
 | SNDR over a 4096-point record on the model, stretch (`sndr_model`) | ≥ 66 dB | 69.17 dB | ss_cold | stretch, met |
@@ -98,18 +99,20 @@ the three rows listed in signoff/pending (stress, model_agreement and model_vali
 
 ## Run time
 
-The clean-clone CI run of commit 17826a4 took 55.2 minutes (3,311 s) on 8 cores with nothing else
-running, within the 60 minutes of the project's rule and over the 30 minutes that the
-specification aims at. Its bistane.toml spec step took 3,103 s. The sign-off run starts the four
-model benches and the four top runs first, and each model bench runs two or three ngspice
-processes of its own, so the load average stood at 13 on the 8 cores 18 minutes in.
+The clean-clone CI run of commit d846eb3 took 58.2 minutes (3,490 s) on 8 cores with nothing else
+running, within the 60 minutes of the project's rule with 1.8 minutes to spare, and over the 30
+minutes that the specification aims at. Its bistane.toml spec step took 3,224 s. An earlier
+clean-clone run of the same sources took 55.2 minutes and gave the same figures, so run-to-run
+spread alone takes up most of the margin. The sign-off run starts the four model benches and the
+four top runs first, and each model bench runs two or three ngspice processes of its own, so the
+load stands above the 8 cores for the first half of the run.
 
 | Record | Figure | Run |
 |---|---|---|
-| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 55.2 min (3,311 s); bistane.toml spec 3,103 s | clean-clone run of commit 17826a4 |
-| model bench, one corner, extracted core | 41.3 ngspice CPU minutes at tt with the validation record, 29.3 to 31.4 at the other corners | clean-clone run of commit 17826a4 |
-| top run, logic gates on transistors, one ngspice thread, reltol 1e-3, largest step 0.5 ns | 24 to 26 minutes wall a corner under the load above; a scratch copy at tt took 24% more CPU than at 1 ns (doc/notes/top-ss_cold-ramp-stall.md) | clean-clone run of commit 17826a4 |
-| top_mc run, logic gates in Icarus, reltol 1e-3, largest step 1 ns | 4.6 to 5.1 minutes wall a sample in the CI run, about 240 CPU seconds a sample at tt in a scratch run of commit 5dbec8d | clean-clone run of commit 17826a4 |
+| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 58.2 min (3,490 s); bistane.toml spec 3,224 s | clean-clone run of commit d846eb3 |
+| model bench, one corner, extracted core | 46.5 ngspice CPU minutes at tt with the validation record (13.1 of them), 32.4 to 34.6 at the other corners | clean-clone run of commit d846eb3 |
+| top run, logic gates on transistors, one ngspice thread, reltol 1e-3, largest step 0.5 ns | 27.1 to 28.8 minutes wall a corner under the load above; 25.7 minutes wall alone at tt at reltol 1e-4 (doc/notes/top-reltol-bound.md) | clean-clone run of commit d846eb3 |
+| top_mc run, logic gates in Icarus, reltol 1e-3, largest step 1 ns | 4.7 to 5.2 minutes wall a sample in the CI run; not timed as CPU | clean-clone run of commit d846eb3 |
 | settle, startup and stress runs at tt, extracted core | 5.0, 7.7 and 9.5 CPU minutes | `signoff sim signoff/bistane.toml BENCH --corner tt`, seven runs at once, commit 3a2e8c6 |
 | noise, stability, logic and flow benches | not timed one by one | |
 
