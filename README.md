@@ -102,8 +102,9 @@ the three rows listed in signoff/pending (stress, model_agreement and model_vali
 The clean-clone CI run of commit d846eb3 took 58.2 minutes (3,490 s) on 8 cores with nothing else
 running, within the 60 minutes of the project's rule with 1.8 minutes to spare, and over the 30
 minutes that the specification aims at. Its bistane.toml spec step took 3,224 s. An earlier
-clean-clone run of the same sources took 55.2 minutes and gave the same figures, so run-to-run
-spread alone takes up most of the margin. The sign-off run starts the four model benches and the
+clean-clone run of the same sources took 55.2 minutes and gave the same figures, and a clean-clone
+run of commit 6ee005b (docs and out-of-CI changes after it) took 59.3 minutes (3,558 s) with the same
+three open items, so run-to-run spread alone takes up most of the margin. The sign-off run starts the four model benches and the
 four top runs first, and each model bench runs two or three ngspice processes of its own, so the
 load stands above the 8 cores for the first half of the run.
 
