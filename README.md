@@ -103,16 +103,16 @@ The clean-clone CI run of commit d846eb3 took 58.2 minutes (3,490 s) on 8 cores 
 running, within the 60 minutes of the project's rule with 1.8 minutes to spare, and over the 30
 minutes that the specification aims at. Its bistane.toml spec step took 3,224 s. An earlier
 clean-clone run of the same sources took 55.2 minutes and gave the same figures, and a clean-clone
-run of commit 6ee005b (docs and out-of-CI changes after it) took 59.3 minutes (3,558 s) with the same
-three open items, so run-to-run spread alone takes up most of the margin. The sign-off run starts the four model benches and the
-four top runs first, and each model bench runs two or three ngspice processes of its own, so the
-load stands above the 8 cores for the first half of the run.
+run of commit 6ee005b (docs and out-of-CI changes after it) took 59.3 minutes (3,558 s) with the
+same three open items, so run-to-run spread alone takes up most of the margin. The sign-off run
+starts the four model benches and the four top runs first, and each model bench runs two or three
+ngspice processes of its own, so the load stands above the 8 cores for the first half of the run.
 
 | Record | Figure | Run |
 |---|---|---|
 | CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 58.2 min (3,490 s); bistane.toml spec 3,224 s | clean-clone run of commit d846eb3 |
 | model bench, one corner, extracted core | 46.5 ngspice CPU minutes at tt with the validation record (13.1 of them), 32.4 to 34.6 at the other corners | clean-clone run of commit d846eb3 |
-| top run, logic gates on transistors, one ngspice thread, reltol 1e-3, largest step 0.5 ns | 27.1 to 28.8 minutes wall a corner under the load above; 25.7 minutes wall alone at tt at reltol 1e-4 (doc/notes/top-reltol-bound.md) | clean-clone run of commit d846eb3 |
+| top run, logic gates on transistors, one ngspice thread, reltol 1e-3, largest step 0.5 ns | 27.1 to 28.8 minutes wall a corner under the load above; 25.7 minutes wall alone at tt at reltol 1e-4 | clean-clone run of commit d846eb3; the 1e-4 run in a scratch copy of that commit (doc/notes/top-reltol-bound.md) |
 | top_mc run, logic gates in Icarus, reltol 1e-3, largest step 1 ns | 4.7 to 5.2 minutes wall a sample in the CI run; not timed as CPU | clean-clone run of commit d846eb3 |
 | settle, startup and stress runs at tt, extracted core | 5.0, 7.7 and 9.5 CPU minutes | `signoff sim signoff/bistane.toml BENCH --corner tt`, seven runs at once, commit 3a2e8c6 |
 | noise, stability, logic and flow benches | not timed one by one | |
