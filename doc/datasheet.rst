@@ -91,7 +91,7 @@ Operating conditions
    * - Bias ibias
      - 10 µA sunk into the IP
    * - Load
-     - 2 pF per side to vss, connected from the start of hold
+     - 2 pF per side to vss, connected from the start of hold with no differential charge on it
    * - Input, reference and bias pins
      - between vss and vdd at all times, also while vdd ramps up or down
 
@@ -113,9 +113,11 @@ if the input led the supply. The n-well to substrate diode of each boosted well 
 vin + k·VDD. It is no device terminal pair and is not counted by the device voltage scan.
 
 The converter must connect its 2 pF per side from the start of hold, and its sampling switch must
-open between 80 ns into hold and the next rising edge of clk. A load connected only at 80 ns pulls
-the output back and leaves too little time to settle again. Every bench keeps the 2 pF connected
-through the whole hold.
+open between 80 ns into hold and the next rising edge of clk. Its capacitors must carry no
+differential charge when they connect, for example shorted together or reset to a common level
+while clk is high. A load that still holds its previous sample fails the settling row at ss_hot. A
+load connected only at 80 ns pulls the output back and leaves too little time to settle again.
+Every bench keeps the 2 pF connected through track and hold, where the output short clears it.
 
 Operation
 ---------

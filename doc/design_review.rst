@@ -418,3 +418,10 @@ d846eb3.
      - The model stops with an error naming the missing parameter or table, and the spectrum
        raises when a spur exceeds the signal. Each has a test that fails on the old behaviour.
      - tests/test_model_params.py and tests/test_spectrum.py, CI run
+   * - D9
+     - A converter holding its last sample misses settling at ss_hot, and the settling figures
+       omit the comparator's load.
+     - medium
+     - The datasheet requires a load with no differential charge and names th_path alone beside
+       the figures.
+     - not covered or rerun

@@ -39,6 +39,8 @@ BESIDE = {
     "function": READS,
     "noise": "in track a schematic 60/0.13 µm NMOS with an ideal gate source at vdd + 0.9·vin stands in for "
              "each input switch, and no switch core sits on the top plates in hold",
+    "settling": "th_path alone, without the load of bistane's comparator on outp and outn, which lengthens "
+                "the settling",
     "dm_stability": STAND_IN,
     "cm_stability": STAND_IN,
 }

@@ -75,8 +75,10 @@ def test_stand_in_is_written_beside_its_row():
     noise = {"name": "noise", "about": "integrated noise"}
     assert datasheet.label(noise, "`").startswith("integrated noise (in track a schematic 60/0.13 µm NMOS")
     assert datasheet.label(noise, "`").endswith(" (`noise`)")
-    plain = {"name": "settling", "about": "hold output error"}
-    assert datasheet.label(plain, "``") == "hold output error (``settling``)"
+    settling = {"name": "settling", "about": "hold output error"}
+    assert datasheet.label(settling, "`").startswith("hold output error (th_path alone, without the load of")
+    plain = {"name": "cal_cycles", "about": "cycles to calibration done"}
+    assert datasheet.label(plain, "``") == "cycles to calibration done (``cal_cycles``)"
 
 
 def sample_folders(root, stopped_log):

@@ -50,7 +50,7 @@ for every row of this configuration, whose benches all simulate the extracted sw
 | SFDR, fin = 31/64 fs, 1.0 Vppd, 64 held samples, transistors with the extracted switch core (`sfdr`) | ≥ 64 dB | 77.42 dB | ss_cold | met |
 | input-referred offset after calibration, magnitude (read at reltol 1e-3, 0.014 mV from reltol 1e-4 in a pair of top runs at tt) (`offset`) | ≤ 1 mV | 0.03518 mV | ss_hot | met |
 | input-referred offset after calibration, every one of 16 mismatch samples (calibration logic's gates in Icarus, read at reltol 1e-3 with a 1 ns largest step, 0.013 mV from reltol 1e-4 in a pair of runs at tt with a 2 ns largest step) (`offset_mismatch`) | ≤ 1 mV | 0.1989 mV | tt sample 2 | met |
-| hold output error 80 ns after a 1.0 V differential step (`settling`) | ≤ 0.25 mV | 0.07732 mV | ss_hot | met |
+| hold output error 80 ns after a 1.0 V differential step (th_path alone, without the load of bistane's comparator on outp and outn, which lengthens the settling) (`settling`) | ≤ 0.25 mV | 0.07732 mV | ss_hot | met |
 | integrated differential output noise, 1 kHz to 1 GHz, track and hold combined (estimate) (in track a schematic 60/0.13 µm NMOS with an ideal gate source at vdd + 0.9·vin stands in for each input switch, and no switch core sits on the top plates in hold) (`noise`) | ≤ 130 µV | 119 µV | ss_hot | met |
 | clock cycles from reset release to calibration done, whole circuit on transistors (`cal_cycles`) | ≤ 40 cycles | 24 cycles | tt | met |
 | power from every supply and reference, 5 MS/s, whole circuit on transistors (`power`) | ≤ 1 mW | 0.4586 mW | tt | met |
