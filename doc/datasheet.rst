@@ -224,9 +224,11 @@ Spectrum and settling
 ---------------------
 
 The spectrum below is that of the held samples at ss_cold, the worst SFDR corner, and the settling
-plot shows both full steps at tt. Both, the generated result tables and the offset plot come from
-the clean-clone CI run of commit d846eb3 with the extracted switch core (``make plots``), and the
-spectrum is that of the transistor record that the model bench runs.
+plot shows both full steps at tt on th_path alone. Both, the generated result tables and the offset
+plot come from the clean-clone CI run of commit 1e8fa15 with the extracted switch core
+(``make plots``), and the spectrum is that of the transistor record that the model bench runs. The
+other sections cite the clean-clone CI run of commit d846eb3, which gave the same figures and the
+same three plots to the byte.
 
 .. image:: sfdr_spectrum.png
 

@@ -24,7 +24,8 @@ code. The datasheet is doc/datasheet.rst.
 ## Results
 
 Each row below gives its worst figure over the corners and samples it holds at, from the sign-off
-run of CI on a clean clone of commit d846eb3. The switch core is simulated from its extracted layout
+run of CI on a clean clone of commit 1e8fa15, which gave every figure of the earlier run of commit
+d846eb3 unchanged. The switch core is simulated from its extracted layout
 (capacitance only) and every other block from its schematic. The top bench runs the whole circuit
 on transistors, the calibration logic's synthesised gates included, at every corner. The top_mc
 bench runs the same circuit with those gates in Icarus inside ngspice for the 16 mismatch samples,
@@ -99,18 +100,19 @@ the three rows listed in signoff/pending (stress, model_agreement and model_vali
 
 ## Run time
 
-The clean-clone CI run of commit d846eb3 took 58.2 minutes (3,490 s) on 8 cores with nothing else
-running, within the 60 minutes of the project's rule with 1.8 minutes to spare, and over the 30
-minutes that the specification aims at. Its bistane.toml spec step took 3,224 s. An earlier
-clean-clone run of the same sources took 55.2 minutes and gave the same figures, and a clean-clone
-run of commit 6ee005b (docs and out-of-CI changes after it) took 59.3 minutes (3,558 s) with the
-same three open items, so run-to-run spread alone takes up most of the margin. The sign-off run
+The clean-clone CI run of commit 1e8fa15 took 63.3 minutes (3,795 s) on 8 cores with nothing else
+running, over the 60 minutes of the project's rule by 3.3 minutes, within its hard limit of 120,
+and over the 30 minutes that the specification aims at. Its bistane.toml spec step took 3,490 s.
+That commit changes only documents, a test and the datasheet generator's text, so the benches were
+those of commit d846eb3, whose clean-clone runs took 55.2 and 58.2 minutes (spec step 3,224 s in
+the second), and a run of commit 6ee005b took 59.3 minutes. The spread between runs of the same
+benches is about 8 minutes, so CI needs time taken out of its benches to stay within 60. The sign-off run
 starts the four model benches and the four top runs first, and each model bench runs two or three
 ngspice processes of its own, so the load stands above the 8 cores for the first half of the run.
 
 | Record | Figure | Run |
 |---|---|---|
-| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 58.2 min (3,490 s); bistane.toml spec 3,224 s | clean-clone run of commit d846eb3 |
+| CI wall time, `bash .ci/run` in a fresh clone on 8 cores, nothing else running | 63.3 min (3,795 s); bistane.toml spec 3,490 s | clean-clone run of commit 1e8fa15 |
 | model bench, one corner, extracted core | 46.5 ngspice CPU minutes at tt with the validation record (13.1 of them), 32.4 to 34.6 at the other corners | clean-clone run of commit d846eb3 |
 | top run, logic gates on transistors, one ngspice thread, reltol 1e-3, largest step 0.5 ns | 27.1 to 28.8 minutes wall a corner under the load above; 25.7 minutes wall alone at tt at reltol 1e-4 | clean-clone run of commit d846eb3; the 1e-4 run in a scratch copy of that commit (doc/notes/top-reltol-bound.md) |
 | top_mc run, logic gates in Icarus, reltol 1e-3, largest step 1 ns | 4.7 to 5.2 minutes wall a sample in the CI run; not timed as CPU | clean-clone run of commit d846eb3 |
