@@ -25,13 +25,13 @@ code. The datasheet is doc/datasheet.rst.
 
 Each row below gives its worst figure over the corners and samples it holds at, from the sign-off
 run of CI on a clean clone of commit 1e8fa15, which gave every figure of the earlier run of commit
-d846eb3 unchanged. The switch core is simulated from its extracted layout
-(capacitance only) and every other block from its schematic. The top bench runs the whole circuit
-on transistors, the calibration logic's synthesised gates included, at every corner. The top_mc
-bench runs the same circuit with those gates in Icarus inside ngspice for the 16 mismatch samples,
-and fails if the logic ever drives an unknown output. The sfdr rows read the 64-sample record on
-transistors that the model bench runs at each corner, and the model rows compare the real-number
-model with that record. Logic and flow rows come from Icarus and OpenROAD.
+d846eb3 unchanged. The switch core is simulated from its extracted layout (capacitance only) and
+every other block from its schematic. The top bench runs the whole circuit on transistors, the
+calibration logic's synthesised gates included, at every corner. The top_mc bench runs the same
+circuit with those gates in Icarus inside ngspice for the 16 mismatch samples, and fails if the
+logic ever drives an unknown output. The sfdr rows read the 64-sample record on transistors that the
+model bench runs at each corner, and the model rows compare the real-number model with that record.
+Logic and flow rows come from Icarus and OpenROAD.
 
 Where a bench carries a stand-in, the row says so beside its figure: the noise estimate uses a
 schematic switch with an ideal gate source in track and no switch core in hold, the stability
@@ -106,9 +106,10 @@ and over the 30 minutes that the specification aims at. Its bistane.toml spec st
 That commit changes only documents, a test and the datasheet generator's text, so the benches were
 those of commit d846eb3, whose clean-clone runs took 55.2 and 58.2 minutes (spec step 3,224 s in
 the second), and a run of commit 6ee005b took 59.3 minutes. The spread between runs of the same
-benches is about 8 minutes, so CI needs time taken out of its benches to stay within 60. The sign-off run
-starts the four model benches and the four top runs first, and each model bench runs two or three
-ngspice processes of its own, so the load stands above the 8 cores for the first half of the run.
+benches is about 8 minutes, so CI needs time taken out of its benches to stay within 60. The
+sign-off run starts the four model benches and the four top runs first, and each model bench runs
+two or three ngspice processes of its own, so the load stands above the 8 cores for the first half
+of the run.
 
 | Record | Figure | Run |
 |---|---|---|
